@@ -1,0 +1,20 @@
+replica drain equaliser phase margin
+* =============================================================================
+* equaliser.sp              drain equaliser loop gain, probe at EQ
+* =============================================================================
+.include dut.sp
+.include fixture.sp
+.param iload=1m
+
+* supply, load and test load off
+VIN    VIN     0       {vdd}
+RLOAD  VOUT    0       {0.85 / iload}
+VTLN0  TLN0    0       {vdd}
+VTLN1  TLN1    0       {vdd}
+
+* loop broken at EQ, amplifier side drives
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV
++      FB FB CLAMP CLAMP PROBE_DRIVE PROBE_SENSE maglo_open
+
+.include stability.sp
+.end

@@ -1,0 +1,25 @@
+quiescent current at 0.1 mA
+* =============================================================================
+* iq.sp                     input current less load, test load off
+* =============================================================================
+.include dut.sp
+.include fixture.sp
+
+* supply, 0.1 mA load and test load off
+VIN    VIN     0       {vdd}
+RLOAD  VOUT    0       8.5k
+VTLN0  TLN0    0       {vdd}
+VTLN1  TLN1    0       {vdd}
+
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+
+.control
+tran 10n 40u
+let iin = -i(vin)
+let iload = v(vout) / 8.5k
+meas tran input_a avg iin from=30u to=40u
+meas tran load_a avg iload from=30u to=40u
+let iq_ua = (input_a - load_a) * 1e6
+echo "iq_ua = $&iq_ua"
+.endc
+.end

@@ -1,0 +1,22 @@
+output noise at 5 mA
+* =============================================================================
+* noise.sp                  output noise from 10 Hz to 10 MHz, .noise
+* =============================================================================
+.include dut.sp
+.include fixture.sp
+
+* supply, 5 mA load and test load off
+VIN    VIN     0       {vdd} ac 1
+RLOAD  VOUT    0       170
+VTLN0  TLN0    0       {vdd}
+VTLN1  TLN1    0       {vdd}
+
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+
+.control
+noise v(vout) VIN dec 20 10 10meg
+setplot noise2
+let noise_uv = onoise_total * 1e6
+echo "noise_uv = $&noise_uv"
+.endc
+.end

@@ -1,0 +1,30 @@
+load step undershoot
+* =============================================================================
+* step.sp                   0.1 to 10 mA load step, 1 us edges
+* =============================================================================
+.include dut.sp
+.include fixture.sp
+
+* supply, 0.1 mA load and test load off
+VIN    VIN     0       {vdd}
+RLOAD  VOUT    0       8.5k
+VTLN0  TLN0    0       {vdd}
+VTLN1  TLN1    0       {vdd}
+
+* 9.9 mA step at 10 us, 1 us edges
+ISTEP  VOUT    0       pwl(0 0 10u 0 11u 9.9m 30u 9.9m 31u 0)
+
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+
+.control
+tran 5n 40u
+meas tran vout_light avg v(vout) from=8u to=10u
+meas tran vout_low min v(vout) from=10u to=30u
+meas tran vout_heavy avg v(vout) from=28u to=30u
+meas tran vout_high max v(vout) from=30u to=40u
+let undershoot_mv = (vout_light - vout_low) * 1000
+let overshoot_mv = (vout_high - vout_heavy) * 1000
+echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
+.endc
+.end

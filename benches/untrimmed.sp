@@ -1,0 +1,22 @@
+untrimmed output error at the reset code
+* =============================================================================
+* untrimmed.sp              output error at reset code, 5 mA
+* =============================================================================
+.include dut.sp
+.include fixture.sp
+
+* supply, load and test load off
+VIN    VIN     0       {vdd}
+RLOAD  VOUT    0       170
+VTLN0  TLN0    0       {vdd}
+VTLN1  TLN1    0       {vdd}
+
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+
+.control
+op
+let error_pct = (v(vout) / 0.85 - 1) * 100
+echo "vout_v = $&v(vout)"
+echo "error_pct = $&error_pct"
+.endc
+.end

@@ -1,0 +1,22 @@
+window comparator trip points
+* =============================================================================
+* window.sp                 UV and OV trips, VOUT forced and swept
+* =============================================================================
+.include dut.sp
+.include fixture.sp
+
+* supply and test load off
+VIN    VIN     0       {vdd}
+VTLN0  TLN0    0       {vdd}
+VTLN1  TLN1    0       {vdd}
+
+* VOUT forced through 1 Ohm, 0.80 to 0.90 V and back in 100 us each way
+VFORCE FORCE   0       pwl(0 0.80 10u 0.80 110u 0.90 210u 0.80)
+RFORCE FORCE   VOUT    1
+
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+
+.tran 20n 210u
+.meas tran trip_high_v find v(vout) when v(ov)={vdd / 2} rise=1
+.meas tran trip_low_v find v(vout) when v(uv)={vdd / 2} rise=1 td=110u
+.end

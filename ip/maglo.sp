@@ -1,0 +1,29 @@
+* =============================================================================
+* maglo.sp                  Maglo regulator top level
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* maglo_open, every loop split at a cell boundary
+* -----------------------------------------------------------------------------
+* FB_DIV to FB_EA is the regulation loop, CLAMP_SENSE to CLAMP_DRIVE the
+* current-limit loop and EQ_SENSE to EQ_DRIVE the drain equaliser.
+.subckt maglo_open VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV
++ FB_DIV FB_EA CLAMP_SENSE CLAMP_DRIVE EQ_SENSE EQ_DRIVE
+XBIAS  IBIAS PB PC NC IWIN ITL VIN VSS                          bias
+XEA    FB_EA VREF GATE VOUT IBIAS PB PC NC VIN VSS              ea
+XPASS  GATE VIN VOUT RD                                         pass
+XSENSE RD VOUT SNS EQ_SENSE CLAMP_SENSE IBIAS PB PC VIN VSS     limit_sense
+XCLAMP RD EQ_DRIVE SNS CLAMP_DRIVE GATE VIN VSS                 limit_clamp
+XDIV   VOUT FB_DIV WLO WHI TRIM0 TRIM1 TRIM2 VIN VSS            divider
+XWIN   WLO WHI VREF IWIN UV OV VIN VSS                          window
+XLOAD  VOUT TL0 TL1 ITL VIN VSS                                 testload
+XCOUT  VOUT VSS                                                 cout
+.ends
+
+* -----------------------------------------------------------------------------
+* maglo
+* -----------------------------------------------------------------------------
+.subckt maglo VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV
+XCORE  VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV
++      FB FB CLAMP CLAMP EQ EQ                                   maglo_open
+.ends

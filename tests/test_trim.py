@@ -1,0 +1,102 @@
+# =============================================================================
+# test_trim.py              trim search measurement tests
+# =============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import trim  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+NAMES = [f"code_{code}" for code in range(8)]
+
+
+def search(name):
+    values = trim.parse_values((CASES / name).read_text(), NAMES)
+    return {code: values[f"code_{code}"] for code in range(8)}
+
+
+# known answers
+
+def test_search_log_parses_to_its_values():
+    volts = search("search_tt.log")
+    assert volts[0] == pytest.approx(0.815189)
+    assert volts[7] == pytest.approx(0.884806)
+
+
+def test_nearest_code_is_chosen():
+    assert trim.choose_code(search("search_tt.log")) == 4
+
+
+def test_nearest_code_above_target():
+    volts = {code: 0.80 + 0.01 * code for code in range(8)}
+    assert trim.choose_code(volts) == 5
+
+
+def test_spans_of_graded_string():
+    up, down = trim.spans(search("search_tt.log"))
+    assert up == pytest.approx(4.0950, abs=2e-3)
+    assert down == pytest.approx(4.0950, abs=2e-3)
+
+
+def test_spans_keep_their_sign_and_side():
+    volts = {code: 0.85 + 0.001 * (code - 3.5) for code in range(8)}
+    volts[7] = 0.85 * 1.08
+    up, down = trim.spans(volts)
+    assert up == pytest.approx(8.0, abs=0.01)
+    assert down == pytest.approx(0.35 / 0.85, abs=0.01)
+
+
+def test_error_is_in_percent():
+    error, where = trim.worst_error({"a": 0.8585})
+    assert error == pytest.approx(1.0)
+    assert where == "a"
+
+
+# worst of unequal values, in both orders
+
+def test_worst_error_picks_largest_deviation_low_first():
+    error, where = trim.worst_error({"low": 0.8330, "high": 0.8560})
+    assert where == "low"
+    assert error == pytest.approx(2.0)
+
+
+def test_worst_error_picks_largest_deviation_high_first():
+    error, where = trim.worst_error({"high": 0.8670, "low": 0.8440})
+    assert where == "high"
+    assert error == pytest.approx(2.0)
+
+
+def test_nearest_code_in_both_orders():
+    first = {code: 0.90 for code in range(8)} | {2: 0.849, 6: 0.853}
+    second = {code: 0.90 for code in range(8)} | {2: 0.853, 6: 0.849}
+    assert trim.choose_code(first) == 2
+    assert trim.choose_code(second) == 6
+
+
+# missing and garbled input
+
+@pytest.mark.parametrize("name", ["search_nan.log", "search_missing.log", "search_garbled.log"])
+def test_bad_search_log_fails(name):
+    with pytest.raises(trim.TrimError):
+        search(name)
+
+
+def test_search_needs_every_code():
+    with pytest.raises(trim.TrimError):
+        trim.choose_code({code: 0.85 for code in range(7)})
+    with pytest.raises(trim.TrimError):
+        trim.spans({code: 0.85 for code in range(1, 8)})
+
+
+def test_no_held_point_fails():
+    with pytest.raises(trim.TrimError):
+        trim.worst_error({})
+
+
+def test_command_without_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main() != 0

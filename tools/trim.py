@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+# =============================================================================
+# trim.py                   trim search at 1.2 V, 27 C, 5 mA, then held code
+# =============================================================================
+"""Command bench of the trim rows.
+
+The search run measures VOUT at every code at 1.2 V, 27 C and 5 mA and picks
+the code nearest 0.85 V. The hold run keeps that code and sweeps supply,
+temperature and load. Both runs use the same header, so the same mismatch
+sample, and the hold run measures the search point again to prove it.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TARGET = 0.85
+CODES = range(8)
+SEARCH = (1.2, 27.0, 5e-3)
+SUPPLIES = (1.14, 1.2, 1.32)
+TEMPERATURES = (-20.0, 27.0, 105.0)
+LOADS = (1e-4, 5e-3, 1e-2)
+SAME_SAMPLE_V = 1e-6
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# -----------------------------------------------------------------------------
+# Measurements
+# -----------------------------------------------------------------------------
+
+
+class TrimError(Exception):
+    """A run whose output cannot be trusted."""
+
+
+def parse_values(text, names):
+    """The last value printed as 'name = number' for each name. Missing or non-finite fails."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if not matches:
+            raise TrimError(f"no value printed for {name}")
+        try:
+            value = float(matches[-1])
+        except ValueError:
+            raise TrimError(f"{name} is not a number: {matches[-1]!r}") from None
+        if not math.isfinite(value):
+            raise TrimError(f"{name} is not finite: {value}")
+        found[name] = value
+    return found
+
+
+def choose_code(volts, target=TARGET):
+    """The code whose output is nearest the target; the lower code on a tie."""
+    if sorted(volts) != list(CODES):
+        raise TrimError(f"the search needs all eight codes, got {sorted(volts)}")
+    return min(CODES, key=lambda code: (abs(volts[code] - target), code))
+
+
+def spans(volts):
+    """(rise to code 7, fall to code 0) in percent of the mid-scale output, the mean of codes 3 and 4."""
+    if sorted(volts) != list(CODES):
+        raise TrimError(f"the span needs all eight codes, got {sorted(volts)}")
+    middle = (volts[3] + volts[4]) / 2
+    if middle <= 0:
+        raise TrimError(f"mid-scale output is {middle} V")
+    return (volts[7] / middle - 1) * 100, (1 - volts[0] / middle) * 100
+
+
+def worst_error(points, target=TARGET):
+    """(largest |VOUT / target - 1| in percent, its conditions) over {conditions: volts}."""
+    if not points:
+        raise TrimError("no held-code point was measured")
+    where = max(points, key=lambda key: abs(points[key] / target - 1))
+    return abs(points[where] / target - 1) * 100, where
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+
+def point_name(supply, temperature, load):
+    return "v_{:.0f}mv_{}c_{:.0f}ua".format(supply * 1000, f"{temperature:.0f}".replace("-", "m"), load * 1e6)
+
+
+def circuit(header, netlist):
+    top = (ROOT / "ip/maglo.sp").read_text()
+    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return f"""trim search and held code
+.include "{header}"
+.include "{netlist}"
+.include "{kit}"
+{top}
+VIN    VIN     0       1.2
+VREFS  VREFS   0       0.7
+RREF   VREFS   VREF    2k
+IBIAS  VIN     IBIAS   10u
+RBIAS  VIN     IBIAS   10meg
+VT0    TRIMS0  0       0
+VT1    TRIMS1  0       0
+VT2    TRIMS2  0       1.2
+RT0    TRIMS0  TRIM0   1k
+RT1    TRIMS1  TRIM1   1k
+RT2    TRIMS2  TRIM2   1k
+RTL0   TL0     0       1k
+RTL1   TL1     0       1k
+XLUV   UVN     UV      VIN     0       sg13g2_inv_1
+XLOV   OVN     OV      VIN     0       sg13g2_inv_1
+RLOAD  VOUT    0       170
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+"""
+
+
+def set_point(code, supply, temperature, load):
+    """Control lines that move the bench to one code and condition. The trim bits follow the supply."""
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    lines = [f"alter vin dc = {supply}", f"option temp = {temperature}", f"alter rload = {TARGET / load}"]
+    lines += [f"alter vt{bit} dc = {supply * level}" for bit, level in enumerate(bits)]
+    return lines
+
+
+def search_deck(header, netlist):
+    control = []
+    for code in CODES:
+        control += set_point(code, *SEARCH) + ["op", f"echo \"code_{code} = $&v(vout)\""]
+    return circuit(header, netlist) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def hold_deck(header, netlist, code):
+    control = set_point(code, *SEARCH) + ["op", "echo \"search_again = $&v(vout)\""]
+    for supply in SUPPLIES:
+        for temperature in TEMPERATURES:
+            for load in LOADS:
+                control += set_point(code, supply, temperature, load)
+                control += ["op", f"echo \"{point_name(supply, temperature, load)} = $&v(vout)\""]
+    return circuit(header, netlist) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise TrimError(f"ngspice exited with {done.returncode} in {name}")
+    if bad := re.findall(r"(?mi)^.*(error|timestep too small|aborted).*$", log):
+        raise TrimError(f"ngspice reported '{bad[0]}' in {name}")
+    return log
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        print(f"trim.py needs {missing} from signoff", file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    try:
+        log = simulate(folder, "search", search_deck(header, netlist))
+        volts = {code: value for code, value in zip(CODES, parse_values(log, [f"code_{code}" for code in CODES]).values())}
+        code = choose_code(volts)
+        up, down = spans(volts)
+
+        names = {point_name(*point): point for point in
+                 ((s, t, i) for s in SUPPLIES for t in TEMPERATURES for i in LOADS)}
+        log = simulate(folder, "hold", hold_deck(header, netlist, code))
+        held = parse_values(log, ["search_again", *names])
+        if abs(held.pop("search_again") - volts[code]) > SAME_SAMPLE_V:
+            raise TrimError("the hold run did not reproduce the search point, so it is another sample")
+        error, where = worst_error(held)
+    except TrimError as error:
+        print(f"trim.py: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {code}")
+    print(f"trimmed_v = {volts[code]:.6f}")
+    print(f"span_up_pct = {up:.4f}")
+    print(f"span_down_pct = {down:.4f}")
+    print(f"error_pct = {error:.4f}")
+    supply, temperature, load = names[where]
+    print(f"worst_vdd = {supply}")
+    print(f"worst_temp = {temperature}")
+    print(f"worst_iload_ma = {load * 1000:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
