@@ -1,0 +1,37 @@
+# =============================================================================
+# Makefile                  Maglo benches, tests and sign-off
+# =============================================================================
+CONFIGS  := $(wildcard signoff/*.toml)
+BENCHES  := untrimmed trim loop equaliser step psrr short limit startup iq noise window system
+PYTHON   ?= python3
+
+.PHONY: all tt cases test unit signoff junctions clean
+
+all: test
+
+# every bench at the typical corner
+tt:
+	signoff sim signoff/maglo.toml $(BENCHES) --corner tt
+
+# design cases of the first cut, every corner
+cases:
+	signoff sim signoff/maglo.toml cases
+
+# unit tests, then the whole sign-off of every configuration
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# junction areas and perimeters of every MOS in ip/
+junctions:
+	$(PYTHON) tools/junctions.py ip/*.sp
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+design cases of the first cut
+* =============================================================================
+* design_cases.sp           headroom, light-load gain, floor and leakage
+* =============================================================================
+.include dut.sp
+.include fixture.sp
+
+* supply, 0.11 mA with the divider, test load off
+VIN    VIN     0       {vdd}
+RLOAD  VOUT    0       8.5k
+VTLN0  TLN0    0       {vdd}
+VTLN1  TLN1    0       {vdd}
+
+* regulation loop opened at FB for the amplifier gain
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV
++      FBD FBE CLAMP CLAMP EQ EQ maglo_open
+VPROBE FBE     FBD     dc 0 ac 1
+
+* pass leakage at Vsg = 0, output at 0.85 V
+XLEAK  VIN VIN LEAKOUT LEAKRD pass
+VLEAK  LEAKOUT 0       0.85
+VLEAKR LEAKRD  0       0.85
+
+.control
+op
+let leak_ua = i(vleak) * 1e6
+let pair_vgs = @n.xdut.xea.xm2.nsg13_lv_nmos[vgs]
+let tail_vdsat = @n.xdut.xea.xmt.nsg13_lv_nmos[vdss]
+let headroom_v = pair_vgs + tail_vdsat
+let gate_light_v = v(xdut.gate)
+echo "pass_leak_ua = $&leak_ua"
+echo "pair_vgs_v = $&pair_vgs"
+echo "tail_vdsat_v = $&tail_vdsat"
+echo "input_headroom_v = $&headroom_v"
+echo "gate_light_v = $&gate_light_v"
+
+* amplifier gain at the light-load gate voltage
+ac dec 10 10 1k
+let ea_gain = db(v(xdut.gate) / v(fbe))
+meas ac ea_gain_light_db find ea_gain at=10
+
+* gate floor at 10 mA
+alter rload = 85
+op
+let gate_heavy_v = v(xdut.gate)
+echo "gate_heavy_v = $&gate_heavy_v"
+.endc
+.end

@@ -1,0 +1,60 @@
+..  ===========================================================================
+..  design_review.rst        faults found in the plan and what covers them
+..  ===========================================================================
+
+===============================
+Maglo design review
+===============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix that was taken into the first-cut circuit and the test or run that covers it. Figures come from the signoff run of 2026-12-24 on the schematic netlists at the corners tt, ss_cold, ss_hot and ff_hot.
+
+The following table lists the findings.
+
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| id  | failing case                | severity          | fix or reason for none                      | covered by                                 |
++=====+=============================+===================+=============================================+============================================+
+| R1  | Equal unit segments reach   | breaks            | The divider segments are graded so the      | trim bench, rows trim_span_up and          |
+|     | only -3.87 % at code 0.     | trim_span_down    | eight codes sit 1.17 % apart in VOUT. Span  | trim_span_down: 4.09 % or more at every    |
+|     |                             |                   | -4.10 % to +4.10 % about codes 3 and 4.     | corner and sample.                         |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R2  | FB on the inverting input   | breaks every row  | FB drives the non-inverting input (XM1 of   | every DC bench regulates at 0.85 V. The    |
+|     | latches the loop.           |                   | ea) and VREF the inverting one. The planted | planted fault is not built yet and stands  |
+|     |                             |                   | fault is recast as FB on the 0.825 V tap.   | in signoff/pending.                        |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R3  | PSRR at ss_hot near 41.6 dB | risk to psrr      | The first cut keeps a fixed tail current.   | psrr row at four corners: 43.4 dB worst    |
+|     | with a fixed tail current.  |                   | The loop crosses over at 1.16 to 1.45 MHz   | (ss_hot). The crossing runs are not done   |
+|     |                             |                   | at ss_hot. A tail rising with temperature   | and stand in signoff/pending.              |
+|     |                             |                   | is the next lever if margin is needed.      |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R4  | ea gain collapses at        | risk to           | Pass of 640 um at L = 0.2 um leaks 1.09 uA  | trimmed_output at ff_hot: 0.97 % (met).    |
+|     | ff_hot, 0.11 mA.            | trimmed_output    | at ff_hot. The gain requirement is not met  | cases bench prints the gain at every       |
+|     |                             | and function      | there (26 dB against 45 dB), see the design | corner.                                    |
+|     |                             |                   | notes. The error stays inside the row.      |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R5  | Kit-inverter load edges dip | risk to function  | Each testload segment gate ramps over about | system bench, rows function_tt (0.69 %)    |
+|     | VOUT by 0.3 V.              |                   | 1 us. system.error_pct is taken at the      | and function (1.10 % worst, ff_hot).       |
+|     |                             |                   | sample instant, and the worst dip printed.  | Worst dip 48 mV at tt.                     |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R6  | Equaliser loop stability    | breaks            | The equaliser amplifier is in limit_sense   | equaliser bench, row equaliser_stability:  |
+|     | never shown.                | verification      | and its series device in limit_clamp, so    | 53.3 deg worst (ff_hot, 0.1 mA).           |
+|     |                             |                   | the loop crosses the EQ port.               |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R7  | Limit loop probe inside a   | breaks            | maglo_open splits FB, CLAMP and EQ at cell  | loop, limit and equaliser benches on the   |
+|     | cell that will be drawn.    | verification      | ports. The benches inject at those ports.   | schematic. The extracted core is not drawn |
+|     |                             |                   |                                             | yet (signoff/pending, layout).             |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R8  | A 1 ns short from 10 mA     | risk to the       | Not met in the first cut. The clamp mirror  | short bench prints peak_iin_ma and         |
+|     | conducts 55 to 60 mA.       | purpose of the    | gain is 2 to keep the limit loop stable, so | above_30ma_ns: 118 to 1015 mA peak, 52 to  |
+|     |                             | limit             | the gate recovers in 52 to 104 ns against   | 104 ns above 30 mA.                        |
+|     |                             |                   | the 50 ns aim.                              |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R9  | Pass headroom at ss_hot     | risk              | The pass carries 10 mA at ss_hot, 1.14 V    | trimmed_output at ss_hot. Strap resistance |
+|     | after trim.                 |                   | with its gate at 0.414 V, above the 0.3 V   | is not stated until the layout exists.     |
+|     |                             |                   | floor. The divider senses VOUT at the load. |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R10 | CI time on an extracted     | risk to the       | No layout yet. The whole schematic sign-off | CI time is to be measured again once the   |
+|     | pass of single fingers.     | 30 minute aim     | took 3 min 52 s on 8 cores (28 CPU min).    | core is drawn.                             |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
