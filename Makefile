@@ -1,7 +1,7 @@
 # =============================================================================
 # Makefile                  Maglo benches, tests and sign-off
 # =============================================================================
-CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := untrimmed trim loop equaliser step psrr short limit startup iq noise window system
 PYTHON   ?= python3
 
