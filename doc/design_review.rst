@@ -9,7 +9,7 @@ Maglo design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case worked through the plan, with the fix that was taken into the first-cut circuit and the test or run that covers it. Figures come from the signoff run of 2026-12-24 on the schematic netlists at the corners tt, ss_cold, ss_hot and ff_hot.
+Each finding below is a failing case found in the plan before design work, with its severity, the fix taken into the first-cut circuit (or the reason for none) and the test or run that covers it. Figures come from the signoff run of 2026-12-24 on the schematic netlists at the corners tt, ss_cold, ss_hot and ff_hot.
 
 The following table lists the findings.
 
