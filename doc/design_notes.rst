@@ -32,10 +32,12 @@ The 1 ns short from 10 mA is printed by the short bench (signoff run of 2026-12-
 2. Failures met
 ===============
 
+The figures of a failed version come from schematic runs of that version made during design, on the project's benches or on block test decks that were not kept. The figures of the fix come from the signoff run of 2026-12-24 (schematic) unless another run is named.
+
 2.1 Error amplifier gain of 45 dB
 ---------------------------------
 
-The first ea reached only 45 to 51 dB. The folding sources (8u/2u at 10 uA) had 0.15 V across them and sat at the edge of triode, with an output conductance of 21 uS, and the NMOS cascodes at L = 0.5 um added little. The folding sources were widened to 32u/1u to put them in weak inversion, the NMOS cascodes lengthened to 1 um, and both cascode levels raised to 0.2 V. The gain is now 52 to 58 dB at tt and ss_cold.
+The first ea reached only 45 to 51 dB. The folding sources (8u/2u at 10 uA) had 0.15 V across them and sat at the edge of triode, with an output conductance of 21 uS, and the NMOS cascodes at L = 0.5 um added little. The folding sources were widened to 32u/1u to put them in weak inversion, the NMOS cascodes lengthened to 1 um, and both cascode levels raised to 0.2 V. The gain at the light-load gate voltage is now 52.4 dB at tt and 56.8 dB at ss_cold (cases bench, section 1).
 
 2.2 Clamp leakage at ff_hot
 ---------------------------

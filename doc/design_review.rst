@@ -25,7 +25,7 @@ The following table lists the findings.
 |     |                             |                   | fault is recast as FB on the 0.825 V tap.   | in signoff/pending.                        |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R3  | PSRR at ss_hot near 41.6 dB | risk to psrr      | The first cut keeps a fixed tail current.   | psrr row at four corners: 43.4 dB worst    |
-|     | with a fixed tail current.  |                   | The loop crosses over at 1.16 to 1.45 MHz   | (ss_hot). The crossing runs are not done   |
+|     | with a fixed tail current.  |                   | The loop crosses over at 1.16 to 1.50 MHz   | (ss_hot). The crossing runs are not done   |
 |     |                             |                   | at ss_hot. A tail rising with temperature   | and stand in signoff/pending.              |
 |     |                             |                   | is the next lever if margin is needed.      |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
