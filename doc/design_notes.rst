@@ -32,7 +32,7 @@ The 1 ns short from 10 mA is printed by the short bench (signoff run of 2026-12-
 2. Failures met
 ===============
 
-The figures of a failed version come from schematic runs of that version made during design, on the project's benches or on block test decks that were not kept. The figures of the fix come from the signoff run of 2026-12-24 (schematic) unless another run is named.
+The figures of a failed version come from schematic runs of that version made during design, on the project's benches or on block test decks that were not kept. The figures of the fix come from the signoff run of 2026-12-24 (schematic) unless another run is named. Every figure in 2.4 to 2.6 comes from the block test decks of the window, the divider and the test load.
 
 2.1 Error amplifier gain of 45 dB
 ---------------------------------
