@@ -3,43 +3,10 @@
 * =============================================================================
 
 * -----------------------------------------------------------------------------
-* inverter
-* -----------------------------------------------------------------------------
-.subckt divider_inverter IN OUT VIN VSS
-
-* the NMOS leaks least at minimum L (halo) and the PMOS at long L, which
-* holds the static current to a few nA at ff_hot
-XMN    OUT   IN    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP    OUT   IN    VIN  VIN  sg13_lv_pmos w=0.5u l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-.ends
-
-* -----------------------------------------------------------------------------
-* one tap of the mux, TAP joins FB while A, B and C are all high
-* -----------------------------------------------------------------------------
-.subckt divider_select TAP FB A B C VIN VSS
-
-* decode, NAND3 then inverter
-XMN1   SELN  A     N1   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN2   N1    B     N2   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN3   N2    C     VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP1   SELN  A     VIN  VIN  sg13_lv_pmos w=0.5u l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP2   SELN  B     VIN  VIN  sg13_lv_pmos w=0.5u l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP3   SELN  C     VIN  VIN  sg13_lv_pmos w=0.5u l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XINV   SELN  SEL   VIN  VSS  divider_inverter
-
-* transmission gate
-*   The PMOS carries the tap at ss_cold, where the NMOS has only 0.44 V of
-*   drive. Its 4 um keep the switch near 3.6 kOhm there, below the string's
-*   own 13.8 kOhm, at the cost of a 20 mV kick on FB for 10 ns when the code
-*   changes.
-XMTN   TAP   SEL   FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTP   TAP   SELN  FB   VIN  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends
-
-* -----------------------------------------------------------------------------
 * divider
 * -----------------------------------------------------------------------------
-.subckt divider VOUT FB WLO WHI TRIM0 TRIM1 TRIM2 VIN VSS
+.subckt divider VOUT FB WLO WHI SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++ SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 VIN VSS
 
 * Every string segment is 16 um long and is graded by its width alone. The
 * head resistance scales as 1/w like the body, so it takes the same share of
@@ -99,32 +66,25 @@ XRB03  B03   B02   VSS  rppd w=2u      l=16u
 XRB02  B02   B01   VSS  rppd w=2u      l=16u
 XRB01  B01   VSS   VSS  rppd w=2u      l=16u
 
-* trim inputs, complements
-XINV0  TRIM0 TRIM0N VIN VSS  divider_inverter
-XINV1  TRIM1 TRIM1N VIN VSS  divider_inverter
-XINV2  TRIM2 TRIM2N VIN VSS  divider_inverter
-
-* mux, code 7 on the lowest tap gives the highest VOUT
-XSEL0  T0    FB    TRIM0N TRIM1N TRIM2N VIN VSS divider_select
-XSEL1  T1    FB    TRIM0  TRIM1N TRIM2N VIN VSS divider_select
-XSEL2  T2    FB    TRIM0N TRIM1  TRIM2N VIN VSS divider_select
-XSEL3  T3    FB    TRIM0  TRIM1  TRIM2N VIN VSS divider_select
-XSEL4  T4    FB    TRIM0N TRIM1N TRIM2  VIN VSS divider_select
-XSEL5  T5    FB    TRIM0  TRIM1N TRIM2  VIN VSS divider_select
-XSEL6  T6    FB    TRIM0N TRIM1  TRIM2  VIN VSS divider_select
-XSEL7  T7    FB    TRIM0  TRIM1  TRIM2  VIN VSS divider_select
-
-* wire load
-CW1    FB    VSS   5f
-CW2    WLO   VSS   3f
-CW3    WHI   VSS   3f
-CW4    T0    VSS   2f
-CW5    T1    VSS   2f
-CW6    T2    VSS   2f
-CW7    T3    VSS   2f
-CW8    T4    VSS   2f
-CW9    T5    VSS   2f
-CW10   T6    VSS   2f
-CW11   T7    VSS   2f
-CW12   VOUT  VSS   3f
+* trim mux, one transmission gate a tap
+*   The PMOS carries the tap at ss_cold, where the NMOS has only 0.44 V of
+*   drive. Its 4 um keep the switch near 3.6 kOhm there, below the string's
+*   own 13.8 kOhm, at the cost of a 20 mV kick on FB for 10 ns when the code
+*   changes.
+XMTN0  T0    SEL0  FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTP0  T0    SELN0 FB   VIN  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTN1  T1    SEL1  FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTP1  T1    SELN1 FB   VIN  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTN2  T2    SEL2  FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTP2  T2    SELN2 FB   VIN  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTN3  T3    SEL3  FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTP3  T3    SELN3 FB   VIN  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTN4  T4    SEL4  FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTP4  T4    SELN4 FB   VIN  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTN5  T5    SEL5  FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTP5  T5    SELN5 FB   VIN  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTN6  T6    SEL6  FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTP6  T6    SELN6 FB   VIN  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTN7  T7    SEL7  FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTP7  T7    SELN7 FB   VIN  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends

@@ -29,10 +29,4 @@ XMB2   SINKN   MIRROR  VSS     VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.3
 * Miller capacitor, 6.3 pF
 *   f_u = beta gm1 / (2 pi Cc) near 2 MHz with gm1 about 100 uS
 XCC    VOUT    GATE    cap_cmim w=65u l=65u
-
-* wire loads, removed once drawn
-CWF    FB      0       10f
-CWT    TAIL    0       10f
-CWP    FOLDP   0       10f
-CWN    FOLDN   0       10f
 .ends

@@ -14,7 +14,10 @@ XEA    FB_EA VREF GATE VOUT IBIAS PB PC NC VIN VSS              ea
 XPASS  GATE VIN VOUT RD                                         pass
 XSENSE RD VOUT SNS EQ_SENSE CLAMP_SENSE IBIAS PB PC VIN VSS     limit_sense
 XCLAMP RD EQ_DRIVE SNS CLAMP_DRIVE GATE VIN VSS                 limit_clamp
-XDIV   VOUT FB_DIV WLO WHI TRIM0 TRIM1 TRIM2 VIN VSS            divider
+XDEC   TRIM0 TRIM1 TRIM2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 VIN VSS   trim_decode
+XDIV   VOUT FB_DIV WLO WHI SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 VIN VSS   divider
 XWIN   WLO WHI VREF IWIN UV OV VIN VSS                          window
 XLOAD  VOUT TL0 TL1 ITL VIN VSS                                 testload
 XCOUT  VOUT VSS                                                 cout

@@ -17,10 +17,4 @@ XMP8   VOUT    GATE    VIN     VIN   sg13_lv_pmos w=80u l=0.2u ng=80 as=15.5p ad
 
 * replica, one finger of the same size
 XMR    RD      GATE    VIN     VIN   sg13_lv_pmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire loads, removed once drawn
-CWG    GATE    VIN     60f
-CWO    VOUT    0       150f
-CWI    VIN     0       150f
-CWR    RD      0       10f
 .ends
