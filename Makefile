@@ -3,9 +3,11 @@
 # =============================================================================
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := untrimmed trim loop equaliser step psrr short limit startup iq noise window system
+DRAWN    := ea pass divider
 PYTHON   ?= python3
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tt cases test unit signoff junctions clean
+.PHONY: all tt cases test unit signoff layout extract junctions clean
 
 all: test
 
@@ -18,7 +20,7 @@ cases:
 	signoff sim signoff/maglo.toml cases
 
 # unit tests, then the whole sign-off of every configuration
-test: unit signoff
+test: unit extract signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -28,6 +30,13 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# drawn core, then the extracted netlists that the other configurations read
+layout:
+	$(KLAYOUT) -r layout/core.py
+
+extract: layout
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 # junction areas and perimeters of every MOS in ip/
 junctions:
