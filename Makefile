@@ -7,7 +7,7 @@ DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tt cases test unit signoff layout extract junctions clean
+.PHONY: all tt cases crossings window-mismatch test unit signoff layout extract rules plot junctions clean
 
 all: test
 
@@ -19,8 +19,21 @@ tt:
 cases:
 	signoff sim signoff/maglo.toml cases
 
+# shortest benches at the crossings of the ranges, outside CI
+CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_cold_low ss_hot_high ss_fast_passives ff_slow_passives
+crossings: extract
+	@for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml untrimmed span step psrr short equaliser limit startup window system --corner $$corner; \
+		signoff sim benches/crossings.toml loop --corner $$corner --at iload=1e-4,1e-2; \
+	done
+
+# window trips under 30 fixed-seed mismatch samples, outside CI
+window-mismatch: extract
+	signoff sim signoff/maglo.toml window --corner tt --samples 30
+	signoff sim signoff/maglo.toml window --corner ss_cold --samples 30
+
 # unit tests, then the whole sign-off of every configuration
-test: unit extract signoff
+test: unit extract rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -37,6 +50,14 @@ layout:
 
 extract: layout
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+# LU.b and wide-line spacing of each drawn cell, measured and printed
+rules: layout
+	$(PYTHON) tools/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# picture of the drawn core for the documents
+plot: layout
+	$(KLAYOUT) -r layout/plot.py
 
 # junction areas and perimeters of every MOS in ip/
 junctions:

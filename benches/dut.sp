@@ -1,7 +1,22 @@
 * =============================================================================
-* dut.sp                    Maglo top level for testbenches
+* dut.sp                    Maglo top level and leaf cells for testbenches
 * =============================================================================
-* signoff supplies the leaf cells of ip/ and the kit cells from their own
-* netlists, so only the top level and the kit library are named here.
+* Undrawn cells come from ip/ and drawn ones from their extraction. signoff
+* replaces every cell that a configuration lists with its own netlist, so
+* one deck serves the whole-circuit and the drawn-cell configurations.
 .include sg13g2_stdcell.spice
 .include ../ip/maglo.sp
+
+* schematic cells
+.include ../ip/bias.sp
+.include ../ip/limit_sense.sp
+.include ../ip/limit_clamp.sp
+.include ../ip/trim_decode.sp
+.include ../ip/window.sp
+.include ../ip/testload.sp
+.include ../ip/cout.sp
+
+* drawn cells, extracted by make extract
+.include ../build/extracted/ea.spice
+.include ../build/extracted/pass.spice
+.include ../build/extracted/divider.spice

@@ -11,11 +11,18 @@ RLOAD  VOUT    0       85
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 
-* short to ground through 0.1 Ohm, 1 ns edge at 5 us
-VSHORT SHORTS  0       pwl(0 0 5u 0 5.001u {vdd})
-SSHORT VOUT    SHORTN  SHORTS  0       shorting
+* short to ground, 0 to 10 S over 1 ns from 5 us
+*   A switch element closes at one instant, so VOUT would fall with the
+*   0.1 Ohm and 100 pF time constant of 10 ps. The conductance ramp gives
+*   the short a real edge.
+BSHORT VOUT    SHORTN  i = v(vout, shortn) * 10 * min(max((time - 5u) / 1n, 0), 1)
 VISH   SHORTN  0       0
-.model shorting sw vt={vdd / 2} vh=0.05 ron=0.1 roff=1g
+
+* time step of 20 ps for the 200 ns after the short
+*   A free step grows to 1 ns there and misreads the peak, so this unloaded
+*   source puts a breakpoint every 20 ps.
+VTICK  TICK    0       pulse(0 1m 5u 20p 20p 0 40p 5000)
+RTICK  TICK    0       1meg
 
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
 
@@ -28,13 +35,19 @@ meas tran ripple pp i(visH) from=20u to=25u
 meas tran peak_iin max iin from=5u to=25u
 meas tran above_start when iin=30m rise=1 from=5u
 meas tran above_end when iin=30m fall=1 from=5u
+let vout_high = vout_before * 0.9
+let vout_low = vout_before * 0.1
+meas tran fall_start when v(vout)=vout_high fall=1 from=5u
+meas tran fall_end when v(vout)=vout_low fall=1 from=5u
 let ishort_ma = ishort * 1000
 let ripple_ma = ripple * 1000
 let peak_ma = peak_iin * 1000
 let above_30ma_ns = (above_end - above_start) * 1e9
+let fall_ns = (fall_end - fall_start) * 1e9
 echo "ishort_ma = $&ishort_ma"
 echo "ripple_ma = $&ripple_ma"
 echo "peak_iin_ma = $&peak_ma"
 echo "above_30ma_ns = $&above_30ma_ns"
+echo "fall_ns = $&fall_ns"
 .endc
 .end

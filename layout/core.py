@@ -18,8 +18,10 @@ def main():
     for name in chosen.split(","):
         if name not in CELLS:
             raise SystemExit(f"core.py: no drawing for cell {name}")
-        drawing = importlib.import_module(CELLS[name]).draw()
-        path = drawing.write(draw.ROOT / "build" / "gds" / f"{name}.gds")
+        # a stale GDS must not outlive a failed drawing
+        path = draw.ROOT / "build" / "gds" / f"{name}.gds"
+        path.unlink(missing_ok=True)
+        importlib.import_module(CELLS[name]).draw().write(path)
         print(f"wrote {path.relative_to(draw.ROOT)}")
 
 
