@@ -44,12 +44,14 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-# drawn core, then the extracted netlists that the other configurations read
+# drawn core, then the extracted netlists that the configurations read
+# The pass array's 640 fingers are merged, so its runs take the schematic's time.
 layout:
 	$(KLAYOUT) -r layout/core.py
 
 extract: layout
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) tools/merge_fingers.py build/extracted/pass.spice build/extracted/pass_merged.spice
 
 # LU.b and wide-line spacing of each drawn cell, measured and printed
 rules: layout

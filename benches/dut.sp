@@ -18,5 +18,5 @@
 
 * drawn cells, extracted by make extract
 .include ../build/extracted/ea.spice
-.include ../build/extracted/pass.spice
+.include ../build/extracted/pass_merged.spice
 .include ../build/extracted/divider.spice

@@ -55,6 +55,16 @@ def test_error_is_in_percent():
     assert where == "a"
 
 
+def test_hold_run_matches_its_search_point_to_print_resolution():
+    assert trim.same_sample(0.846430, 0.846431)
+    assert trim.same_sample(0.846431, 0.846430)
+
+
+def test_another_sample_is_told_apart():
+    assert not trim.same_sample(0.846430, 0.846530)
+    assert not trim.same_sample(0.846530, 0.846430)
+
+
 # worst of unequal values, in both orders
 
 def test_worst_error_picks_largest_deviation_low_first():

@@ -23,7 +23,9 @@ SEARCH = (1.2, 27.0, 5e-3)
 SUPPLIES = (1.14, 1.2, 1.32)
 TEMPERATURES = (-20.0, 27.0, 105.0)
 LOADS = (1e-4, 5e-3, 1e-2)
-SAME_SAMPLE_V = 1e-6
+# ngspice prints six digits, 1 uV at 0.85 V, and the two operating points start
+# from different codes. Two mismatch samples differ by about 1.5 mV.
+SAME_SAMPLE_V = 5e-6
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -68,6 +70,11 @@ def spans(volts):
     if middle <= 0:
         raise TrimError(f"mid-scale output is {middle} V")
     return (volts[7] / middle - 1) * 100, (1 - volts[0] / middle) * 100
+
+
+def same_sample(search, again):
+    """Whether the hold run's reading of the search point is the search run's own."""
+    return abs(search - again) <= SAME_SAMPLE_V
 
 
 def worst_error(points, target=TARGET):
@@ -170,7 +177,7 @@ def main():
                  ((s, t, i) for s in SUPPLIES for t in TEMPERATURES for i in LOADS)}
         log = simulate(folder, "hold", hold_deck(header, netlist, code))
         held = parse_values(log, ["search_again", *names])
-        if abs(held.pop("search_again") - volts[code]) > SAME_SAMPLE_V:
+        if not same_sample(volts[code], held.pop("search_again")):
             raise TrimError("the hold run did not reproduce the search point, so it is another sample")
         error, where = worst_error(held)
     except TrimError as error:
