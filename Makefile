@@ -7,7 +7,7 @@ DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tt cases crossings window-mismatch test unit signoff layout extract rules plot junctions clean
+.PHONY: all tt cases knee crossings window-mismatch test unit signoff layout extract rules plot junctions clean
 
 all: test
 
@@ -16,15 +16,20 @@ tt:
 	signoff sim signoff/maglo.toml $(BENCHES) --corner tt
 
 # design cases of the first cut, every corner
+# The bench reads device operating points, which only the schematic names.
 cases:
-	signoff sim signoff/maglo.toml cases
+	signoff sim signoff/maglo.toml cases --schematic
+
+# load current at 1 % droop, where regulation hands over to the limit
+knee: extract
+	signoff sim signoff/maglo.toml knee
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_cold_low ss_hot_high ss_fast_passives ff_slow_passives
 crossings: extract
 	@for corner in $(CROSSINGS); do \
-		signoff sim benches/crossings.toml untrimmed span step psrr short equaliser limit startup window system --corner $$corner; \
-		signoff sim benches/crossings.toml loop --corner $$corner --at iload=1e-4,1e-2; \
+		signoff sim benches/crossings.toml untrimmed span step psrr short limit startup window system --corner $$corner; \
+		signoff sim benches/crossings.toml loop equaliser --corner $$corner --at iload=1e-4,1e-2; \
 	done
 
 # window trips under 30 fixed-seed mismatch samples, outside CI

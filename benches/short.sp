@@ -33,8 +33,8 @@ meas tran vout_before avg v(vout) from=4u to=5u
 meas tran ishort avg i(visH) from=20u to=25u
 meas tran ripple pp i(visH) from=20u to=25u
 meas tran peak_iin max iin from=5u to=25u
-meas tran above_start when iin=30m rise=1 from=5u
-meas tran above_end when iin=30m fall=1 from=5u
+let above = iin gt 30m
+meas tran above_s integ above from=5u to=25u
 let vout_high = vout_before * 0.9
 let vout_low = vout_before * 0.1
 meas tran fall_start when v(vout)=vout_high fall=1 from=5u
@@ -42,7 +42,7 @@ meas tran fall_end when v(vout)=vout_low fall=1 from=5u
 let ishort_ma = ishort * 1000
 let ripple_ma = ripple * 1000
 let peak_ma = peak_iin * 1000
-let above_30ma_ns = (above_end - above_start) * 1e9
+let above_30ma_ns = above_s * 1e9
 let fall_ns = (fall_end - fall_start) * 1e9
 echo "ishort_ma = $&ishort_ma"
 echo "ripple_ma = $&ripple_ma"

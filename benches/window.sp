@@ -10,9 +10,12 @@ VIN    VIN     0       {vdd}
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 
-* VOUT forced through 1 Ohm, 0.80 to 0.90 V and back in 100 us each way
+* VOUT forced through 0.1 Ohm, 0.80 to 0.90 V and back in 100 us each way
+*   Below its set point the regulator sources its limit current, about
+*   22 mA, into the force. Through 1 Ohm that held VOUT 20 mV above the
+*   ramp, so the falling sweep never reached a low trip.
 VFORCE FORCE   0       pwl(0 0.80 10u 0.80 110u 0.90 210u 0.80)
-RFORCE FORCE   VOUT    1
+RFORCE FORCE   VOUT    0.1
 
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
 

@@ -27,44 +27,119 @@ The cases bench (``make cases``, ``benches/design_cases.sp``) checks the sizing 
 
 The light-load ceiling at ff_hot is the one case not met. The gate must sit 0.22 V below VIN (1.32 V) to pass 0.11 mA, while the folding source and the PMOS cascode of the output branch need about 0.2 V and 0.1 V at 105 C. The output branch then leaves saturation and the ea gain falls to 26 dB. The trimmed output still holds at 0.97 % there, so the case is kept open as a margin item rather than a failed row. The remaining levers are a smaller pass with the floor rechecked, a lower cascode level, and a sink from VOUT that tracks the pass leakage.
 
-The 1 ns short from 10 mA is printed by the short bench (signoff run of 2026-12-24, schematic). The peak input current is 121 mA at tt, 205 mA at ss_cold, 118 mA at ss_hot and 1015 mA at ff_hot, and the current stays above 30 mA for 64, 82, 104 and 52 ns. The 640 um pass at full gate drive is the cause of the ff_hot peak, and the weak clamp mirror (gain 2, chosen for the stability of the limit loop) sets the recovery time.
+These figures come from the first cut, whose ea, pass and divider still carried wire-load capacitors. The drawn core leaves the sizes unchanged.
 
-2. Failures met
+2. Drawn core
+=============
+
+2.1 Cells
+---------
+
+``make layout`` runs ``layout/core.py`` in KLayout, which draws the ea, the pass and the divider from SG13_dev PCells into build/gds/. Every device size is read from the cell's netlist in ip/ by ``layout/draw.py``, so a sizing slip in a netlist reaches the layout too. The figures below come from ``signoff run`` of signoff/ea.toml, signoff/pass.toml and signoff/divider.toml on 2026-12-25, each ending in SIGNOFF PASS with zero DRC errors and an LVS match.
+
++---------+-----------------+-----------------------------+--------------------+------------------+
+| cell    | size (um)       | placement                   | extracted devices  | wiring (fF)      |
++=========+=================+=============================+====================+==================+
+| ea      | 105.3 x 66.2    | pair ABBA over BAAB in two  | 39 MOS fingers and | 170.7            |
+|         |                 | rows of 5 um fingers, end   | one cap_cmim       |                  |
+|         |                 | dummies; folding sources    |                    |                  |
+|         |                 | AABBBBAA twice; Cc beside   |                    |                  |
++---------+-----------------+-----------------------------+--------------------+------------------+
+| pass    | 44.1 x 38.8     | nine rows of 72 fingers,    | 643 fingers, three | 321.7            |
+|         |                 | replica at the centre of    | devices merged     |                  |
+|         |                 | the middle row between two  |                    |                  |
+|         |                 | dummy fingers               |                    |                  |
++---------+-----------------+-----------------------------+--------------------+------------------+
+| divider | 204.5 x 31.5    | 47 segments in string order | 49 rppd and 16 MOS | 336              |
+|         |                 | with a dummy at each end;   |                    |                  |
+|         |                 | switches in a row under the |                    |                  |
+|         |                 | taps, FB bus at the bottom  |                    |                  |
++---------+-----------------+-----------------------------+--------------------+------------------+
+
+After extraction FOLDP carries 28.3 fF and FOLDN 28.95 fF. The dummies of the ea pair and of the pass have every terminal on one supply, so LVS drops them. The dummy resistors of the divider have both ends on VSS.
+
+Magic extracts each finger of a multi-finger PCell as its own device, so the pass came out as 643 devices and each whole-circuit run took about three times as long as on the schematic (step bench at tt: 120 s against 40 s). ``tools/merge_fingers.py`` (``make extract``) merges parallel fingers of one model, length and finger width into one device with ng fingers, keeping each junction's area and perimeter on its own net. signoff simulates that netlist (``extracted`` in the configurations), after checking that it matches the schematic and keeps Magic's capacitance. The step bench at tt gives 69.2 mV of undershoot on the merged netlist and 70.0 mV on Magic's finger-by-finger netlist, with the same DC operating point to five digits.
+
+2.2 Pass straps
+---------------
+
+Extraction is capacitance only, so the strap resistance from the VIN pin through the pass to the VOUT sense point is computed by hand. The sheet resistances are the kit's Magic extraction values (Metal1 0.110, Metal2 to Metal5 0.088 Ohm per square, 9 Ohm a via at typical; 0.135, 0.103 and 20 Ohm at the high corner). The pass is about 22 Ohm at 10 mA, so every finger carries a 640th of the current, and the figure is the power-equivalent resistance. VIN enters on a Metal3 strap along one edge and VOUT leaves on one along the opposite edge, and the two straps meet the Metal2 row straps through interleaved Metal3 teeth.
+
++--------------------------------------+----------------+-------------+
+| part                                 | typical (mOhm) | high (mOhm) |
++======================================+================+=============+
+| Metal3 end straps, fed at the middle | 117.5          | 137.5       |
++--------------------------------------+----------------+-------------+
+| Metal3 teeth                         | 82.9           | 97.0        |
++--------------------------------------+----------------+-------------+
+| Via2 arrays                          | 18.7           | 41.6        |
++--------------------------------------+----------------+-------------+
+| Metal2 row straps                    | 0.4            | 0.5         |
++--------------------------------------+----------------+-------------+
+| Via1, two a strip                    | 27.9           | 62.0        |
++--------------------------------------+----------------+-------------+
+| Metal1 strips                        | 3.6            | 4.4         |
++--------------------------------------+----------------+-------------+
+| total                                | 251            | 343         |
++--------------------------------------+----------------+-------------+
+
+Both totals are under the 0.5 Ohm budget. At 10 mA they cost 2.5 to 3.4 mV of headroom. The diffusion contacts, counted here as part of the device, would add 35 to 46 mOhm. The top level must land on each end strap across its full height, and the divider must sense VOUT there.
+
+2.3 Rule measurements
+---------------------
+
+``tools/rules.py`` (``make rules``, also run by CI) measures two of the kit's rules on each drawn GDS. The kit's DRC deck, run by signoff, is the gate. The figures below were printed for the GDS files of 2026-12-25.
+
++---------+-------------------------------+--------------------------------------------------+
+| cell    | N+ to substrate tie (LU.b,    | smallest space beside a wide line (um)           |
+|         | at most 20 um)                |                                                  |
++=========+===============================+==================================================+
+| ea      | 6.5 um                        | Metal1 0.25 (0.22), Metal3 0.60 (0.24)           |
++---------+-------------------------------+--------------------------------------------------+
+| pass    | no N+ outside the N-well      | Metal1 0.42 (0.22), Metal2 1.00 (0.24),          |
+|         |                               | Metal3 0.30 (0.24)                               |
++---------+-------------------------------+--------------------------------------------------+
+| divider | 3.0 um                        | Metal1 0.35 (0.22)                               |
++---------+-------------------------------+--------------------------------------------------+
+
+No cell has a line wider than 10 um with a run above 10 um, and none uses TopMetal2.
+
+3. Failures met
 ===============
 
-The figures of a failed version come from schematic runs of that version made during design, on the project's benches or on block test decks that were not kept. The figures of the fix come from the signoff run of 2026-12-24 (schematic) unless another run is named. Every figure in 2.4 to 2.6 comes from the block test decks of the window, the divider and the test load.
+The figures of a failed version come from schematic runs of that version made during design, on the project's benches or on block test decks that were not kept. The figures of the fix come from the signoff run of 2026-12-24 (schematic) unless another run is named. Every figure in 3.4 to 3.6 comes from the block test decks of the window, the divider and the test load.
 
-2.1 Error amplifier gain of 45 dB
+3.1 Error amplifier gain of 45 dB
 ---------------------------------
 
 The first ea reached only 45 to 51 dB. The folding sources (8u/2u at 10 uA) had 0.15 V across them and sat at the edge of triode, with an output conductance of 21 uS, and the NMOS cascodes at L = 0.5 um added little. The folding sources were widened to 32u/1u to put them in weak inversion, the NMOS cascodes lengthened to 1 um, and both cascode levels raised to 0.2 V. The gain at the light-load gate voltage is now 52.4 dB at tt and 56.8 dB at ss_cold (cases bench, section 1).
 
-2.2 Clamp leakage at ff_hot
+3.2 Clamp leakage at ff_hot
 ---------------------------
 
 At ff_hot and 10 mA the output sat 28 mV low. The comparator NMOS leaked enough at 105 C, with SNS at 58 mV, to source 1.9 uA into the pass gate through the clamp mirror, which the ea had to cancel with a 24 mV input error. A 1 uA pull-up on CLAMP now has to be overcome before the clamp conducts at all.
 
-2.3 Limit loop oscillation
+3.3 Limit loop oscillation
 --------------------------
 
 The first limit loop had a phase margin of -16 degrees at tt and oscillated by 10 mA peak to peak into a short. SNS and the pass gate were both high-impedance nodes, and the loop gain was 72 dB. The gate is now the single dominant pole. The clamp mirror gain was cut from 10 to 2, the comparator lengthened to 1u/1u, and a 20 kOhm and 5.4 pF network on SNS puts a zero near 1.5 MHz. The margin is 70 to 76 degrees and the short current is steady at 22 mA.
 
-2.4 Window comparator edges
+3.4 Window comparator edges
 ---------------------------
 
 The first two hysteresis circuits made each output bounce once at its edge, and in one of them a trip moved by 1 to 2 mV. The gate kick of the hysteresis switch opposed the transition. The switch now sits between the mirror node and the hysteresis sink and is driven from the second inverter, so its kick helps the edge. A 150 fF capacitor on IB cleared a 'timestep too small' at some edges and keeps one comparator's edge off the other's bias.
 
-2.5 Divider mux resistance
+3.5 Divider mux resistance
 --------------------------
 
 With 1 um PMOS switches the FB source resistance was 28.5 kOhm at ss_cold. The switches were widened to 4u (PMOS) and 2u (NMOS), which gives 14.6 kOhm at tt and 17.4 kOhm at ss_cold. The cost is a kick of about 21 mV on FB for about 10 ns when the code changes. Note that this is still above the 12 kOhm of the noise estimate.
 
-2.6 Test load leakage and accuracy
+3.6 Test load leakage and accuracy
 ----------------------------------
 
 The sinks leaked 17 uA at ff_hot with their gates at 0 V, and the leakage of the 5 mA segments added 55 % to the 0.1 mA code. Each segment group now has a source switch whose gate falls over 3 to 5 us, so it opens only after the sinks have ramped down. The load currents were 24 % high at tt from the Vds error of the reference leg in weak inversion, which L = 4 um cut to within 5 %. Diodes narrower than the sink fingers read up to 35 % off at ss_cold from the narrow-width effect, so each diode is now one finger of its sink.
 
-2.7 Testbench traps
+3.7 Testbench traps
 -------------------
 
 - A node named EQ cannot be read in a control block, because ngspice parses eq as an operator. The probe nodes of the stability benches are named PROBE_DRIVE and PROBE_SENSE.
@@ -72,7 +147,27 @@ The sinks leaked 17 uA at ff_hot with their gates at 0 V, and the leakage of the
 - .noise needs an input source with an AC value, so the noise bench names VIN.
 - A control-block meas cannot read a deck parameter, so the window bench uses .meas cards for its trip points.
 
-3. Open points
+3.8 Layout
+----------
+
+- The via_stack PCell draws 0.29 by 0.2 um pads, below the minimum areas of Metal1 to Metal4 (M1.d to M4.d). Every lone via stack now gets its own pads of 0.4 um or more.
+- An ntap1 stops its Metal1 0.16 um short of its active end, which left a 0.095 um neck (M1.a) where a tie met a via pad of the pass. The ties run 0.2 um past each row end.
+- Straps that started at the centre of a resistor head fell on a 2.5 nm point for widths such as 17.155 um. Each strap now covers the whole head, so every edge stays on the 5 nm grid. DRC did not flag it.
+- In the first ea the TAIL track ran beside FOLDP and coupled 6.1 fF to it against 0.8 fF to FOLDN. TAIL now runs between the two, which gives 5.5 and 5.1 fF.
+- A cell module whose function is named draw hides the shared module draw, so the cell scripts import its names directly.
+- A failed drawing left the previous GDS in place, and signoff passed it once. core.py deletes each GDS before drawing it.
+
+3.9 Short bench edge
+--------------------
+
+The first short bench closed an ideal switch at one instant, so VOUT fell with the 0.1 Ohm and 100 pF time constant of 10 ps, not in 1 ns, and the peak read 1015 mA at ff_hot on a 1 ns step. Finer steps moved the peak from 274 mA (50 ps) to 158 mA (20 ps) and 128 mA (10 ps) without settling. The short is now a conductance that rises from 0 to 10 S over 1 ns, and a breakpoint every 20 ps holds the step for the 200 ns after it. At ff_hot the peak is 113.4 mA and the time above 30 mA 51.9 ns at steps of 20, 10 and 5 ps alike, and VOUT falls from 90 % to 10 % in 0.19 ns. The time above 30 mA is the integral of (iin > 30 mA), so a short that never recovers still prints its figures.
+
+3.10 Trim hold check
+--------------------
+
+On the extracted core, one sample of ten at ss_cold and ss_hot stopped the trim bench with 'another sample'. The hold run read the search point as 0.846431 V against 0.846430 V, one step of the six digits that ngspice prints, while the check allowed 1 uV. It now allows 5 uV, still far below the 1.5 mV by which two mismatch samples differ, and a test holds both ends.
+
+5. Open points
 ==============
 
 - While VIN is below about 0.5 V during start-up, both window outputs follow VIN weakly, so OV reads high. Taking OV from the second inverter would put the hysteresis on the OV trip edge.

@@ -9,7 +9,7 @@ Maglo design review
 1. Findings
 ===========
 
-Each finding below is a failing case found in the plan before design work, with its severity, the fix taken into the first-cut circuit (or the reason for none) and the test or run that covers it. Figures come from the signoff run of 2026-12-24 on the schematic netlists at the corners tt, ss_cold, ss_hot and ff_hot.
+Each finding below is a failing case found in the plan before design work, with its severity, the fix taken into the first-cut circuit (or the reason for none) and the test or run that covers it. Figures of R1 to R10 come from the signoff run of 2026-12-24 on the schematic netlists of the first cut, and those of R11 to R16 from the runs of 2026-12-25 on the extracted core, at the corners tt, ss_cold, ss_hot and ff_hot.
 
 The following table lists the findings.
 
@@ -57,4 +57,33 @@ The following table lists the findings.
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R10 | CI time on an extracted     | risk to the       | No layout yet. The whole schematic sign-off | CI time is to be measured again once the   |
 |     | pass of single fingers.     | 30 minute aim     | took 3 min 52 s on 8 cores (28 CPU min).    | core is drawn.                             |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R11 | The 1 ns short, sampled at  | misleading figure | The short is a conductance ramped to 10 S   | short bench: 106 to 131 mA peak, 52 to 104 |
+|     | a 1 ns step, printed a 1015 |                   | over 1 ns, with a breakpoint every 20 ps    | ns above 30 mA (short_recovery in          |
+|     | mA peak at ff_hot.          |                   | for 200 ns (design notes, 3.9). The ideal   | signoff/pending).                          |
+|     |                             |                   | switch of the first bench had closed at one |                                            |
+|     |                             |                   | instant.                                    |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R12 | Circuit faults inside a     | breaks the faults | fault_replica_drain is written in           | faults check of signoff/maglo.toml:        |
+|     | drawn cell never reach a    | check             | ip/maglo.sp and fault_divider_width in      | short_circuit 56 to 114 mA and             |
+|     | row.                        |                   | ip/divider.sp, which the layout script      | untrimmed_error 4.93 % under the faults.   |
+|     |                             |                   | reads (build make layout).                  | fault_feedback_tap waits for the model.    |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R13 | A sampler without its       | breaks the logic  | Taken into the plan of the sequencer bench, | Not built yet: sequencer and               |
+|     | settle wait returns the     | fault             | whose analog model holds UV high for 100    | fault_sequencer_settle stand in            |
+|     | same bits.                  |                   | cycles after each TL change.                | signoff/pending.                           |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R14 | A swapped gate in the       | weak test         | fault_replica_contact lands the replica's   | faults check of signoff/pass.toml: caught  |
+|     | layout tests nothing        |                   | drain contact on the array's VOUT strap in  | by lvs (VOUT and RD shorted).              |
+|     | special to Maglo.           |                   | layout/pass_array.py.                       |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R15 | Analog configurations would | breaks the wire-  | benches/dut.sp includes the undrawn cells   | signoff/ea.toml, pass.toml and             |
+|     | read the other drawn cells  | load rule         | from ip/ and the drawn ones from            | divider.toml: SIGNOFF PASS on the          |
+|     | as schematics without wire  |                   | build/extracted/, made by make extract      | extracted cells.                           |
+|     | loads.                      |                   | before sign-off. signoff replaces each      |                                            |
+|     |                             |                   | listed cell with its own netlist.           |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R16 | The limit was marked as     | inconsistency     | limit_sense and limit_clamp stay            | layout/core.py draws those three cells     |
+|     | drawn, with no locked       |                   | schematics. The drawn core is the ea, the   | only.                                      |
+|     | configuration.              |                   | pass and the divider.                       |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
