@@ -27,7 +27,7 @@ The cases bench (``make cases``, ``benches/design_cases.sp``) checks the sizing 
 
 The light-load ceiling at ff_hot is the one case not met. The gate must sit 0.22 V below VIN (1.32 V) to pass 0.11 mA, while the folding source and the PMOS cascode of the output branch need about 0.2 V and 0.1 V at 105 C. The output branch then leaves saturation and the ea gain falls to 26 dB. The trimmed output still holds at 0.97 % there, so the case is kept open as a margin item rather than a failed row. The remaining levers are a smaller pass with the floor rechecked, a lower cascode level, and a sink from VOUT that tracks the pass leakage.
 
-These figures come from the first cut, whose ea, pass and divider still carried wire-load capacitors. The drawn core leaves the sizes unchanged.
+These figures come from the first cut, whose ea, pass and divider still carried wire-load capacitors. The drawn core leaves the sizes unchanged. ``make cases`` of 2026-12-25, on the schematics without those capacitors (the bench reads device operating points, which only the schematic names), gave the same figures to the digits shown.
 
 2. Drawn core
 =============
@@ -167,8 +167,110 @@ The first short bench closed an ideal switch at one instant, so VOUT fell with t
 
 On the extracted core, one sample of ten at ss_cold and ss_hot stopped the trim bench with 'another sample'. The hold run read the search point as 0.846431 V against 0.846430 V, one step of the six digits that ngspice prints, while the check allowed 1 uV. It now allows 5 uV, still far below the 1.5 mV by which two mismatch samples differ, and a test holds both ends.
 
+3.11 Window bench force
+-----------------------
+
+The window bench forced VOUT through 1 Ohm. Below its set point the regulator sources its limit current of about 22 mA into the force, so VOUT stayed 20 mV above the ramp and the falling sweep ended near 0.821 V instead of 0.80 V. Three mismatch samples whose UV trip lay below that never tripped. The force now acts through 0.1 Ohm, which leaves 2.2 mV. The trips are read from VOUT itself, so the corner figures did not move.
+
+3.12 Replica fault caught by a lost measure
+-------------------------------------------
+
+Under fault_replica_drain the input current never falls back below 30 mA after the short, so the measure of its falling edge found nothing. signoff voided the run and counted that as the catch, not the short-circuit current. The time above 30 mA is now the integral of (iin > 30 mA), which needs no edge, and the fault is caught on the current itself (56 to 114 mA).
+
+4. Characterisation runs
+========================
+
+4.1 Short from 10 mA
+--------------------
+
+The short bench prints the peak input current and the time above 30 mA after a 1 ns short from 10 mA (R8 and R11 of the design review). On the extracted core (``make test`` of 2026-12-25) the peak is 123 mA at tt and 108 to 132 mA over the four corners, and the current stays above 30 mA for 51 to 103 ns, longest at ss_hot. The static short current is 22.0 to 22.7 mA. The 50 ns aim is not met at any corner. The clamp mirror gain of 2, chosen for the stability of the limit loop, sets the recovery time, and Cc pulls the gate to the floor within the short's edge. The case stays open in signoff/pending as short_recovery.
+
+The undershoot of the load step (59 to 93 mV on the extracted core, worst at ss_hot) is about twice the plan's estimate of 45 mV. The step starts from 0.1 mA, where the loop has its least margin (57.6 to 60.4 degrees) and crosses over at 1.45 MHz at ss_hot, and the gate must travel 0.39 V there. Rerun at a 1 ns step in place of 5 ns, the ss_hot figure moved from 92.64 to 92.53 mV.
+
+4.2 Limit knee
+--------------
+
+The knee bench (``make knee``) holds 5 mA and then ramps the load to 30 mA at 0.125 mA/us, and prints the load current at which VOUT has fallen 1 % below its 5 mA value. On the extracted core (``signoff sim`` of the knee bench, 2026-12-25) the knee lies at 19.97 mA at tt, 19.99 mA at ss_cold, 19.96 mA at ss_hot and 19.70 mA at ff_hot. At 20 mA the output has sagged by 1.2, 1.1, 1.3 and 2.3 %. Regulation therefore holds to about twice the rated 10 mA before the limit takes over near 22 mA.
+
+4.3 Crossings
+-------------
+
+``make crossings`` runs the shortest bench of each block once at the crossings that the specification's ranges allow, on the extracted core, through benches/crossings.toml. The figures below come from that run of 2026-12-25 (``signoff sim``, 14 min on 8 cores). The corners are sf and fs at 1.14 V and -20 or 105 C, ff at 1.14 V and -20 C (ff_cold), ss at 1.32 V and 105 C (ss_hot_hi), ss at 1.14 V and 105 C with bcs resistors and capacitors (ss_fastRC), and ff at 1.32 V and 105 C with wcs resistors and capacitors (ff_slowRC).
+
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| figure                             | row            | sf_cold   | sf_hot    | fs_cold   | fs_hot    | ff_cold   | ss_hot_hi | ss_fastRC | ff_slowRC |
++====================================+================+===========+===========+===========+===========+===========+===========+===========+===========+
+| untrimmed error, no mismatch (%)   | within 3       | 0.62      | 0.67      | 0.61      | 0.69      | 0.63      | 0.67      | 0.65      | 0.79      |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| trim span, up and down alike (%)   | 4 or more      | 4.09      | 4.09      | 4.09      | 4.09      | 4.09      | 4.09      | 4.09      | 4.09      |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| phase margin 0.1 / 10 mA (deg)     | 45 or more     | 56.5/84   | 60.2/86   | 56.4/84   | 59.6/86   | 55.3/84   | 59.9/85   | 60.7/86   | 59.5/85   |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| undershoot (mV)                    | 150 or less    | 58.3      | 91.6      | 56.5      | 89.2      | 55.7      | 90.4      | 86.3      | 93.6      |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| PSRR at 10 kHz (dB)                | 40 or more     | 47.8      | 44.3      | 48.0      | 44.4      | 48.9      | 44.3      | 44.3      | 44.7      |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| short-circuit current (mA)         | 15 to 30       | 22.4      | 22.3      | 22.6      | 22.4      | 22.3      | 22.2      | 22.5      | 22.0      |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| 1 ns short: peak (mA)              | printed        | 137       | 113       | 132       | 108       | 139       | 108       | 105       | 119       |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| 1 ns short: above 30 mA (ns)       | aim 50         | 67        | 88        | 60        | 80        | 50        | 79        | 89        | 58        |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| limit loop margin (deg)            | 45 or more     | 74.6      | 71.8      | 75.6      | 72.3      | 73.5      | 73.7      | 68.6      | 74.5      |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| equaliser margin 0.1 / 10 mA (deg) | 45 or more     | 59.2/80   | 58.9/80   | 57.3/79   | 57.2/79   | 55.8/77   | 60.0/81   | 58.0/80   | 58.3/79   |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| start-up peak current (mA)         | 30 or less     | 10.3      | 10.4      | 10.3      | 10.4      | 10.3      | 10.4      | 10.3      | 10.4      |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| start-up error at 20 us (%)        | 1.5 or less    | 0.60      | 0.64      | 0.60      | 0.66      | 0.62      | 0.65      | 0.61      | 0.76      |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| UV trip (V)                        | 0.817 to 0.833 | 0.8252    | 0.8253    | 0.8251    | 0.8252    | 0.8252    | 0.8252    | 0.8252    | 0.8251    |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| OV trip (V)                        | 0.867 to 0.883 | 0.8748    | 0.8747    | 0.8749    | 0.8748    | 0.8749    | 0.8747    | 0.8747    | 0.8748    |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+| system error at the samples (%)    | 3 or less      | 0.66      | 0.90      | 0.65      | 0.80      | 0.68      | 0.76      | 0.77      | 1.22      |
++------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
+
+Every row holds at every crossing, and no block stopped working. The time above 30 mA after a short misses the 50 ns aim here as at the signed-off corners (section 4.1), except at ff_cold, where it is 49.6 ns. The largest dip of the system run is 88 mV at ff_slowRC, against 41 to 70 mV elsewhere.
+
+4.4 Window trips under mismatch
+-------------------------------
+
+``make window-mismatch`` runs the window bench under 30 fixed-seed mismatch samples at tt and ss_cold, on the extracted core, on 2026-12-25.
+
++---------+-----------------------------+-----------------------------+-----------------------------+
+| corner  | UV trip, mean and sigma     | OV trip, mean and sigma     | outside 8 mV                |
++=========+=============================+=============================+=============================+
+| tt      | 0.8241 V, 2.60 mV           | 0.8747 V, 2.34 mV           | sample 28, OV at 0.8663 V   |
++---------+-----------------------------+-----------------------------+-----------------------------+
+| ss_cold | 0.8242 V, 2.55 mV           | 0.8747 V, 2.29 mV           | sample 28, OV at 0.8663 V   |
++---------+-----------------------------+-----------------------------+-----------------------------+
+
+At tt sample 11 stopped at its OV edge with 'timestep too small' at VREF, so 29 samples count there. Run alone with trapezoidal integration, with a reltol of 1e-3 or with a 1 TOhm shunt on every node, that sample trips at 0.8758 and 0.8254 V with every setting. The shunt in the bench moved the stop to sample 18, so it was not kept. The stop falls where the hysteresis switch closes the comparator's regenerative loop.
+
+The stretch limit of ±8 mV is about three sigma of the trips, so one sample of thirty falls just outside it. The input pairs (8u/1u) set most of the offset. Four times their area would halve the sigma. Both points stay open in signoff/pending.
+
+4.5 Planted faults
+------------------
+
+The faults check of the signoff run of 2026-12-25 reports every planted fault caught.
+
++-----------------------+-------------------------------------------+---------------------------------------------+
+| fault                 | slip                                      | caught by                                   |
++=======================+===========================================+=============================================+
+| fault_replica_drain   | pass replica drain joined to VOUT in      | short_circuit: 56 to 114 mA                 |
+|                       | ip/maglo.sp                               |                                             |
++-----------------------+-------------------------------------------+---------------------------------------------+
+| fault_divider_width   | lower string 2.4 um wide in ip/divider.sp | untrimmed_error: 4.93 % (3 sigma, ff_hot)   |
++-----------------------+-------------------------------------------+---------------------------------------------+
+| fault_replica_contact | replica drain contact on the VOUT strap   | lvs of pass: VOUT and RD shorted            |
+|                       | in layout/pass_array.py                   |                                             |
++-----------------------+-------------------------------------------+---------------------------------------------+
+
 5. Open points
 ==============
 
 - While VIN is below about 0.5 V during start-up, both window outputs follow VIN weakly, so OV reads high. Taking OV from the second inverter would put the hysteresis on the OV trip edge.
-- Mismatch of the window comparators, the test load and the divider ratio has been run only inside the untrimmed and trim rows, not block by block.
+- After a 1 ns short from 10 mA the input current stays above 30 mA for 52 to 104 ns against the 50 ns aim (section 4.1).
+- The window trips miss the ±8 mV stretch limit in one mismatch sample of thirty, and one sample at tt stops at its OV edge (section 4.4).
+- Mismatch of the test load and of the divider ratio has been run only inside the untrimmed and trim rows, not block by block.

@@ -9,7 +9,7 @@ Maglo design review
 1. Findings
 ===========
 
-Each finding below is a failing case found in the plan before design work, with its severity, the fix taken into the first-cut circuit (or the reason for none) and the test or run that covers it. Figures of R1 to R10 come from the signoff run of 2026-12-24 on the schematic netlists of the first cut, and those of R11 to R16 from the runs of 2026-12-25 on the extracted core, at the corners tt, ss_cold, ss_hot and ff_hot.
+Each finding below is a failing case found in the plan before design work, with its severity, the fix taken into the first-cut circuit (or the reason for none) and the test or run that covers it. The figures come from make test of 2026-12-25 on the extracted ea, pass and divider with the other cells as schematics, at the corners tt, ss_cold, ss_hot and ff_hot, unless the row names another run.
 
 The following table lists the findings.
 
@@ -21,44 +21,50 @@ The following table lists the findings.
 |     |                             |                   | -4.10 % to +4.10 % about codes 3 and 4.     | corner and sample.                         |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R2  | FB on the inverting input   | breaks every row  | FB drives the non-inverting input (XM1 of   | every DC bench regulates at 0.85 V. The    |
-|     | latches the loop.           |                   | ea) and VREF the inverting one. The planted | planted fault is not built yet and stands  |
-|     |                             |                   | fault is recast as FB on the 0.825 V tap.   | in signoff/pending.                        |
+|     | latches the loop.           |                   | ea) and VREF the inverting one. The planted | planted fault fault_feedback_tap waits for |
+|     |                             |                   | fault is recast as FB on the 0.825 V tap.   | the model and stands in signoff/pending.   |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R3  | PSRR at ss_hot near 41.6 dB | risk to psrr      | The first cut keeps a fixed tail current.   | psrr row at four corners: 43.4 dB worst    |
-|     | with a fixed tail current.  |                   | The loop crosses over at 1.16 to 1.50 MHz   | (ss_hot). The crossing runs are not done   |
-|     |                             |                   | at ss_hot. A tail rising with temperature   | and stand in signoff/pending.              |
-|     |                             |                   | is the next lever if margin is needed.      |                                            |
+|     | with a fixed tail current.  |                   | The loop crosses over at 1.16 to 1.50 MHz   | (ss_hot, extracted core), 44.3 dB or more  |
+|     |                             |                   | at ss_hot. A tail rising with temperature   | at the eight crossings (design notes,      |
+|     |                             |                   | is the next lever if margin is needed.      | 4.3).                                      |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R4  | ea gain collapses at        | risk to           | Pass of 640 um at L = 0.2 um leaks 1.09 uA  | trimmed_output at ff_hot: 0.97 % (met).    |
-|     | ff_hot, 0.11 mA.            | trimmed_output    | at ff_hot. The gain requirement is not met  | cases bench prints the gain at every       |
-|     |                             | and function      | there (26 dB against 45 dB), see the design | corner.                                    |
-|     |                             |                   | notes. The error stays inside the row.      |                                            |
+| R4  | ea gain collapses at        | risk to           | Pass of 640 um at L = 0.2 um leaks 1.09 uA  | trimmed_output at ff_hot: 0.93 % (met,     |
+|     | ff_hot, 0.11 mA.            | trimmed_output    | at ff_hot. The gain requirement is not met  | extracted core). The cases bench prints    |
+|     |                             | and function      | there (26 dB against 45 dB), see the design | the gain at every corner (make cases);     |
+|     |                             |                   | notes. The error stays inside the row.      | ea_light_load_gain stands in               |
+|     |                             |                   |                                             | signoff/pending.                           |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R5  | Kit-inverter load edges dip | risk to function  | Each testload segment gate ramps over about | system bench, rows function_tt (0.69 %)    |
-|     | VOUT by 0.3 V.              |                   | 1 us. system.error_pct is taken at the      | and function (1.10 % worst, ff_hot).       |
-|     |                             |                   | sample instant, and the worst dip printed.  | Worst dip 48 mV at tt.                     |
+|     | VOUT by 0.3 V.              |                   | 1 us. system.error_pct is taken at the      | and function (1.10 % worst, ff_hot),       |
+|     |                             |                   | sample instant, and the worst dip printed.  | extracted core. Worst dip 48 mV at tt and  |
+|     |                             |                   |                                             | 76 mV at ff_hot.                           |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R6  | Equaliser loop stability    | breaks            | The equaliser amplifier is in limit_sense   | equaliser bench, row equaliser_stability:  |
-|     | never shown.                | verification      | and its series device in limit_clamp, so    | 53.3 deg worst (ff_hot, 0.1 mA).           |
-|     |                             |                   | the loop crosses the EQ port.               |                                            |
+|     | never shown.                | verification      | and its series device in limit_clamp, so    | 56.5 deg worst (ff_hot, 0.1 mA, extracted  |
+|     |                             |                   | the loop crosses the EQ port.               | core), 55.8 deg or more at the crossings.  |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R7  | Limit loop probe inside a   | breaks            | maglo_open splits FB, CLAMP and EQ at cell  | loop, limit and equaliser benches on the   |
-|     | cell that will be drawn.    | verification      | ports. The benches inject at those ports.   | schematic. The extracted core is not drawn |
-|     |                             |                   |                                             | yet (signoff/pending, layout).             |
+| R7  | Limit loop probe inside a   | breaks            | maglo_open splits FB, CLAMP and EQ at cell  | loop, limit and equaliser benches probe    |
+|     | cell that will be drawn.    | verification      | ports. The benches inject at those ports.   | the split ports on the extracted core:     |
+|     |                             |                   |                                             | 57.6, 70.0 and 56.5 deg worst.             |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R8  | A 1 ns short from 10 mA     | risk to the       | Not met in the first cut. The clamp mirror  | short bench prints peak_iin_ma and         |
-|     | conducts 55 to 60 mA.       | purpose of the    | gain is 2 to keep the limit loop stable, so | above_30ma_ns: 118 to 1015 mA peak, 52 to  |
-|     |                             | limit             | the gate recovers in 52 to 104 ns against   | 104 ns above 30 mA.                        |
-|     |                             |                   | the 50 ns aim.                              |                                            |
+| R8  | A 1 ns short from 10 mA     | risk to the       | Not met. The clamp mirror gain is 2 to keep | short bench prints peak_iin_ma and         |
+|     | conducts 55 to 60 mA.       | purpose of the    | the limit loop stable, so the gate recovers | above_30ma_ns: 108 to 132 mA peak, 51 to   |
+|     |                             | limit             | in 51 to 103 ns against the 50 ns aim.      | 103 ns above 30 mA on the extracted core   |
+|     |                             |                   |                                             | (short_recovery in signoff/pending).       |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R9  | Pass headroom at ss_hot     | risk              | The pass carries 10 mA at ss_hot, 1.14 V    | trimmed_output at ss_hot. Strap resistance |
-|     | after trim.                 |                   | with its gate at 0.414 V, above the 0.3 V   | is not stated until the layout exists.     |
-|     |                             |                   | floor. The divider senses VOUT at the load. |                                            |
+| R9  | Pass headroom at ss_hot     | risk              | The pass carries 10 mA at ss_hot, 1.14 V    | trimmed_output at ss_hot (extracted core). |
+|     | after trim.                 |                   | with its gate at 0.414 V, above the 0.3 V   | The pass straps add 0.25 Ohm, 0.34 Ohm at  |
+|     |                             |                   | floor. The divider senses VOUT at the load. | the high corner (design notes, 2.2).       |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R10 | CI time on an extracted     | risk to the       | No layout yet. The whole schematic sign-off | CI time is to be measured again once the   |
-|     | pass of single fingers.     | 30 minute aim     | took 3 min 52 s on 8 cores (28 CPU min).    | core is drawn.                             |
+| R10 | CI time on an extracted     | risk to the 30    | Magic extracts every finger of the pass,    | The pass fingers are merged after          |
+|     | pass of single fingers.     | minute aim        | 643 devices, which tripled the run time of  | extraction (design notes, 2.1). make test, |
+|     |                             |                   | every whole-circuit bench. The project      | which CI calls, took 10 min 25 s on 8      |
+|     |                             |                   | merges parallel fingers into multi-finger   | cores (72 CPU min).                        |
+|     |                             |                   | devices, and signoff checks that netlist    |                                            |
+|     |                             |                   | against the schematic.                      |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R11 | The 1 ns short, sampled at  | misleading figure | The short is a conductance ramped to 10 S   | short bench: 106 to 131 mA peak, 52 to 104 |
+| R11 | The 1 ns short, sampled at  | misleading figure | The short is a conductance ramped to 10 S   | short bench: 108 to 132 mA peak, 51 to 103 |
 |     | a 1 ns step, printed a 1015 |                   | over 1 ns, with a breakpoint every 20 ps    | ns above 30 mA (short_recovery in          |
 |     | mA peak at ff_hot.          |                   | for 200 ns (design notes, 3.9). The ideal   | signoff/pending).                          |
 |     |                             |                   | switch of the first bench had closed at one |                                            |

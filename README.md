@@ -2,7 +2,7 @@
 
 Maglo is a capacitor-less low-dropout regulator on IHP SG13G2. It turns the 1.2 V core supply (1.14 to 1.32 V) into a quiet 0.85 V rail of up to 10 mA for the clock-recovery and driver blocks of an optical-link transceiver, with only 100 pF of cap_cmim on chip at its output. A replica of one pass finger senses the load current, and above about 21 mA a clamp pulls the pass gate back toward VIN, so a short, an overload or a heavy load at start-up cannot drag down the shared core grid.
 
-The circuit is a set of SPICE subcircuits under `ip/`, one block a file, using sg13_lv devices, rppd resistors and cap_cmim.
+The circuit is a set of SPICE subcircuits under `ip/`, one block a file, using sg13_lv devices, rppd resistors and cap_cmim. The regulation core (the ea, the pass array with its replica finger, and the divider) is drawn from the kit's PCells by a KLayout script under `layout/` and signed off on its extracted netlists.
 
 ## 1. Block diagram
 
@@ -14,26 +14,27 @@ VREF ──┼──────────┤  ea   ├─GATE─┤  pass  �
 IBIAS─ bias ──────┴───────┘  │   └────────┘    │    │            │
        │              limit_clamp ◄── EQ, CLAMP ── limit_sense ◄─┤
        │                                                         │
-       │      TRIM[2:0] ──► divider ◄────────────────────────────┘
-       │                      │ FB, WLO, WHI
-       └──────────────────► window ──► UV, OV
+       │ TRIM[2:0] ──► trim_decode ──► divider ◄──────────────────┘
+       │                               │ FB, WLO, WHI
+       └───────────────────────────► window ──► UV, OV
 ```
 
 The following table lists the cells.
 
-| cell | file | function |
-|---|---|---|
-| bias | ip/bias.sp | NMOS and PMOS bias lines, cascode levels, window and test-load currents from IBIAS |
-| ea | ip/ea.sp | NMOS-input folded cascode with the 6.3 pF Miller capacitor |
-| pass | ip/pass.sp | 640 fingers of 1 um by 0.2 um, and one replica finger |
-| limit_sense | ip/limit_sense.sp | replica drain equaliser amplifier, 32.8 uA reference sink, comparator |
-| limit_clamp | ip/limit_clamp.sp | replica series device and pass gate clamp |
-| divider | ip/divider.sp | graded rppd string, eight trim taps 1.17 % apart, transmission-gate mux, window taps |
-| window | ip/window.sp | two continuous-time comparators, UV below 0.825 V and OV above 0.875 V |
-| testload | ip/testload.sp | 0.1, 5 and 10 mA sinks with gate ramps of about 1 us |
-| cout | ip/cout.sp | 100 pF cap_cmim array |
+| cell | file | function | drawn |
+|---|---|---|---|
+| bias | ip/bias.sp | NMOS and PMOS bias lines, cascode levels, window and test-load currents from IBIAS | no |
+| ea | ip/ea.sp | NMOS-input folded cascode with the 6.3 pF Miller capacitor | yes |
+| pass | ip/pass.sp | 640 fingers of 1 um by 0.2 um, and one replica finger | yes |
+| limit_sense | ip/limit_sense.sp | replica drain equaliser amplifier, 32.8 uA reference sink, comparator | no |
+| limit_clamp | ip/limit_clamp.sp | replica series device and pass gate clamp | no |
+| trim_decode | ip/trim_decode.sp | three inverters and the 3-to-8 decode driving the mux | no |
+| divider | ip/divider.sp | graded rppd string, eight trim taps 1.17 % apart, transmission-gate mux, window taps | yes |
+| window | ip/window.sp | two continuous-time comparators, UV below 0.825 V and OV above 0.875 V | no |
+| testload | ip/testload.sp | 0.1, 5 and 10 mA sinks with gate ramps of about 1 us | no |
+| cout | ip/cout.sp | 100 pF cap_cmim array | no |
 
-`ip/maglo.sp` holds `maglo_open`, in which the three loops are split at cell ports (FB, CLAMP and EQ), and `maglo`, which joins them. The junction areas and perimeters of every MOS were filled in from its w and ng by `tools/junctions.py` (`make junctions`). The rest of each netlist is hand-written.
+`ip/maglo.sp` holds `maglo_open`, in which the three loops are split at cell ports (FB, CLAMP and EQ), and `maglo`, which joins them. The junction areas and perimeters of every MOS were filled in from its w and ng by `tools/junctions.py` (`make junctions`). The rest of each netlist is hand-written. The drawn cells carry no wire-load capacitors, because their extraction supplies those loads.
 
 ## 2. Ports
 
@@ -51,46 +52,65 @@ The top-level ports are these.
 
 ## 3. Results
 
-The figures below come from the signoff run of 2026-12-24 on the schematic netlists (no layout exists yet). Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and over the mismatch samples where the row has them.
+The figures below come from `make test` of 2026-12-25 (the test command that CI calls), on the extracted ea, pass and divider with every other cell as its schematic. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and over the mismatch samples where the row has them. The rows of the three drawn cells are also signed off in their own configurations (section 4).
 
-| row | limit | worst | where |
-|---|---|---|---|
-| untrimmed error, 3 sigma of 30 samples | within 3 % | 1.24 % | ff_hot, 1.14 V |
-| trim span up | 4 % or more | 4.09 % | ss_cold |
-| trim span down | 4 % or more | 4.09 % | ss_cold |
-| output after trim, held over supply, temperature and load | 1.5 % or less | 0.97 % | ff_hot |
-| phase margin, 0.1 to 10 mA | 45 deg or more | 58.0 deg | tt, 0.1 mA |
-| undershoot, 0.1 to 10 mA in 1 us at 1.14 V | 150 mV or less | 93.4 mV | ss_hot |
-| PSRR at 10 kHz, 5 mA | 40 dB or more | 43.4 dB | ss_hot |
-| current into a shorted output | 15 to 30 mA | 21.99 to 22.66 mA | ff_hot, ss_cold |
-| current-limit loop phase margin | 45 deg or more | 69.6 deg | ff_hot |
-| equaliser loop phase margin | 45 deg or more | 53.3 deg | ff_hot, 0.1 mA |
-| start-up peak input current | 30 mA or less | 10.4 mA | ss_hot |
-| start-up error at 20 us | 1.5 % or less | 0.72 % | ff_hot |
-| quiescent current at 0.1 mA | 200 uA or less | 82.4 uA | tt |
-| whole circuit through the test-load steps | 3 % or less | 0.69 % at tt, 1.10 % at ff_hot | |
-| output noise, 10 Hz to 10 MHz (stretch, .noise) | 150 uV or less | 93.7 uV | ff_hot |
-| UV trip (stretch) | 0.817 to 0.833 V | 0.8251 to 0.8252 V | |
-| OV trip (stretch) | 0.867 to 0.883 V | 0.8747 to 0.8748 V | |
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| untrimmed error, 3 sigma of 30 samples | within 3 % | 1.44 % | ff_hot, 1.14 V | extracted core |
+| trim span up | 4 % or more | 4.09 % | ss_cold | extracted core |
+| trim span down | 4 % or more | 4.09 % | ss_cold | extracted core |
+| trim span up and down, drawn divider alone (span bench) | 4 % or more | 4.09 % | ss_hot | extracted divider |
+| output after trim, held over supply, temperature and load | 1.5 % or less | 0.93 % | ff_hot | extracted core |
+| phase margin, 0.1 to 10 mA | 45 deg or more | 57.6 deg | tt, 0.1 mA | extracted core |
+| undershoot, 0.1 to 10 mA in 1 us at 1.14 V | 150 mV or less | 92.6 mV | ss_hot | extracted core |
+| PSRR at 10 kHz, 5 mA | 40 dB or more | 43.4 dB | ss_hot | extracted core |
+| current into a shorted output | 15 to 30 mA | 21.99 to 22.66 mA | ff_hot, ss_cold | extracted core |
+| current-limit loop phase margin | 45 deg or more | 70.0 deg | ff_hot | extracted core |
+| equaliser loop phase margin | 45 deg or more | 56.5 deg | ff_hot, 0.1 mA | extracted core |
+| start-up peak input current | 30 mA or less | 10.4 mA | ss_hot | extracted core |
+| start-up error at 20 us | 1.5 % or less | 0.72 % | ff_hot | extracted core |
+| quiescent current at 0.1 mA | 200 uA or less | 82.4 uA | tt | extracted core |
+| whole circuit through the test-load steps | 3 % or less | 0.69 % at tt, 1.10 % at ff_hot | | extracted core |
+| output noise, 10 Hz to 10 MHz (stretch, .noise) | 150 uV or less | 94.4 uV | ff_hot | extracted core |
+| UV trip (stretch) | 0.817 to 0.833 V | 0.8251 to 0.8252 V | | extracted core |
+| OV trip (stretch) | 0.867 to 0.883 V | 0.8747 to 0.8748 V | | extracted core |
 
-The rows of the model, the sequencer and its flow are not built yet. They stand in `signoff/pending`, which CI prints, with every other part of the specification that is still open.
+The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 108 to 132 mA and stays above 30 mA for 51 to 103 ns, against an aim of 50 ns. Regulation holds to 19.7 mA of load or more before VOUT has fallen 1 % (`make knee`). The corner crossings, the window trips under mismatch and the planted faults are recorded in `doc/design_notes.rst`, section 4. One mismatch sample of thirty trips OV 8.7 mV low, outside the stretch window.
 
-## 4. Use
+The rows of the model, the sequencer and its flow are not built yet. They stand in `signoff/pending`, which CI prints, with every other part of the specification that is still open. `make test` takes 10 min 25 s of wall time on 8 cores (72 CPU minutes).
+
+## 4. Layout
+
+`make layout` draws the ea, the pass and the divider from SG13_dev PCells into `build/gds/` (`layout/core.py`, with one module a cell). Each device's size is read from the cell's netlist in `ip/`. The GDS files are built, never committed. `make extract` then writes their extracted netlists, and merges the pass array's 640 extracted fingers into multi-finger devices (`tools/merge_fingers.py`), which signoff checks against the schematic and simulates.
+
+![Drawn core: ea with its Miller capacitor, pass array, divider](doc/core.png)
+
+The following table gives each drawn cell (signoff runs of 2026-12-25, extracted).
+
+| cell | size | DRC | LVS | row on the extracted cell |
+|---|---|---|---|---|
+| ea | 105.3 x 66.2 um | no error | match | phase margin 57.6 deg |
+| pass | 44.1 x 38.8 um | no error | match | undershoot 92.6 mV |
+| divider | 204.5 x 31.5 um | no error | match | trim span 4.09 % up and down |
+
+The VIN and VOUT straps of the pass add 0.25 Ohm (0.34 Ohm at the high corner), computed from the kit's sheet resistances. `make rules` measures the latch-up tie distance (6.5 um at most against 20 um) and the space beside wide metal lines on each GDS. The kit's DRC deck is the gate for both.
+
+## 5. Use
 
 Every bench at the typical corner:
 
     make tt
 
-The tests (unit tests of the measurement scripts, then `signoff run` on each configuration in `signoff/`):
+The tests (unit tests of the measurement scripts, the drawn core and its extraction, the rule measurements, then `signoff run` on each configuration in `signoff/`):
 
     make test
 
-`.ci/run` installs what these use and calls `make test`.
+`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make knee` and `make cases`.
 
-## 5. Tools
+## 6. Tools
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the sign-off command of this machine. signoff runs the benches at every corner and mismatch sample, holds each figure to the specification's limit and gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`, KLayout with the kit's PCells, Python 3.11 with pytest, numpy and the klayout module, and `signoff`, the sign-off command of this machine. signoff runs the benches at every corner and mismatch sample, checks DRC, LVS and extraction of the drawn cells, holds each figure to the specification's limit and gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-## 6. Documents
+## 7. Documents
 
-`doc/design_review.rst` keeps the faults found in the plan and what covers each. `doc/design_notes.rst` keeps the design failures met and their fixes, with the design cases of the first cut.
+`doc/design_review.rst` keeps the faults found in the plan and what covers each. `doc/design_notes.rst` keeps the drawn core, the design failures met and their fixes, and the characterisation runs outside CI.
