@@ -85,6 +85,8 @@ The rows of the model, the sequencer and its flow are not built yet. They stand 
 
 ![Drawn core: ea with its Miller capacitor, pass array, divider](doc/core.png)
 
+The picture is made by `make plot` (`layout/plot.py`) from the GDS files.
+
 The following table gives each drawn cell (signoff runs of 2026-12-25, extracted).
 
 | cell | size | DRC | LVS | row on the extracted cell |
