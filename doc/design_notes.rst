@@ -58,7 +58,7 @@ These figures come from the first cut, whose ea, pass and divider still carried 
 
 After extraction FOLDP carries 28.3 fF and FOLDN 28.95 fF. The dummies of the ea pair and of the pass have every terminal on one supply, so LVS drops them. The dummy resistors of the divider have both ends on VSS.
 
-Magic extracts each finger of a multi-finger PCell as its own device, so the pass came out as 643 devices and each whole-circuit run took about three times as long as on the schematic (step bench at tt: 120 s against 40 s). ``tools/merge_fingers.py`` (``make extract``) merges parallel fingers of one model, length and finger width into one device with ng fingers, keeping each junction's area and perimeter on its own net. signoff simulates that netlist (``extracted`` in the configurations), after checking that it matches the schematic and keeps Magic's capacitance. The step bench at tt gives 69.2 mV of undershoot on the merged netlist and 70.0 mV on Magic's finger-by-finger netlist, with the same DC operating point to five digits.
+Magic extracts each finger of a multi-finger PCell as its own device, so the pass came out as 643 devices and each whole-circuit run took about three times as long as on the schematic (step bench at tt: 120 s against 40 s). ``tools/merge_fingers.py`` (``make extract``) merges parallel fingers of one model, length and finger width into one device with ng fingers, keeping each junction's area and perimeter on its own net. signoff simulates that netlist in signoff/maglo.toml (``extracted``), after checking that it matches the schematic and keeps Magic's capacitance. signoff/pass.toml signs the pass off on Magic's own netlist, because the merge needs that extraction first. The step bench at tt gives 69.2 mV of undershoot on the merged netlist and 70.0 mV on Magic's finger-by-finger netlist, with the same DC operating point to five digits.
 
 2.2 Pass straps
 ---------------
