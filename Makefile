@@ -54,8 +54,11 @@ signoff:
 layout:
 	$(KLAYOUT) -r layout/core.py
 
+# signoff/pass.toml signs off on the merged netlist, which does not exist yet
+# when Magic's is made: its extraction runs with the merged path set empty.
 extract: layout
-	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	@for cell in ea divider; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract -D merged= signoff/pass.toml pass
 	$(PYTHON) tools/merge_fingers.py build/extracted/pass.spice build/extracted/pass_merged.spice
 
 # LU.b and wide-line spacing of each drawn cell, measured and printed

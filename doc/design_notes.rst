@@ -58,7 +58,7 @@ These figures come from the first cut, whose ea, pass and divider still carried 
 
 After extraction FOLDP carries 28.3 fF and FOLDN 28.95 fF. The dummies of the ea pair and of the pass have every terminal on one supply, so LVS drops them. The dummy resistors of the divider have both ends on VSS.
 
-Magic extracts each finger of a multi-finger PCell as its own device, so the pass came out as 643 devices and each whole-circuit run took about three times as long as on the schematic (step bench at tt: 120 s against 40 s). ``tools/merge_fingers.py`` (``make extract``) merges parallel fingers of one model, length and finger width into one device with ng fingers, keeping each junction's area and perimeter on its own net. signoff simulates that netlist in signoff/maglo.toml (``extracted``), after checking that it matches the schematic and keeps Magic's capacitance. signoff/pass.toml signs the pass off on Magic's own netlist, because the merge needs that extraction first. The step bench at tt gives 69.2 mV of undershoot on the merged netlist and 70.0 mV on Magic's finger-by-finger netlist, with the same DC operating point to five digits.
+Magic extracts each finger of a multi-finger PCell as its own device, so the pass came out as 643 devices and each whole-circuit run took about three times as long as on the schematic (step bench at tt: 120 s against 40 s). ``tools/merge_fingers.py`` (``make extract``) merges parallel fingers of one model, length and finger width into one device with ng fingers, keeping each junction's area and perimeter on its own net. signoff simulates that netlist in signoff/maglo.toml (``extracted``), after checking that it matches the schematic and keeps Magic's capacitance. signoff/pass.toml signs the pass off on the same merged netlist. Its extraction runs with that path set empty (``-D merged=``), because the merge needs Magic's netlist first (failure 3.13). The step bench at tt gives 69.2 mV of undershoot on the merged netlist and 70.0 mV on Magic's finger-by-finger netlist, with the same DC operating point to five digits.
 
 2.2 Pass straps
 ---------------
@@ -176,6 +176,11 @@ The window bench forced VOUT through 1 Ohm. Below its set point the regulator so
 -------------------------------------------
 
 Under fault_replica_drain the input current never falls back below 30 mA after the short, so the measure of its falling edge found nothing. signoff voided the run and counted that as the catch, not the short-circuit current. The time above 30 mA is now the integral of (iin > 30 mA), which needs no edge, and the fault is caught on the current itself (56 to 114 mA).
+
+3.13 Pass step bench stalled at ss_hot on Magic's netlist
+---------------------------------------------------------
+
+signoff/pass.toml first simulated Magic's own extraction of the pass, 643 single-finger devices. Its step bench took about 1 min at tt, ss_cold and ff_hot, but at ss_hot (105 C) it kept CI waiting for more than 14 min. Hand runs of the ss_hot deck over 200 ns with rusage: on Magic's netlist the dynamic gmin stepping of the DC operating point alone took over 2 min, and the transient had not finished after 2.5 min; on the merged netlist the whole run took 2.9 s, with 208 timepoints and none rejected. The same 200 ns at tt on Magic's netlist took 10 s. Why ngspice steps gmin so slowly with 643 devices at ss_hot was not traced further. signoff/pass.toml now simulates the merged netlist (``[vars] merged``, ``extracted``), and ``make extract`` runs the pass extraction with that path set empty (``-D merged=``), because the merge needs Magic's netlist first. The step bench (signoff sim, 2026-12-25, extracted, merged) gives 92.6 mV of undershoot at ss_hot and 69.2 mV at tt.
 
 4. Characterisation runs
 ========================

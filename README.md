@@ -81,7 +81,7 @@ The rows of the model, the sequencer and its flow are not built yet. They stand 
 
 ## 4. Layout
 
-`make layout` draws the ea, the pass and the divider from SG13_dev PCells into `build/gds/` (`layout/core.py`, with one module a cell). Each device's size is read from the cell's netlist in `ip/`. The GDS files are built, never committed. `make extract` then writes their extracted netlists, and merges the pass array's 640 extracted fingers into multi-finger devices (`tools/merge_fingers.py`), which signoff checks against the schematic and simulates in the whole-circuit configuration. The pass configuration simulates Magic's finger-by-finger netlist.
+`make layout` draws the ea, the pass and the divider from SG13_dev PCells into `build/gds/` (`layout/core.py`, with one module a cell). Each device's size is read from the cell's netlist in `ip/`. The GDS files are built, never committed. `make extract` then writes their extracted netlists, and merges the pass array's 640 extracted fingers into multi-finger devices (`tools/merge_fingers.py`), which signoff checks against the schematic and simulates in the whole-circuit configuration. The pass configuration simulates the same merged netlist; Magic's finger-by-finger one stalls its step bench at ss_hot (`doc/design_notes.rst`, failure 3.13).
 
 ![Drawn core: ea with its Miller capacitor, pass array, divider](doc/core.png)
 
