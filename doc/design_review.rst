@@ -58,9 +58,9 @@ The following table lists the findings.
 |     |                             |                   | floor. The divider senses VOUT at the load. | the high corner (design notes, 2.2).       |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R10 | CI time on an extracted     | risk to the 30    | Magic extracts every finger of the pass,    | The pass fingers are merged after          |
-|     | pass of single fingers.     | minute aim        | 643 devices, which tripled the run time of  | extraction (design notes, 2.1). make test, |
-|     |                             |                   | every whole-circuit bench. The project      | which CI calls, took 10 min 25 s on 8      |
-|     |                             |                   | merges parallel fingers into multi-finger   | cores (72 CPU min).                        |
+|     | pass of single fingers.     | minute aim        | 643 devices, which tripled the run time of  | extraction (design notes, 2.1). .ci/run,   |
+|     |                             |                   | every whole-circuit bench. The project      | which calls make test, took 9 min 49 s on  |
+|     |                             |                   | merges parallel fingers into multi-finger   | 8 cores (67 CPU min, 2026-12-25).          |
 |     |                             |                   | devices, and signoff checks that netlist    |                                            |
 |     |                             |                   | against the schematic.                      |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+

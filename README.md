@@ -77,7 +77,7 @@ The figures below come from `make test` of 2026-12-25 (the test command that CI 
 
 The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 108 to 132 mA and stays above 30 mA for 51 to 103 ns, against an aim of 50 ns. Regulation holds to 19.7 mA of load or more before VOUT has fallen 1 % (`make knee`). The corner crossings, the window trips under mismatch and the planted faults are recorded in `doc/design_notes.rst`, section 4. One mismatch sample of thirty trips OV 8.7 mV low, outside the stretch window.
 
-The rows of the model, the sequencer and its flow are not built yet. They stand in `signoff/pending`, which CI prints, with every other part of the specification that is still open. `make test` takes 10 min 25 s of wall time on 8 cores (72 CPU minutes).
+The rows of the model, the sequencer and its flow are not built yet. They stand in `signoff/pending`, which CI prints, with every other part of the specification that is still open. `.ci/run`, which calls `make test`, took 9 min 49 s of wall time on a clean clone on 8 cores (67 CPU minutes, 2026-12-25).
 
 ## 4. Layout
 
