@@ -5,11 +5,12 @@
 """Rewrites an extracted netlist with its parallel MOS fingers merged.
 
 Magic extracts every finger of a multi-finger PCell as its own device, which
-makes the 640-finger pass array six times slower to simulate than its
-schematic. Fingers of one model, length and finger width whose gate, bulk
-and pair of diffusion nets agree become one device with ng fingers, whatever
-their drain and source orientation, and each junction keeps the summed area
-and perimeter of its own net. Every other line is copied unchanged.
+made each whole-circuit run on the 640-finger pass array about three times
+as slow as on its schematic. Fingers of one model, length and finger width
+whose gate, bulk and pair of diffusion nets agree become one device with ng
+fingers, whatever their drain and source orientation, and each junction
+keeps the summed area and perimeter of its own net. Every other line is
+copied unchanged.
 """
 
 import re
@@ -48,7 +49,7 @@ def parse(line):
 
 def merge(lines):
     """The netlist's lines with each group of parallel fingers as one device."""
-    groups, order, output = {}, [], []
+    groups, output = {}, []
     for line in lines:
         device = parse(line)
         if device is None:
@@ -61,7 +62,6 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "w": 0.0, "ng": 0,
                            "area": {}, "perimeter": {}}
-            order.append(key)
             output.append(key)
         group = groups[key]
         group["w"] += parameters["w"]
@@ -69,7 +69,7 @@ def merge(lines):
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
             group["area"][net] = group["area"].get(net, 0.0) + parameters[area]
             group["perimeter"][net] = group["perimeter"].get(net, 0.0) + parameters[perimeter]
-    if not order:
+    if not groups:
         raise MergeError("the netlist holds no sg13_lv MOS device")
     return [format_device(key, groups[key]) if isinstance(key, tuple) else key for key in output]
 
