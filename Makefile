@@ -2,17 +2,17 @@
 # Makefile                  Maglo benches, tests and sign-off
 # =============================================================================
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := untrimmed trim loop equaliser step psrr short limit startup iq noise window system
+BENCHES  := untrimmed trim loop equaliser step psrr short limit startup iq noise window system model logic
 DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tt cases knee crossings window-mismatch test unit signoff layout extract rules plot junctions clean
+.PHONY: all tt cases knee crossings window-mismatch trim-yield curves flow test unit signoff layout extract rules plot junctions clean
 
 all: test
 
 # every bench at the typical corner
-tt:
+tt: build/rtl/maglo_seq.vvp
 	signoff sim signoff/maglo.toml $(BENCHES) --corner tt
 
 # design cases of the first cut, every corner
@@ -26,7 +26,7 @@ knee: extract
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_cold_low ss_hot_high ss_fast_passives ff_slow_passives
-crossings: extract
+crossings: extract build/rtl/maglo_seq.vvp
 	@for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml untrimmed span step psrr short limit startup window system --corner $$corner; \
 		signoff sim benches/crossings.toml loop equaliser --corner $$corner --at iload=1e-4,1e-2; \
@@ -37,8 +37,32 @@ window-mismatch: extract
 	signoff sim signoff/maglo.toml window --corner tt --samples 30
 	signoff sim signoff/maglo.toml window --corner ss_cold --samples 30
 
+# trim yield of the model from 30 fixed-seed mismatch samples at tt, outside CI
+trim-yield: extract
+	signoff sim signoff/maglo.toml model --corner tt --samples 30 --out build/trim_yield
+	$(PYTHON) model/trim_yield.py build/trim_yield/spec/model
+
+# typical curves of the datasheet, from the benches' own data at tt
+curves: extract
+	signoff sim signoff/maglo.toml step --corner tt
+	signoff sim signoff/maglo.toml psrr --corner tt
+	signoff sim signoff/maglo.toml loop --corner tt --at iload=1e-4,1e-2
+	signoff sim signoff/maglo.toml startup --corner tt
+	signoff sim signoff/maglo.toml trim --corner tt --samples 0
+	signoff sim signoff/maglo.toml knee --corner tt
+	$(PYTHON) tools/curves.py doc/curves
+
+# sequencer through the stock flow, slow and fast corners
+flow:
+	sh flow/run.sh
+
+# compiled sequencer that the system bench runs through d_cosim
+build/rtl/maglo_seq.vvp: rtl/maglo_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/maglo_seq.sv
+
 # unit tests, then the whole sign-off of every configuration
-test: unit extract rules signoff
+test: unit extract rules build/rtl/maglo_seq.vvp signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

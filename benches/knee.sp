@@ -26,5 +26,11 @@ let knee_ma = (5m + (knee_s - 10u) * 25m / 200u) * 1000
 let sag_20ma_pct = (1 - vout_20ma / vout_5ma) * 100
 echo "knee_ma = $&knee_ma"
 echo "sag_20ma_pct = $&sag_20ma_pct"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+let load_ma = (5m + (time - 10u) * 25m / 200u) * 1000
+wrdata knee.dat load_ma v(vout)
 .endc
 .end

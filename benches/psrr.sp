@@ -19,5 +19,10 @@ let rejection = -db(v(vout))
 meas ac psrr_db find rejection at=10k
 meas ac psrr_1mhz_db find rejection at=1meg
 meas ac psrr_worst_db min rejection
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat rejection
 .endc
 .end

@@ -28,4 +28,9 @@ meas ac dc_gain_db find gain_db at=100
 meas ac phase_at_crossover find phase_deg at=crossover_hz
 let pm_deg = phase_at_crossover + 180
 echo "pm_deg = $&pm_deg"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat gain_db phase_deg
 .endc

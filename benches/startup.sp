@@ -38,5 +38,10 @@ let peak_iin_ma = peak_iin * 1000
 let error_20us_pct = abs(vout_20us / 0.85 - 1) * 100
 echo "peak_iin_ma = $&peak_iin_ma"
 echo "error_20us_pct = $&error_20us_pct"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vin) v(vout) iin
 .endc
 .end

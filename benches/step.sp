@@ -26,5 +26,10 @@ let undershoot_mv = (vout_light - vout_low) * 1000
 let overshoot_mv = (vout_high - vout_heavy) * 1000
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat v(vout)
 .endc
 .end

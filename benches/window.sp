@@ -19,6 +19,10 @@ RFORCE FORCE   VOUT    0.1
 
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
 
+* The comparators regenerate at the hysteresis edges, where gear integration
+* stopped one mismatch sample in thirty with 'timestep too small' at VREF.
+.option method=trap
+
 .tran 20n 210u
 .meas tran trip_high_v find v(vout) when v(ov)={vdd / 2} rise=1
 .meas tran trip_low_v find v(vout) when v(uv)={vdd / 2} rise=1 td=110u

@@ -182,6 +182,11 @@ Under fault_replica_drain the input current never falls back below 30 mA after t
 
 signoff/pass.toml first simulated Magic's own extraction of the pass, 643 single-finger devices. Its step bench took about 1 min at tt, ss_cold and ff_hot, but at ss_hot (105 C) it kept CI waiting for more than 14 min. Hand runs of the ss_hot deck over 200 ns with rusage: on Magic's netlist the dynamic gmin stepping of the DC operating point alone took over 2 min, and the transient had not finished after 2.5 min; on the merged netlist the whole run took 2.9 s, with 208 timepoints and none rejected. The same 200 ns at tt on Magic's netlist took 10 s. Why ngspice steps gmin so slowly with 643 devices at ss_hot was not traced further. signoff/pass.toml now simulates the merged netlist (``[vars] merged``, ``extracted``), and ``make extract`` runs the pass extraction with that path set empty (``-D merged=``), because the merge needs Magic's netlist first. The step bench (signoff sim, 2026-12-25, extracted, merged) gives 92.6 mV of undershoot at ss_hot and 69.2 mV at tt.
 
+3.14 Window trip spread and edge stop
+-------------------------------------
+
+Under 30 mismatch samples the OV trip of one sample lay at 0.8663 V at tt and ss_cold, 8.7 mV low, with a sigma of 2.3 to 2.6 mV for both trips. The input pairs (8u/1u, 8 um2 of gate) set most of the offset. One further sample at tt stopped at its OV edge with 'timestep too small' at VREF, where the hysteresis switch closes the comparator's regenerative loop under gear integration. Each pair is now 16u/2u in two fingers, four times the area at the same W/L, so the tail keeps its headroom (0.35 V or more at ss_cold) and the trip sigma halves to about 1.4 mV. The window bench alone integrates with the trapezoidal method. On the wider pair, gear integration stopped one or two samples of thirty at tt and ss_cold, at different samples with each change of step size, and the trapezoidal method stopped none (section 4.4).
+
 4. Characterisation runs
 ========================
 

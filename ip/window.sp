@@ -11,9 +11,10 @@
 XMT    TAIL  NBIAS VSS  VSS  sg13_lv_nmos w=2u   l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input pair
-*   wide and in weak inversion, so the tail keeps 0.38 V at ss_cold
-XM1    MIR   INM   TAIL VSS  sg13_lv_nmos w=8u   l=1u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM2    X     INP   TAIL VSS  sg13_lv_nmos w=8u   l=1u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+*   wide and in weak inversion, so the tail keeps 0.35 V or more at ss_cold,
+*   and 32 um2 of gate each hold the trip sigma near 1.4 mV
+XM1    MIR   INM   TAIL VSS  sg13_lv_nmos w=16u  l=2u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XM2    X     INP   TAIL VSS  sg13_lv_nmos w=16u  l=2u    ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * mirror load
 XM3    MIR   MIR   VIN  VIN  sg13_lv_pmos w=2u   l=2u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

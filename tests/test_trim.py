@@ -90,7 +90,7 @@ def test_nearest_code_in_both_orders():
 
 @pytest.mark.parametrize("name", ["search_nan.log", "search_missing.log", "search_garbled.log"])
 def test_bad_search_log_fails(name):
-    with pytest.raises(trim.TrimError):
+    with pytest.raises(trim.RunError):
         search(name)
 
 

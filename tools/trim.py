@@ -10,12 +10,11 @@ temperature and load. Both runs use the same header, so the same mismatch
 sample, and the hold run measures the search point again to prove it.
 """
 
-import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+from spice_run import RunError, parse_values, simulate
 
 TARGET = 0.85
 CODES = range(8)
@@ -34,25 +33,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # -----------------------------------------------------------------------------
 
 
-class TrimError(Exception):
-    """A run whose output cannot be trusted."""
-
-
-def parse_values(text, names):
-    """The last value printed as 'name = number' for each name. Missing or non-finite fails."""
-    found = {}
-    for name in names:
-        matches = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-        if not matches:
-            raise TrimError(f"no value printed for {name}")
-        try:
-            value = float(matches[-1])
-        except ValueError:
-            raise TrimError(f"{name} is not a number: {matches[-1]!r}") from None
-        if not math.isfinite(value):
-            raise TrimError(f"{name} is not finite: {value}")
-        found[name] = value
-    return found
+class TrimError(RunError):
+    """A trim search whose readings cannot be used."""
 
 
 def choose_code(volts, target=TARGET):
@@ -147,19 +129,6 @@ def hold_deck(header, netlist, code):
     return circuit(header, netlist) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode:
-        raise TrimError(f"ngspice exited with {done.returncode} in {name}")
-    if bad := re.findall(r"(?mi)^.*(error|timestep too small|aborted).*$", log):
-        raise TrimError(f"ngspice reported '{bad[0]}' in {name}")
-    return log
-
-
 def main():
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -180,7 +149,7 @@ def main():
         if not same_sample(volts[code], held.pop("search_again")):
             raise TrimError("the hold run did not reproduce the search point, so it is another sample")
         error, where = worst_error(held)
-    except TrimError as error:
+    except RunError as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1
 

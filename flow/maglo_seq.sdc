@@ -1,0 +1,33 @@
+# =============================================================================
+# maglo_seq.sdc             Maglo sequencer timing constraints
+# =============================================================================
+current_design maglo_seq
+
+# Clock
+create_clock -name CLK -period 100.0 [get_ports CLK]
+set_clock_uncertainty -setup 0.2  [get_clocks CLK]
+set_clock_uncertainty -hold  0.05 [get_clocks CLK]
+
+# Derate
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# Drive and load
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# Port budgets
+# START and RST_N come from off chip, UV and OV from the window comparators,
+# and the outputs go to the test load and off chip. Each port is given a
+# fifth of the period outside the block, counted from the mean clock arrival
+# at the registers once the tree is built.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival CLK]
+
+set inputs  [get_ports {RST_N START UV OV}]
+set outputs [get_ports {TL[0] TL[1] SDO DONE}]
+
+set_input_delay  {*}$outside -max 20.0 $inputs
+set_input_delay  {*}$outside -min 0.0  $inputs
+set_output_delay {*}$outside -max 20.0 $outputs
+set_output_delay {*}$outside -min 0.0  $outputs

@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+# =============================================================================
+# bench.py                  model block runs against the transistors
+# =============================================================================
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import regulator  # noqa: E402
+from regulator import ModelError  # noqa: E402
+from spice_run import RunError, parse_values, simulate  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+VREF = 0.7
+CODE = 4
+LOAD_RESISTANCE = 170.0
+LOADS = (1e-4, regulator.NOMINAL_LOAD, 1e-2)
+NOISE_SWEEP = "dec 20 10 10meg"
+
+# ea sweeps of FB - VREF
+COARSE_SPAN_V = 0.03
+COARSE_STEP_V = 50e-6
+FINE_STEP_V = 1e-6
+FINE_GATE_SPAN_V = 0.1
+
+# The noise run's operating point comes from the coarse sweep, so its gate
+# lands near Vg0 but not on it.
+NOISE_GATE_TOLERANCE_V = 0.05
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+
+def read_table(path, columns):
+    """A wrdata file with a single scale as an array of the given width."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"{Path(path).name} was not written: {error.strerror}") from None
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    for number, row in enumerate(rows, 1):
+        if len(row) != columns:
+            raise ModelError(f"row {number} of {Path(path).name} holds {len(row)} values, not {columns}")
+    return regulator.finite_columns(rows, columns, Path(path).name)
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+
+def preamble(title, header, netlist):
+    return f"""{title}
+.include "{header}"
+.include "{netlist}"
+"""
+
+
+def bias_lines():
+    return """VIN    VIN     0       {vdd}
+IBIAS  VIN     IBIAS   10u
+RBIAS  VIN     IBIAS   10meg
+"""
+
+
+def pass_deck(header, netlist, supply):
+    # The gate is driven through 1 kOhm, so the clamp can still pull it when
+    # the current passes the limit, and v(gate) is what the ea must deliver.
+    return preamble("model pass run, gate swept at VOUT 0.85 V", header, netlist) + bias_lines() + f"""
+* window and test load currents returned to ground
+XBIAS  IBIAS   PB      PC      NC      0       0       VIN     0       bias
+
+* pass with the replica path as in the top level
+VGS    GS      0       0.5
+RG     GS      GATE    1k
+VOS    VOS     0       0.85
+RVOS   VOS     VOUT    0.01
+XPASS  GATE    VIN     VOUT    RD                                      pass
+XSENSE RD VOUT SNS EQ CLAMP IBIAS PB PC VIN 0                          limit_sense
+XCLAMP RD EQ SNS CLAMP GATE VIN 0                                      limit_clamp
+
+.control
+set wr_singlescale
+dc VGS 0 {supply:g} 1m
+wrdata pass_sweep.txt v(gate) i(VOS)
+.endc
+.end
+"""
+
+
+def ea_circuit(title, header, netlist):
+    # FB is fed through 10 Ohm, so its source adds no noise. The divider's
+    # noise comes from the divider run and VREF keeps its 2 kOhm.
+    return preamble(title, header, netlist) + bias_lines() + """
+* window and test load currents returned to ground
+XBIAS  IBIAS   PB      PC      NC      0       0       VIN     0       bias
+
+* inputs at the 0.7 V common mode of the loop
+VREFS  VREFS   0       0.7
+RREF   VREFS   VREF    2k
+VFBS   FBS     0       0.7     ac 1
+RFB    FBS     FB      10
+
+* Cc returned to a held VOUT, gate unloaded
+VOS    VOS     0       0.85
+RVOS   VOS     VOUT    1
+XEA    FB      VREF    GATE    VOUT    IBIAS   PB      PC      NC      VIN     0       ea
+"""
+
+
+def ea_coarse_deck(header, netlist):
+    low, high = VREF - COARSE_SPAN_V, VREF + COARSE_SPAN_V
+    return ea_circuit("model ea run, coarse input sweep", header, netlist) + f"""
+.control
+set wr_singlescale
+dc VFBS {low:.6f} {high:.6f} {COARSE_STEP_V:.6g}
+wrdata ea_coarse.txt v(fb)-v(vref) v(gate)
+.endc
+.end
+"""
+
+
+def ea_fine_deck(header, netlist, low, high, bias):
+    return ea_circuit("model ea run, fine sweep, noise and gain", header, netlist) + f"""
+.control
+set wr_singlescale
+dc VFBS {low:.7f} {high:.7f} {FINE_STEP_V:.6g}
+wrdata ea_fine.txt v(fb)-v(vref) v(gate)
+
+alter VFBS dc = {bias:.7f}
+op
+echo "noise_gate = $&v(gate)"
+noise v(gate) VFBS {NOISE_SWEEP}
+setplot previous
+wrdata ea_noise.txt inoise_spectrum
+
+ac dec 20 1k 1g
+let gain = mag(v(gate) / (v(fb) - v(vref)))
+wrdata ea_gain.txt gain
+.endc
+.end
+"""
+
+
+def trim_sources(code, supply="{vdd}"):
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    return "".join(f"VT{bit}    TRIMS{bit}  0       {supply if level else 0}\nRT{bit}    TRIMS{bit}  TRIM{bit}   1k\n"
+                   for bit, level in enumerate(bits))
+
+
+def divider_deck(header, netlist, supply):
+    def select(code):
+        return [f"alter VT{bit} dc = {supply if (code >> bit) & 1 else 0:g}" for bit in range(3)]
+
+    lines = []
+    for code in regulator.CODES:
+        lines += select(code) + ["op", "let beta = v(fb) / v(vout)", f"echo \"beta_{code} = $&beta\""]
+    lines += select(CODE) + ["op", "let string_ohm = -v(vout) / i(VOS)", "echo \"string_ohm = $&string_ohm\""]
+    return preamble("model divider run, every code at VOUT 0.85 V", header, netlist) + """VIN    VIN     0       {vdd}
+
+* trim code through 1 kOhm, set by the control block
+""" + trim_sources(0) + """XDEC   TRIM0 TRIM1 TRIM2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 VIN 0      trim_decode
+
+* string held at 0.85 V, FB and the window taps unloaded
+VOS    VOS     0       0.85    ac 1
+RVOS   VOS     VOUT    1
+XDIV   VOUT FB WLO WHI SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 VIN 0      divider
+
+.control
+set wr_singlescale
+""" + "\n".join(lines) + f"""
+
+noise v(fb) VOS {NOISE_SWEEP}
+setplot previous
+wrdata divider_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def loop_deck(header, netlist):
+    top = ROOT / "ip/maglo.sp"
+    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return preamble("model closed loop at 5 mA, reset code", header, netlist) + f""".include "{kit}"
+.include "{top}"
+
+VIN    VIN     0       {{vdd}}   ac 1
+VREFS  VREFS   0       0.7
+RREF   VREFS   VREF    2k
+IBIAS  VIN     IBIAS   10u
+RBIAS  VIN     IBIAS   10meg
+{trim_sources(CODE)}RTL0   TL0     0       1k
+RTL1   TL1     0       1k
+XLUV   UVN     UV      VIN     0       sg13g2_inv_1
+XLOV   OVN     OV      VIN     0       sg13g2_inv_1
+RLOAD  VOUT    0       {LOAD_RESISTANCE:g}
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+
+.control
+op
+echo "loop_vout = $&v(vout)"
+noise v(vout) VIN {NOISE_SWEEP}
+let loop_noise = onoise_total
+echo "loop_noise = $&loop_noise"
+.endc
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# Block parameters
+# -----------------------------------------------------------------------------
+
+
+def input_for(sweep, gate):
+    """FB - VREF at the first point where the gate of a sweep passes the given level."""
+    differential, gates = sweep[:, 0], sweep[:, 1]
+    above = np.nonzero(gates >= gate)[0]
+    if above.size == 0 or above[0] == 0:
+        raise ModelError(f"the ea sweep never takes the gate through {gate:.4f} V "
+                         f"(it spans {gates.min():.4f} to {gates.max():.4f} V)")
+    k = above[0]
+    return float(np.interp(gate, gates[k - 1:k + 1], differential[k - 1:k + 1]))
+
+
+def pass_run(folder, header, netlist, supply):
+    simulate(folder, "pass", pass_deck(header, netlist, supply))
+    sweep = read_table(folder / "pass_sweep.txt", 3)
+    return regulator.pass_device(sweep[:, 1], sweep[:, 2])
+
+
+def ea_run(folder, header, netlist, gate0):
+    """(amplifier, noise spectrum as frequency and V/rtHz at FB, unity-gain frequency)."""
+    simulate(folder, "ea_coarse", ea_coarse_deck(header, netlist))
+    coarse = read_table(folder / "ea_coarse.txt", 3)[:, 1:]
+    # The window is cut short where the ea runs into its own rails, as it can
+    # near the light-load ceiling at ff_hot.
+    bottom = max(gate0 - FINE_GATE_SPAN_V, coarse[:, 1].min() + 1e-3)
+    top = min(gate0 + FINE_GATE_SPAN_V, coarse[:, 1].max() - 1e-3)
+    low, high, bias = (input_for(coarse, gate) for gate in (bottom, top, gate0))
+
+    log = simulate(folder, "ea_fine", ea_fine_deck(header, netlist, VREF + low, VREF + high, VREF + bias))
+    fine = read_table(folder / "ea_fine.txt", 3)[:, 1:]
+    ea = regulator.amplifier(fine[:, 0], fine[:, 1], gate0)
+    noise_gate = parse_values(log, ["noise_gate"])["noise_gate"]
+    if abs(noise_gate - gate0) > NOISE_GATE_TOLERANCE_V:
+        raise ModelError(f"the ea noise run sits with its gate at {noise_gate:.4f} V, not near Vg0 = {gate0:.4f} V")
+    spectrum = read_table(folder / "ea_noise.txt", 2)
+    gain = read_table(folder / "ea_gain.txt", 2)
+    return ea, spectrum, regulator.unity_frequency(gain[:, 0], gain[:, 1])
+
+
+def divider_run(folder, header, netlist, supply):
+    log = simulate(folder, "divider", divider_deck(header, netlist, supply))
+    names = [f"beta_{code}" for code in regulator.CODES]
+    values = parse_values(log, names + ["string_ohm"])
+    string = regulator.divider({code: values[f"beta_{code}"] for code in regulator.CODES}, values["string_ohm"])
+    return string, read_table(folder / "divider_noise.txt", 2)
+
+
+def dc_error_mv(model, transistors):
+    """(magnitude, signed difference) of the model's output from the transistors', in mV."""
+    signed = (model - transistors) * 1e3
+    return abs(signed), signed
+
+
+def same_frequencies(first, second):
+    if first.shape != second.shape or not np.allclose(first[:, 0], second[:, 0], rtol=1e-9):
+        raise ModelError("the ea and divider noise runs were swept over different frequencies")
+
+
+# -----------------------------------------------------------------------------
+# Main
+# -----------------------------------------------------------------------------
+
+
+def main():
+    try:
+        header, netlist, folder, supply = (os.environ[name] for name in
+                                           ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
+        supply = float(supply)
+    except KeyError as missing:
+        print(f"bench.py needs {missing} from signoff", file=sys.stderr)
+        return 2
+    except ValueError:
+        print(f"bench.py: SIGNOFF_VDD is {supply!r}, not a number", file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    try:
+        device = pass_run(folder, header, netlist, supply)
+        gates = {load: device.gate_for(load) for load in LOADS}
+
+        # Vg0 is the gate that passes 5 mA, because the offset of an ea of
+        # finite gain depends on the gate level at which it is read. The gain
+        # term then carries only the loop's departure from that load.
+        ea, ea_noise, ea_unity = ea_run(folder, header, netlist, gates[regulator.NOMINAL_LOAD])
+        string, divider_noise = divider_run(folder, header, netlist, supply)
+
+        log = simulate(folder, "loop", loop_deck(header, netlist))
+        loop = parse_values(log, ["loop_vout", "loop_noise"])
+
+        vout, gate = regulator.regulated_output(VREF, ea, string, device, CODE, LOAD_RESISTANCE)
+        same_frequencies(ea_noise, divider_noise)
+
+        # loop unity gain, beta gm1 / (2 pi Cc)
+        beta = string.beta[CODE]
+        bandwidth = beta * ea_unity
+        noise = regulator.output_noise(ea_noise[:, 0], ea_noise[:, 1], divider_noise[:, 1], beta, bandwidth)
+    except (ModelError, RunError) as error:
+        print(f"bench.py: {error}", file=sys.stderr)
+        return 1
+
+    magnitude, signed = dc_error_mv(vout, loop["loop_vout"])
+    figures = {
+        "model_vout_v": f"{vout:.6f}",
+        "vout_v": f"{loop['loop_vout']:.6f}",
+        "dc_error_mv": f"{magnitude:.4f}",
+        "dc_error_signed_mv": f"{signed:.4f}",
+        "model_noise_uv": f"{noise * 1e6:.2f}",
+        "noise_uv": f"{loop['loop_noise'] * 1e6:.2f}",
+        "vos_uv": f"{ea.offset * 1e6:.2f}",
+        "gain_db": f"{20 * math.log10(ea.gain):.2f}",
+        "vg0_v": f"{ea.gate0:.5f}",
+        "gate_v": f"{gate:.5f}",
+        "gate_100ua_v": f"{gates[LOADS[0]]:.5f}",
+        "gate_10ma_v": f"{gates[LOADS[2]]:.5f}",
+        "loop_unity_mhz": f"{bandwidth * 1e-6:.3f}",
+        "ea_noise_10khz_nv": f"{np.interp(1e4, ea_noise[:, 0], ea_noise[:, 1]) * 1e9:.2f}",
+        "divider_noise_10khz_nv": f"{np.interp(1e4, divider_noise[:, 0], divider_noise[:, 1]) * 1e9:.2f}",
+        "string_kohm": f"{string.resistance * 1e-3:.3f}",
+        **{f"beta_{code}": f"{string.beta[code]:.7f}" for code in regulator.CODES},
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
