@@ -185,7 +185,7 @@ signoff/pass.toml first simulated Magic's own extraction of the pass, 643 single
 3.14 Window trip spread and edge stop
 -------------------------------------
 
-Under 30 mismatch samples the OV trip of one sample lay at 0.8663 V at tt and ss_cold, 8.7 mV low, with a sigma of 2.3 to 2.6 mV for both trips. The input pairs (8u/1u, 8 um2 of gate) set most of the offset. One further sample at tt stopped at its OV edge with 'timestep too small' at VREF, where the hysteresis switch closes the comparator's regenerative loop under gear integration. Each pair is now 16u/2u in two fingers, four times the area at the same W/L, so the tail keeps its headroom (0.35 V or more at ss_cold) and the trip sigma halves to about 1.4 mV. The window bench alone integrates with the trapezoidal method. On the wider pair, gear integration stopped one or two samples of thirty at tt and ss_cold, at different samples with each change of step size, and the trapezoidal method stopped none (section 4.4).
+Under 30 mismatch samples the OV trip of one sample lay at 0.8663 V at tt and ss_cold, 8.7 mV low, with a sigma of 2.3 to 2.6 mV for both trips. The input pairs (8u/1u, 8 um2 of gate) set most of the offset. One further sample at tt stopped at its OV edge with 'timestep too small' at VREF, where the hysteresis switch closes the comparator's regenerative loop under gear integration. Each pair is now 16u/2u in two fingers, four times the area at the same W/L, so the tail keeps its headroom (0.35 V or more at ss_cold) and the trip sigma halves to about 1.4 mV. The window bench alone integrates with the trapezoidal method. On the wider pair, gear integration stopped one or two samples of thirty at tt and ss_cold, at different samples with each change of step size, and the trapezoidal method stopped none (section 4.4). The larger gates load the window taps of the string, which costs 1.5 degrees of phase margin at 0.1 mA (57.6 to 56.1 degrees at tt, 55.9 degrees worst at ss_cold) and 1.1 mV of undershoot at ss_hot (92.6 to 93.7 mV), both in the make test runs of 2026-12-25.
 
 4. Characterisation runs
 ========================
@@ -193,9 +193,9 @@ Under 30 mismatch samples the OV trip of one sample lay at 0.8663 V at tt and ss
 4.1 Short from 10 mA
 --------------------
 
-The short bench prints the peak input current and the time above 30 mA after a 1 ns short from 10 mA (R8 and R11 of the design review). On the extracted core (``make test`` of 2026-12-25) the peak is 123 mA at tt and 108 to 132 mA over the four corners, and the current stays above 30 mA for 51 to 103 ns, longest at ss_hot. The static short current is 22.0 to 22.7 mA. The 50 ns aim is not met at any corner. The clamp mirror gain of 2, chosen for the stability of the limit loop, sets the recovery time, and Cc pulls the gate to the floor within the short's edge. The case stays open in signoff/pending as short_recovery.
+The short bench prints the peak input current and the time above 30 mA after a 1 ns short from 10 mA (R8 and R11 of the design review). On the extracted core (``make test`` of 2026-12-25) the peak is 123 mA at tt and 108 to 132 mA over the four corners, and the current stays above 30 mA for 51 to 102 ns, longest at ss_hot. The static short current is 22.0 to 22.7 mA. The 50 ns aim is not met at any corner. The clamp mirror gain of 2, chosen for the stability of the limit loop, sets the recovery time, and Cc pulls the gate to the floor within the short's edge. The case stays open in signoff/pending as short_recovery.
 
-The undershoot of the load step (59 to 93 mV on the extracted core, worst at ss_hot) is about twice the plan's estimate of 45 mV. The step starts from 0.1 mA, where the loop has its least margin (57.6 to 60.4 degrees) and crosses over at 1.45 MHz at ss_hot, and the gate must travel 0.39 V there. Rerun at a 1 ns step in place of 5 ns, the ss_hot figure moved from 92.64 to 92.53 mV.
+The undershoot of the load step (60 to 94 mV on the extracted core, worst at ss_hot) is about twice the plan's estimate of 45 mV. The step starts from 0.1 mA, where the loop has its least margin (55.9 to 59.3 degrees) and crosses over at 1.45 MHz at ss_hot, and the gate must travel 0.39 V there. Rerun at a 1 ns step in place of 5 ns with the first window pairs, the ss_hot figure moved from 92.64 to 92.53 mV.
 
 4.2 Limit knee
 --------------
@@ -241,46 +241,125 @@ The knee bench (``make knee``) holds 5 mA and then ramps the load to 30 mA at 0.
 | system error at the samples (%)    | 3 or less      | 0.66      | 0.90      | 0.65      | 0.80      | 0.68      | 0.76      | 0.77      | 1.22      |
 +------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
 
-Every row holds at every crossing, and no block stopped working. The time above 30 mA after a short misses the 50 ns aim here as at the signed-off corners (section 4.1), except at ff_cold, where it is 49.6 ns. The largest dip of the system run is 88 mV at ff_slowRC, against 41 to 70 mV elsewhere.
+Every row holds at every crossing, and no block stopped working. These runs came before the window's input pairs were enlarged (failure 3.14), so the trips above are those of the 8u/1u pairs. The time above 30 mA after a short misses the 50 ns aim here as at the signed-off corners (section 4.1), except at ff_cold, where it is 49.6 ns. The largest dip of the system run is 88 mV at ff_slowRC, against 41 to 70 mV elsewhere.
 
 4.4 Window trips under mismatch
 -------------------------------
 
-``make window-mismatch`` runs the window bench under 30 fixed-seed mismatch samples at tt and ss_cold, on the extracted core, on 2026-12-25.
+``make window-mismatch`` runs the window bench under 30 fixed-seed mismatch samples at tt and ss_cold, on the extracted core. The figures below come from that run of 2026-12-25, with the 16u/2u input pairs and trapezoidal integration in the window bench (failure 3.14).
 
-+---------+-----------------------------+-----------------------------+-----------------------------+
-| corner  | UV trip, mean and sigma     | OV trip, mean and sigma     | outside 8 mV                |
-+=========+=============================+=============================+=============================+
-| tt      | 0.8241 V, 2.60 mV           | 0.8747 V, 2.34 mV           | sample 28, OV at 0.8663 V   |
-+---------+-----------------------------+-----------------------------+-----------------------------+
-| ss_cold | 0.8242 V, 2.55 mV           | 0.8747 V, 2.29 mV           | sample 28, OV at 0.8663 V   |
-+---------+-----------------------------+-----------------------------+-----------------------------+
++---------+-----------------------------+-----------------------------+----------------------------------+
+| corner  | UV trip, mean and sigma     | OV trip, mean and sigma     | range of the 30 samples          |
++=========+=============================+=============================+==================================+
+| tt      | 0.8245 V, 1.46 mV           | 0.8748 V, 1.34 mV           | UV 0.8218 to 0.8278 V,           |
+|         |                             |                             | OV 0.8701 to 0.8771 V            |
++---------+-----------------------------+-----------------------------+----------------------------------+
+| ss_cold | 0.8245 V, 1.44 mV           | 0.8748 V, 1.32 mV           | UV 0.8219 to 0.8278 V,           |
+|         |                             |                             | OV 0.8701 to 0.8770 V            |
++---------+-----------------------------+-----------------------------+----------------------------------+
 
-At tt sample 11 stopped at its OV edge with 'timestep too small' at VREF, so 29 samples count there. Run alone with trapezoidal integration, with a reltol of 1e-3 or with a 1 TOhm shunt on every node, that sample trips at 0.8758 and 0.8254 V with every setting. The shunt in the bench moved the stop to sample 18, so it was not kept. The stop falls where the hysteresis switch closes the comparator's regenerative loop.
-
-The stretch limit of ±8 mV is about three sigma of the trips, so one sample of thirty falls just outside it. The input pairs (8u/1u) set most of the offset. Four times their area would halve the sigma. Both points stay open in signoff/pending.
+Every sample of both corners ran to the end, and every trip lies inside the stretch limit of ±8 mV, with 3.1 mV to spare at the worst sample. The first pairs (8u/1u) gave sigmas of 2.3 to 2.6 mV, and one sample tripped OV at 0.8663 V.
 
 4.5 Planted faults
 ------------------
 
-The faults check of the signoff run of 2026-12-25 reports every planted fault caught.
+The faults check of the clean-clone run of 2026-12-25 reports every planted fault caught.
 
-+-----------------------+-------------------------------------------+---------------------------------------------+
-| fault                 | slip                                      | caught by                                   |
-+=======================+===========================================+=============================================+
-| fault_replica_drain   | pass replica drain joined to VOUT in      | short_circuit: 56 to 114 mA                 |
-|                       | ip/maglo.sp                               |                                             |
-+-----------------------+-------------------------------------------+---------------------------------------------+
-| fault_divider_width   | lower string 2.4 um wide in ip/divider.sp | untrimmed_error: 4.93 % (3 sigma, ff_hot)   |
-+-----------------------+-------------------------------------------+---------------------------------------------+
-| fault_replica_contact | replica drain contact on the VOUT strap   | lvs of pass: VOUT and RD shorted            |
-|                       | in layout/pass_array.py                   |                                             |
-+-----------------------+-------------------------------------------+---------------------------------------------+
++------------------------+-------------------------------------------+---------------------------------------------+
+| fault                  | slip                                      | caught by                                   |
++========================+===========================================+=============================================+
+| fault_replica_drain    | pass replica drain joined to VOUT in      | short_circuit: 56 to 114 mA                 |
+|                        | ip/maglo.sp                               |                                             |
++------------------------+-------------------------------------------+---------------------------------------------+
+| fault_divider_width    | lower string 2.4 um wide in ip/divider.sp | untrimmed_error: 4.93 % (3 sigma, ff_hot)   |
++------------------------+-------------------------------------------+---------------------------------------------+
+| fault_feedback_tap     | ea FB input on the window tap WLO in      | model_agreement: 29.97 to 30.06 mV          |
+|                        | ip/maglo.sp                               |                                             |
++------------------------+-------------------------------------------+---------------------------------------------+
+| fault_sequencer_settle | sampler judges each step in its third     | logic_bench: 11 failures                    |
+|                        | cycle in rtl/maglo_seq.sv                 |                                             |
++------------------------+-------------------------------------------+---------------------------------------------+
+| fault_replica_contact  | replica drain contact on the VOUT strap   | lvs of pass: VOUT and RD shorted            |
+|                        | in layout/pass_array.py                   |                                             |
++------------------------+-------------------------------------------+---------------------------------------------+
+
+4.6 Model
+---------
+
+The model bench (``model/bench.py``) prints the model's output beside the transistors' at the reset code and 5 mA. The figures below come from its runs of 2026-12-25 through ``signoff sim`` at each corner (model and closed loop on the extracted core).
+
++---------+------------------+------------------+-------------+-------------+-------------+---------------+------------------+
+| corner  | model VOUT (V)   | loop VOUT (V)    | error (mV)  | Vos (uV)    | A (dB)      | f_u (MHz)     | noise, model and |
+|         |                  |                  |             |             |             |               | .noise (uV)      |
++=========+==================+==================+=============+=============+=============+===============+==================+
+| tt      | 0.855421         | 0.855416         | 0.0054      | 371.6       | 57.10       | 2.48          | 84.1 and 81.9    |
++---------+------------------+------------------+-------------+-------------+-------------+---------------+------------------+
+| ss_cold | 0.855087         | 0.855085         | 0.0018      | 99.1        | 58.24       | 2.56          | 76.6 and 74.6    |
++---------+------------------+------------------+-------------+-------------+-------------+---------------+------------------+
+| ss_hot  | 0.855400         | 0.855393         | 0.0067      | 369.1       | 54.23       | 1.75          | 94.5 and 89.8    |
++---------+------------------+------------------+-------------+-------------+-------------+---------------+------------------+
+| ff_hot  | 0.856625         | 0.856580         | 0.0448      | 1370.8      | 54.02       | 2.27          | 97.2 and 94.4    |
++---------+------------------+------------------+-------------+-------------+-------------+---------------+------------------+
+
+The model and the loop agree within 0.05 mV, far inside the 3 mV of the row, because the block runs simulate the same devices at the loop's own operating point and the offset term carries nearly all of the error. The single-pole noise model reads 2 to 5 % above .noise. These noise figures were taken with the 8u/1u window pairs, and the tt .noise figure reads 82.7 uV with the 16u/2u pairs.
+
+Under fault_divider_width, on a copy built with ``make layout extract``, beta at code 4 falls from 0.818743 to 0.791370, and at tt the model predicts 0.885004 V where the loop gives 0.884996 V (0.0082 mV apart). The model's output moves with the transistors', because its divider run reads the drawn divider. Under fault_feedback_tap the model still predicts 0.855421 V, while the loop settles at 0.825439 V (29.98 mV apart).
+
+``make trim-yield`` runs the model bench under 30 fixed-seed mismatch samples at tt and draws 100,000 parts at a fixed seed from the sigmas of the ea offset (1.81 mV) and of the divider ratio (196 ppm at code 4). Its run of 2026-12-25 predicts an untrimmed error of 0.70 % with a sigma of 0.26 % at 1.2 V (3-sigma range -0.08 to 1.48 %), and every part within 1.5 % after trim (worst 0.64 % over 0.1 to 10 mA). Two thirds of the parts take a code other than 4. The untrimmed bench on the transistors at tt and 1.14 V gave -0.04 to 1.31 % under its own 30 samples. Under mismatch each block run draws its own sample, so the per-sample difference between the model and the loop (up to 9.2 mV) is no agreement figure, and the row model_agreement is run without mismatch.
+
+4.7 Sequencer and whole circuit
+-------------------------------
+
+``rtl/logic.sh`` runs two Icarus benches. The self-checking bench runs twelve sequences back to back around a model of the analog side that holds UV high for 100 cycles after every change of TL and holds UV or OV through a failing step. They cover all eight pass and fail patterns, a step failing on both flags, START held past DONE, a START pulse inside a sequence and a reset inside a sequence. Five variants of the RTL that were built outside the project (reversed bit order, a 127-cycle step, DONE cleared while idle, OV ignored, a restart while START is held) gave 5, 23, 347, 5 and 35 failures. The reset test starts every input at X, asserts RST_N at power-up and again inside a step, and counts every X or Z output bit over 429 checks. An SDO without reset gave 412 unknown bits and a synchronous reset 4.
+
+The system bench runs the whole circuit with the RTL in Icarus through d_cosim. The figures below come from ``signoff sim`` of that bench on 2026-12-25 at each corner, on the extracted core with the 8u/1u window pairs.
+
++---------+-------------+-------------+-------------+------------+-----------------------------+-------------+
+| corner  | error (%)   | dip (mV)    | bit errors  | bits       | VOUT at the three samples   | CPU (s)     |
+|         |             |             |             |            | (V)                         |             |
++=========+=============+=============+=============+============+=============================+=============+
+| tt      | 0.693       | 47.6        | 0           | 1 1 1      | 0.85589, 0.85539, 0.85522   | 313         |
++---------+-------------+-------------+-------------+------------+-----------------------------+-------------+
+| ss_cold | 0.639       | 41.6        | 0           | 1 1 1      | 0.85543, 0.85508, 0.85494   | 312         |
++---------+-------------+-------------+-------------+------------+-----------------------------+-------------+
+| ss_hot  | 0.735       | 60.3        | 0           | 1 1 1      | 0.85625, 0.85537, 0.85510   | 311         |
++---------+-------------+-------------+-------------+------------+-----------------------------+-------------+
+| ff_hot  | 1.097       | 76.4        | 0           | 1 1 1      | 0.85932, 0.85651, 0.85625   | 308         |
++---------+-------------+-------------+-------------+------------+-----------------------------+-------------+
+
+Each run takes about 5 CPU minutes, against 2 in the plan's estimate. The same deck with VOUT held by a source took 15 to 19 s, so the regulator's transistors set the time, not the clock or the bridges. The dip is taken from the level before the first step, which at ff_hot sits at 0.880 V with only the 0.1 uA keeper as load (section 5). A run at tt with the waveform written out (a copy of the deck with one wrdata line, 2026-12-25) shows the expected sequence: UV pulses for about 0.3 us as the 5 mA step dips VOUT to 0.808 V, the bits leave SDO in the three cycles before DONE, and when the 10 mA load is removed VOUT overshoots to 0.892 V and OV is high from 43.66 to 44.24 us, after the last sample.
+
+Under fault_sequencer_settle the logic bench reports 11 failures. The system bench at tt on the same patch still reads the bits 1 1 1 with no bit error, as finding R13 of the design review predicts. The patched sampler judges each step 0.3 us after the load change, before the test load's 1 us ramp has moved VOUT, so the flags are still low and the bits match those of a correct sampler. Only the logic bench catches that fault.
+
+4.8 Flow
+--------
+
+``flow/run.sh`` takes the sequencer through the stock OpenROAD flow with CORNERS = slow fast, a 5 % derate and the ihp-sg13g2 settings of the sign-off notes, and times the routed design at each corner in its own openroad session. Its run of 2026-12-25 gave the figures below.
+
++--------------------------+-------------------------------------------+
+| figure                   | value                                     |
++==========================+===========================================+
+| setup slack              | 78.83 ns slow, 79.39 ns fast              |
++--------------------------+-------------------------------------------+
+| hold slack               | 0.369 ns slow, 0.125 ns fast              |
++--------------------------+-------------------------------------------+
+| violations               | 0 routing DRC, 0 antenna, 0 unrouted nets |
++--------------------------+-------------------------------------------+
+| cells                    | 109 after synthesis, 135 placed (26       |
+|                          | flip-flops), without fill                 |
++--------------------------+-------------------------------------------+
+| die                      | 116.0 x 116.0 um, 35 % utilisation        |
++--------------------------+-------------------------------------------+
+| time                     | 69 s wall, 82 s CPU, on 2 cores           |
++--------------------------+-------------------------------------------+
+
+The routing DRC count is the detailed router's own check, not the kit's KLayout deck, and the fill cells are placed after it. Both corners are timed with the flow's one extracted parasitics file. The port budgets give a fifth of the 100 ns period outside the block, and UV, OV and RST_N are timed as if they were synchronous to CLK, which only tightens their paths.
 
 5. Open points
 ==============
 
 - While VIN is below about 0.5 V during start-up, both window outputs follow VIN weakly, so OV reads high. Taking OV from the second inverter would put the hysteresis on the OV trip edge.
-- After a 1 ns short from 10 mA the input current stays above 30 mA for 52 to 104 ns against the 50 ns aim (section 4.1).
-- The window trips miss the ±8 mV stretch limit in one mismatch sample of thirty, and one sample at tt stops at its OV edge (section 4.4).
-- Mismatch of the test load and of the divider ratio has been run only inside the untrimmed and trim rows, not block by block.
+- After a 1 ns short from 10 mA the input current stays above 30 mA for 51 to 102 ns against the 50 ns aim (section 4.1).
+- With less than the 0.1 mA minimum load the output rises above its set point at ff_hot (0.880 V with 0.1 uA in the system run), which is the light-load ceiling of finding R4 of the design review. The gate voltage of that run was not read.
+- Mismatch of the test load and of the divider ratio has been run only inside the untrimmed and trim rows and the model's block runs, not block by block on the transistors.
+- The system run takes about 5 CPU minutes a corner, two and a half times the plan's estimate.

@@ -21,10 +21,10 @@ The following table lists the findings.
 |     |                             |                   | -4.10 % to +4.10 % about codes 3 and 4.     | corner and sample.                         |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R2  | FB on the inverting input   | breaks every row  | FB drives the non-inverting input (XM1 of   | every DC bench regulates at 0.85 V. The    |
-|     | latches the loop.           |                   | ea) and VREF the inverting one. The planted | planted fault fault_feedback_tap waits for |
-|     |                             |                   | fault is recast as FB on the 0.825 V tap.   | the model and stands in signoff/pending.   |
+|     | latches the loop.           |                   | ea) and VREF the inverting one. The planted | planted fault fault_feedback_tap is caught |
+|     |                             |                   | fault is recast as FB on the 0.825 V tap.   | by model_agreement: 29.97 to 30.06 mV.     |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R3  | PSRR at ss_hot near 41.6 dB | risk to psrr      | The first cut keeps a fixed tail current.   | psrr row at four corners: 43.4 dB worst    |
+| R3  | PSRR at ss_hot near 41.6 dB | risk to psrr      | The first cut keeps a fixed tail current.   | psrr row at four corners: 43.5 dB worst    |
 |     | with a fixed tail current.  |                   | The loop crosses over at 1.16 to 1.50 MHz   | (ss_hot, extracted core), 44.3 dB or more  |
 |     |                             |                   | at ss_hot. A tail rising with temperature   | at the eight crossings (design notes,      |
 |     |                             |                   | is the next lever if margin is needed.      | 4.3).                                      |
@@ -38,7 +38,8 @@ The following table lists the findings.
 | R5  | Kit-inverter load edges dip | risk to function  | Each testload segment gate ramps over about | system bench, rows function_tt (0.69 %)    |
 |     | VOUT by 0.3 V.              |                   | 1 us. system.error_pct is taken at the      | and function (1.10 % worst, ff_hot),       |
 |     |                             |                   | sample instant, and the worst dip printed.  | extracted core. Worst dip 48 mV at tt and  |
-|     |                             |                   |                                             | 76 mV at ff_hot.                           |
+|     |                             |                   |                                             | 77 mV at ff_hot, with the sequencer in the |
+|     |                             |                   |                                             | run.                                       |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R6  | Equaliser loop stability    | breaks            | The equaliser amplifier is in limit_sense   | equaliser bench, row equaliser_stability:  |
 |     | never shown.                | verification      | and its series device in limit_clamp, so    | 56.5 deg worst (ff_hot, 0.1 mA, extracted  |
@@ -46,11 +47,11 @@ The following table lists the findings.
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R7  | Limit loop probe inside a   | breaks            | maglo_open splits FB, CLAMP and EQ at cell  | loop, limit and equaliser benches probe    |
 |     | cell that will be drawn.    | verification      | ports. The benches inject at those ports.   | the split ports on the extracted core:     |
-|     |                             |                   |                                             | 57.6, 70.0 and 56.5 deg worst.             |
+|     |                             |                   |                                             | 55.9, 70.0 and 56.5 deg worst.             |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R8  | A 1 ns short from 10 mA     | risk to the       | Not met. The clamp mirror gain is 2 to keep | short bench prints peak_iin_ma and         |
 |     | conducts 55 to 60 mA.       | purpose of the    | the limit loop stable, so the gate recovers | above_30ma_ns: 108 to 132 mA peak, 51 to   |
-|     |                             | limit             | in 51 to 103 ns against the 50 ns aim.      | 103 ns above 30 mA on the extracted core   |
+|     |                             | limit             | in 51 to 102 ns against the 50 ns aim.      | 102 ns above 30 mA on the extracted core   |
 |     |                             |                   |                                             | (short_recovery in signoff/pending).       |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R9  | Pass headroom at ss_hot     | risk              | The pass carries 10 mA at ss_hot, 1.14 V    | trimmed_output at ss_hot (extracted core). |
@@ -59,12 +60,12 @@ The following table lists the findings.
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R10 | CI time on an extracted     | risk to the 30    | Magic extracts every finger of the pass,    | The pass fingers are merged after          |
 |     | pass of single fingers.     | minute aim        | 643 devices, which tripled the run time of  | extraction (design notes, 2.1). .ci/run,   |
-|     |                             |                   | every whole-circuit bench. The project      | which calls make test, took 9 min 49 s on  |
-|     |                             |                   | merges parallel fingers into multi-finger   | 8 cores (67 CPU min, 2026-12-25).          |
-|     |                             |                   | devices, and signoff checks that netlist    |                                            |
+|     |                             |                   | every whole-circuit bench. The project      | which calls make test, took 14 min 44 s on |
+|     |                             |                   | merges parallel fingers into multi-finger   | 8 cores (87 CPU min, 2026-12-25) with the  |
+|     |                             |                   | devices, and signoff checks that netlist    | model, the logic and the flow.             |
 |     |                             |                   | against the schematic.                      |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R11 | The 1 ns short, sampled at  | misleading figure | The short is a conductance ramped to 10 S   | short bench: 108 to 132 mA peak, 51 to 103 |
+| R11 | The 1 ns short, sampled at  | misleading figure | The short is a conductance ramped to 10 S   | short bench: 108 to 132 mA peak, 51 to 102 |
 |     | a 1 ns step, printed a 1015 |                   | over 1 ns, with a breakpoint every 20 ps    | ns above 30 mA (short_recovery in          |
 |     | mA peak at ff_hot.          |                   | for 200 ns (design notes, 3.9). The ideal   | signoff/pending).                          |
 |     |                             |                   | switch of the first bench had closed at one |                                            |
@@ -73,11 +74,12 @@ The following table lists the findings.
 | R12 | Circuit faults inside a     | breaks the faults | fault_replica_drain is written in           | faults check of signoff/maglo.toml:        |
 |     | drawn cell never reach a    | check             | ip/maglo.sp and fault_divider_width in      | short_circuit 56 to 114 mA and             |
 |     | row.                        |                   | ip/divider.sp, which the layout script      | untrimmed_error 4.93 % under the faults.   |
-|     |                             |                   | reads (build make layout).                  | fault_feedback_tap waits for the model.    |
+|     |                             |                   | reads (build make layout).                  | fault_feedback_tap is caught by            |
+|     |                             |                   |                                             | model_agreement.                           |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R13 | A sampler without its       | breaks the logic  | Taken into the plan of the sequencer bench, | Not built yet: sequencer and               |
-|     | settle wait returns the     | fault             | whose analog model holds UV high for 100    | fault_sequencer_settle stand in            |
-|     | same bits.                  |                   | cycles after each TL change.                | signoff/pending.                           |
+| R13 | A sampler without its       | breaks the logic  | Taken into the plan of the sequencer bench, | logic bench: 11 failures under             |
+|     | settle wait returns the     | fault             | whose analog model holds UV high for 100    | fault_sequencer_settle, which the faults   |
+|     | same bits.                  |                   | cycles after each TL change.                | check reports caught.                      |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R14 | A swapped gate in the       | weak test         | fault_replica_contact lands the replica's   | faults check of signoff/pass.toml: caught  |
 |     | layout tests nothing        |                   | drain contact on the array's VOUT strap in  | by lvs (VOUT and RD shorted).              |

@@ -16,7 +16,7 @@ IBIAS─ bias ──────┴───────┘  │   └───�
        │                                                         │
        │ TRIM[2:0] ──► trim_decode ──► divider ◄──────────────────┘
        │                               │ FB, WLO, WHI
-       └───────────────────────────► window ──► UV, OV
+       └───────────────────────────► window ──► UV, OV ──► maglo_seq ──► TL, SDO, DONE
 ```
 
 The following table lists the cells.
@@ -33,8 +33,9 @@ The following table lists the cells.
 | window | ip/window.sp | two continuous-time comparators, UV below 0.825 V and OV above 0.875 V | no |
 | testload | ip/testload.sp | 0.1, 5 and 10 mA sinks with gate ramps of about 1 us | no |
 | cout | ip/cout.sp | 100 pF cap_cmim array | no |
+| maglo_seq | rtl/maglo_seq.sv | test-mode sequencer in SystemVerilog on sg13g2_stdcell | placed and routed by the stock flow |
 
-`ip/maglo.sp` holds `maglo_open`, in which the three loops are split at cell ports (FB, CLAMP and EQ), and `maglo`, which joins them. The junction areas and perimeters of every MOS were filled in from its w and ng by `tools/junctions.py` (`make junctions`). The rest of each netlist is hand-written. The drawn cells carry no wire-load capacitors, because their extraction supplies those loads.
+`ip/maglo.sp` holds `maglo_open`, in which the three loops are split at cell ports (FB, CLAMP and EQ), and `maglo`, which joins them. The junction areas and perimeters of every MOS were filled in from its w and ng by `tools/junctions.py` (`make junctions`). The rest of each netlist is hand-written. The drawn cells carry no wire-load capacitors, because their extraction supplies those loads. `model/` holds the Python model of the output and its noise (numpy and scipy), whose parameters come from block runs at each corner.
 
 ## 2. Ports
 
@@ -52,7 +53,7 @@ The top-level ports are these.
 
 ## 3. Results
 
-The figures below come from `make test` of 2026-12-25 (the test command that CI calls), on the extracted ea, pass and divider with every other cell as its schematic. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and over the mismatch samples where the row has them. The rows of the three drawn cells are also signed off in their own configurations (section 4).
+The figures below come from the run of `.ci/run` on a clean clone of 2026-12-25, which calls `make test`, on the extracted ea, pass and divider with every other cell as its schematic. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and over the mismatch samples where the row has them. Every configuration in `signoff/` ended in SIGNOFF PASS. The rows of the three drawn cells are also signed off in their own configurations (section 4). `doc/datasheet.rst` gives the same figures with their conditions.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
@@ -61,23 +62,32 @@ The figures below come from `make test` of 2026-12-25 (the test command that CI 
 | trim span down | 4 % or more | 4.09 % | ss_cold | extracted core |
 | trim span up and down, drawn divider alone (span bench) | 4 % or more | 4.09 % | ss_hot | extracted divider |
 | output after trim, held over supply, temperature and load | 1.5 % or less | 0.93 % | ff_hot | extracted core |
-| phase margin, 0.1 to 10 mA | 45 deg or more | 57.6 deg | tt, 0.1 mA | extracted core |
-| undershoot, 0.1 to 10 mA in 1 us at 1.14 V | 150 mV or less | 92.6 mV | ss_hot | extracted core |
-| PSRR at 10 kHz, 5 mA | 40 dB or more | 43.4 dB | ss_hot | extracted core |
+| phase margin, 0.1 to 10 mA | 45 deg or more | 55.9 deg | ss_cold, 0.1 mA | extracted core |
+| undershoot, 0.1 to 10 mA in 1 us at 1.14 V | 150 mV or less | 93.7 mV | ss_hot | extracted core |
+| PSRR at 10 kHz, 5 mA | 40 dB or more | 43.5 dB | ss_hot | extracted core |
 | current into a shorted output | 15 to 30 mA | 21.99 to 22.66 mA | ff_hot, ss_cold | extracted core |
 | current-limit loop phase margin | 45 deg or more | 70.0 deg | ff_hot | extracted core |
 | equaliser loop phase margin | 45 deg or more | 56.5 deg | ff_hot, 0.1 mA | extracted core |
 | start-up peak input current | 30 mA or less | 10.4 mA | ss_hot | extracted core |
 | start-up error at 20 us | 1.5 % or less | 0.72 % | ff_hot | extracted core |
 | quiescent current at 0.1 mA | 200 uA or less | 82.4 uA | tt | extracted core |
-| whole circuit through the test-load steps | 3 % or less | 0.69 % at tt, 1.10 % at ff_hot | | extracted core |
-| output noise, 10 Hz to 10 MHz (stretch, .noise) | 150 uV or less | 94.4 uV | ff_hot | extracted core |
-| UV trip (stretch) | 0.817 to 0.833 V | 0.8251 to 0.8252 V | | extracted core |
-| OV trip (stretch) | 0.867 to 0.883 V | 0.8747 to 0.8748 V | | extracted core |
+| whole circuit with the sequencer, error at the test-load steps | 3 % or less | 0.69 % at tt, 1.10 % at ff_hot | | extracted core and RTL |
+| shifted bits that disagree with VOUT | 0 | 0 | every corner | extracted core and RTL |
+| model against the transistors at 5 mA | 3 mV or less | 0.045 mV | ff_hot | model and extracted core |
+| sequencer bench failures | 0 | 0 | | RTL, Icarus |
+| unknown outputs after reset | 0 | 0 | | RTL, Icarus |
+| setup slack, slow and fast, 5 % derate | 0 ns or more | 78.83 ns | slow | routed layout |
+| hold slack, slow and fast, 5 % derate | 0 ns or more | 0.125 ns | fast | routed layout |
+| routing DRC, antenna and unrouted nets | 0 | 0 | | routed layout |
+| output noise, 10 Hz to 10 MHz (stretch, .noise) | 150 uV or less | 95.1 uV | ff_hot | extracted core |
+| UV trip (stretch) | 0.817 to 0.833 V | 0.8250 to 0.8252 V | | extracted core |
+| OV trip (stretch) | 0.867 to 0.883 V | 0.8748 to 0.8749 V | | extracted core |
 
-The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 108 to 132 mA and stays above 30 mA for 51 to 103 ns, against an aim of 50 ns. Regulation holds to 19.7 mA of load or more before VOUT has fallen 1 % (`make knee`). The corner crossings, the window trips under mismatch and the planted faults are recorded in `doc/design_notes.rst`, section 4. One mismatch sample of thirty trips OV 8.7 mV low, outside the stretch window.
+The faults check reports all five planted faults caught: fault_replica_drain by the short-circuit current (56 to 114 mA), fault_divider_width by the untrimmed error (4.93 %), fault_feedback_tap by the model's agreement (29.97 to 30.06 mV), fault_sequencer_settle by the sequencer bench (11 failures) and fault_replica_contact by the LVS of the pass.
 
-The rows of the model, the sequencer and its flow are not built yet. They stand in `signoff/pending`, which CI prints, with every other part of the specification that is still open. `.ci/run`, which calls `make test`, took 9 min 49 s of wall time on a clean clone on 8 cores (67 CPU minutes, 2026-12-25).
+The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 108 to 132 mA and stays above 30 mA for 51 to 102 ns, against an aim of 50 ns. Regulation holds to 19.7 mA of load or more before VOUT has fallen 1 % (`make knee`). Under 30 mismatch samples at tt and ss_cold every window trip lies within the stretch limits (`make window-mismatch`). The corner crossings, the mismatch runs, the model's trim yield and the planted faults are recorded in `doc/design_notes.rst`, section 4.
+
+`signoff/pending`, which CI prints, holds the design cases of the plan that are still open. `.ci/run` took 14 min 44 s of wall time on a clean clone on 8 cores (87 CPU minutes, 2026-12-25), against the aim of 30 minutes.
 
 ## 4. Layout
 
@@ -91,8 +101,8 @@ The following table gives each drawn cell (signoff runs of 2026-12-25, extracted
 
 | cell | size | DRC | LVS | row on the extracted cell |
 |---|---|---|---|---|
-| ea | 105.3 x 66.2 um | no error | match | phase margin 57.6 deg |
-| pass | 44.1 x 38.8 um | no error | match | undershoot 92.6 mV |
+| ea | 105.3 x 66.2 um | no error | match | phase margin 55.9 deg |
+| pass | 44.1 x 38.8 um | no error | match | undershoot 93.7 mV |
 | divider | 204.5 x 31.5 um | no error | match | trim span 4.09 % up and down |
 
 The VIN and VOUT straps of the pass add 0.25 Ohm (0.34 Ohm at the high corner), computed from the kit's sheet resistances. `make rules` measures the latch-up tie distance (6.5 um at most against 20 um) and the space beside wide metal lines on each GDS. The kit's DRC deck is the gate for both.
@@ -103,16 +113,16 @@ Every bench at the typical corner:
 
     make tt
 
-The tests (unit tests of the measurement scripts, the drawn core and its extraction, the rule measurements, then `signoff run` on each configuration in `signoff/`):
+The tests (unit tests of the measurement scripts and the model, the drawn core and its extraction, the rule measurements, the compiled sequencer for the system bench, then `signoff run` on each configuration in `signoff/`):
 
     make test
 
-`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make knee` and `make cases`.
+`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make trim-yield`, `make knee` and `make cases`. `make curves` draws the datasheet's typical curves from the benches' own data, `make flow` runs the sequencer through the stock flow by hand, and `make plot` draws the core.
 
 ## 6. Tools
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `PDK_ROOT`, KLayout with the kit's PCells, Python 3.11 with pytest, numpy and the klayout module, and `signoff`, the sign-off command of this machine. signoff runs the benches at every corner and mismatch sample, checks DRC, LVS and extraction of the drawn cells, holds each figure to the specification's limit and gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with OSDI and its d_cosim Icarus shim, the IHP SG13G2 kit under `PDK_ROOT`, KLayout with the kit's PCells, Icarus Verilog, Yosys with read_slang, OpenROAD and the stock OpenROAD flow under `FLOW_HOME`, Python 3.11 with pytest, numpy, scipy and the klayout module (matplotlib for `make curves` only), and `signoff`, the sign-off command of this machine. signoff runs the benches at every corner and mismatch sample, checks DRC, LVS and extraction of the drawn cells, holds each figure to the specification's limit and gives the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 7. Documents
 
-`doc/design_review.rst` keeps the faults found in the plan and what covers each. `doc/design_notes.rst` keeps the drawn core, the design failures met and their fixes, and the characterisation runs outside CI.
+`doc/datasheet.rst` is the datasheet, with the production test procedure. `doc/design_review.rst` keeps the faults found in the plan and what covers each. `doc/design_notes.rst` keeps the drawn core, the design failures met and their fixes, and the characterisation runs outside CI.
