@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import regulator  # noqa: E402
 from regulator import ModelError  # noqa: E402
 from spice_run import RunError, parse_values, simulate  # noqa: E402
+import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -149,12 +150,6 @@ wrdata ea_gain.txt gain
 """
 
 
-def trim_sources(code, supply="{vdd}"):
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    return "".join(f"VT{bit}    TRIMS{bit}  0       {supply if level else 0}\nRT{bit}    TRIMS{bit}  TRIM{bit}   1k\n"
-                   for bit, level in enumerate(bits))
-
-
 def divider_deck(header, netlist, supply):
     def select(code):
         return [f"alter VT{bit} dc = {supply if (code >> bit) & 1 else 0:g}" for bit in range(3)]
@@ -166,7 +161,7 @@ def divider_deck(header, netlist, supply):
     return preamble("model divider run, every code at VOUT 0.85 V", header, netlist) + """VIN    VIN     0       {vdd}
 
 * trim code through 1 kOhm, set by the control block
-""" + trim_sources(0) + """XDEC   TRIM0 TRIM1 TRIM2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
+""" + trim.trim_sources(0, "{vdd}") + """XDEC   TRIM0 TRIM1 TRIM2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 +      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 VIN 0      trim_decode
 
 * string held at 0.85 V, FB and the window taps unloaded
@@ -188,23 +183,7 @@ wrdata divider_noise.txt onoise_spectrum
 
 
 def loop_deck(header, netlist):
-    top = ROOT / "ip/maglo.sp"
-    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    return preamble("model closed loop at 5 mA, reset code", header, netlist) + f""".include "{kit}"
-.include "{top}"
-
-VIN    VIN     0       {{vdd}}   ac 1
-VREFS  VREFS   0       0.7
-RREF   VREFS   VREF    2k
-IBIAS  VIN     IBIAS   10u
-RBIAS  VIN     IBIAS   10meg
-{trim_sources(CODE)}RTL0   TL0     0       1k
-RTL1   TL1     0       1k
-XLUV   UVN     UV      VIN     0       sg13g2_inv_1
-XLOV   OVN     OV      VIN     0       sg13g2_inv_1
-RLOAD  VOUT    0       {LOAD_RESISTANCE:g}
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
-
+    return trim.circuit(header, netlist, "model closed loop at 5 mA, reset code", "{vdd}", CODE, LOAD_RESISTANCE) + f"""
 .control
 op
 echo "loop_vout = $&v(vout)"

@@ -76,30 +76,32 @@ def point_name(supply, temperature, load):
     return "v_{:.0f}mv_{}c_{:.0f}ua".format(supply * 1000, f"{temperature:.0f}".replace("-", "m"), load * 1e6)
 
 
-def circuit(header, netlist):
+def trim_sources(code, supply):
+    """The trim bits of a code through 1 kOhm, each at the supply or at ground."""
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    return "".join(f"VT{bit}    TRIMS{bit}  0       {supply if level else 0}\nRT{bit}    TRIMS{bit}  TRIM{bit}   1k\n"
+                   for bit, level in enumerate(bits))
+
+
+def circuit(header, netlist, title="trim search and held code", supply="1.2", code=4, load_resistance=TARGET / SEARCH[2]):
+    """The top level in its fixture, VIN carrying the AC source of a noise run."""
     top = (ROOT / "ip/maglo.sp").read_text()
     kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    return f"""trim search and held code
+    return f"""{title}
 .include "{header}"
 .include "{netlist}"
 .include "{kit}"
 {top}
-VIN    VIN     0       1.2
+VIN    VIN     0       {supply}   ac 1
 VREFS  VREFS   0       0.7
 RREF   VREFS   VREF    2k
 IBIAS  VIN     IBIAS   10u
 RBIAS  VIN     IBIAS   10meg
-VT0    TRIMS0  0       0
-VT1    TRIMS1  0       0
-VT2    TRIMS2  0       1.2
-RT0    TRIMS0  TRIM0   1k
-RT1    TRIMS1  TRIM1   1k
-RT2    TRIMS2  TRIM2   1k
-RTL0   TL0     0       1k
+{trim_sources(code, supply)}RTL0   TL0     0       1k
 RTL1   TL1     0       1k
 XLUV   UVN     UV      VIN     0       sg13g2_inv_1
 XLOV   OVN     OV      VIN     0       sg13g2_inv_1
-RLOAD  VOUT    0       170
+RLOAD  VOUT    0       {load_resistance:g}
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
 """
 
