@@ -11,13 +11,13 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 all: test
 
-# every bench at the typical corner
-tt: build/rtl/maglo_seq.vvp
+# every bench at the typical corner, on the drawn core as signed off
+tt: extract build/rtl/maglo_seq.vvp
 	signoff sim signoff/maglo.toml $(BENCHES) --corner tt
 
 # design cases of the first cut, every corner
 # The bench reads device operating points, which only the schematic names.
-cases:
+cases: extract
 	signoff sim signoff/maglo.toml cases --schematic
 
 # load current at 1 % droop, where regulation hands over to the limit
@@ -67,7 +67,7 @@ test: unit extract rules build/rtl/maglo_seq.vvp signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract build/rtl/maglo_seq.vvp
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

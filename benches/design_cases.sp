@@ -12,7 +12,7 @@ VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 
 * regulation loop opened at FB for the amplifier gain
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
 +      FBD FBE CLAMP CLAMP EQ EQ maglo_open
 VPROBE FBE     FBD     dc 0 ac 1
 

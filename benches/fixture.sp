@@ -1,7 +1,7 @@
 * =============================================================================
 * fixture.sp                references, trim code and logic loads
 * =============================================================================
-.param code=4
+.param code=4 range=0
 
 * reference and bias current
 VREFS  VREFS   0       0.7
@@ -16,6 +16,10 @@ VT2    TRIMS2  0       {vdd * floor(code / 4)}
 RT0    TRIMS0  TRIM0   1k
 RT1    TRIMS1  TRIM1   1k
 RT2    TRIMS2  TRIM2   1k
+
+* output range, static through 1 kOhm
+VRNG   RANGES  0       {vdd * range}
+RRNG   RANGES  RANGE   1k
 
 * test load select through kit inverters, inputs TLN0 and TLN1
 XTL0   TL0     TLN0    VIN     0       sg13g2_inv_1

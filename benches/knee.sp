@@ -14,7 +14,7 @@ VTLN1  TLN1    0       {vdd}
 *   The ramp is 100 times slower than the loop, so each point is settled.
 ILOAD  VOUT    0       pwl(0 5m 10u 5m 210u 30m)
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 .control
 tran 50n 210u

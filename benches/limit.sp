@@ -12,7 +12,7 @@ VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 
 * loop broken at CLAMP, comparator side drives
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
 +      FB FB PROBE_DRIVE PROBE_SENSE EQ EQ maglo_open
 
 .include stability.sp

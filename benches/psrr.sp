@@ -11,7 +11,7 @@ RLOAD  VOUT    0       170
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 .control
 ac dec 20 100 100meg

@@ -24,7 +24,7 @@ VISH   SHORTN  0       0
 VTICK  TICK    0       pulse(0 1m 5u 20p 20p 0 40p 5000)
 RTICK  TICK    0       1meg
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 .control
 tran 1n 25u

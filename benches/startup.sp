@@ -3,7 +3,7 @@ start-up into a 10 mA load
 * startup.sp                VIN ramp 0 to 1.2 V in 10 us, 85 Ohm load
 * =============================================================================
 .include dut.sp
-.param code=4
+.param code=4 range=0
 
 * supply ramp
 VIN    VIN     0       pwl(0 0 10u {vdd})
@@ -19,6 +19,10 @@ RT0    TRIM0   0       1k
 RT1    TRIM1   0       1k
 RT2    TRIM2   VIN     1k
 
+* output range through 1 kOhm, on VIN for range 1
+BRNG   RANGES  0       v = {range} * v(vin)
+RRNG   RANGES  RANGE   1k
+
 * load, test load held off, flags into kit inverters
 RLOAD  VOUT    0       85
 XTL0   TL0     VIN     VIN     0       sg13g2_inv_1
@@ -26,7 +30,7 @@ XTL1   TL1     VIN     VIN     0       sg13g2_inv_1
 XLUV   UVN     UV      VIN     0       sg13g2_inv_1
 XLOV   OVN     OV      VIN     0       sg13g2_inv_1
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 .control
 tran 5n 30u uic

@@ -14,7 +14,7 @@ VTLN1  TLN1    0       {vdd}
 * 9.9 mA step at 10 us, 1 us edges
 ISTEP  VOUT    0       pwl(0 0 10u 0 11u 9.9m 30u 9.9m 31u 0)
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 .control
 tran 5n 40u

@@ -9,7 +9,7 @@ whole circuit through the test sequence of the sequencer
 VIN    VIN     0       {vdd}
 RKEEP  VOUT    0       8.5meg
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 * -----------------------------------------------------------------------------
 * Sequencer inputs

@@ -17,7 +17,7 @@ VTLN1  TLN1    0       {vdd}
 VFORCE FORCE   0       pwl(0 0.80 10u 0.80 110u 0.90 210u 0.80)
 RFORCE FORCE   VOUT    0.1
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 * The comparators regenerate at the hysteresis edges, where gear integration
 * stopped one mismatch sample in thirty with 'timestep too small' at VREF.

@@ -161,14 +161,19 @@ def divider_deck(header, netlist, supply):
     return preamble("model divider run, every code at VOUT 0.85 V", header, netlist) + """VIN    VIN     0       {vdd}
 
 * trim code through 1 kOhm, set by the control block
-""" + trim.trim_sources(0, "{vdd}") + """XDEC   TRIM0 TRIM1 TRIM2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
-+      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 VIN 0      trim_decode
+""" + trim.trim_sources(0, "{vdd}") + """RRNG   RANGE   0       1k
+XDEC   TRIM0 TRIM1 TRIM2 RANGE
++      SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15
++      RSEL RSELN VIN 0                                         trim_decode
 
 * string held at 0.85 V, FB and the window taps unloaded
 VOS    VOS     0       0.85    ac 1
 RVOS   VOS     VOUT    1
-XDIV   VOUT FB WLO WHI SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
-+      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 VIN 0      divider
+XDIV   VOUT FB WLO WHI
++      SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15
++      RSEL RSELN VIN 0                                         divider
 
 .control
 set wr_singlescale

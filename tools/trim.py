@@ -97,12 +97,13 @@ VREFS  VREFS   0       0.7
 RREF   VREFS   VREF    2k
 IBIAS  VIN     IBIAS   10u
 RBIAS  VIN     IBIAS   10meg
-{trim_sources(code, supply)}RTL0   TL0     0       1k
+{trim_sources(code, supply)}RRNG   RANGE   0       1k
+RTL0   TL0     0       1k
 RTL1   TL1     0       1k
 XLUV   UVN     UV      VIN     0       sg13g2_inv_1
 XLOV   OVN     OV      VIN     0       sg13g2_inv_1
 RLOAD  VOUT    0       {load_resistance:g}
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 """
 
 
