@@ -10,28 +10,32 @@
 + SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15
 + RSEL RSELN VIN VSS
 
-* Every string segment is 16 um long and is graded by its width alone. The
-* head resistance scales as 1/w like the body, so it takes the same share of
-* every segment and cancels in each ratio at every corner and temperature.
-* The four short segments hold 10 to 64 ohm, below 0.1 % of the string, so
-* their larger head share moves no tap by more than a few ppm.
+* Every segment but the four short ones is 16 um long and is graded by its
+* width alone. The head resistance scales as 1/w like the body, so it takes
+* the same share of each such segment and cancels in every ratio at every
+* corner and temperature. The short segments hold 10 to 64 ohm, a third of
+* it head, whose temperature and corner spread differ from the body's. They
+* move the taps by up to 0.01 % between tt and ss_hot, a hundredth of a trim
+* step.
 
 * upper string, VOUT to range 0 code 0, with the range 1 taps
 *   Its total is that of the five 2 um and one 2.8 um segments it replaces,
 *   so the range 0 taps keep their ratios. The short segments place WLO1 and
-*   WHI1 at 0.7275 and 0.7725 V, next to the code 1 and code 6 taps.
+*   WHI1 at 0.7275 and 0.7725 V, next to the code 1 and code 6 taps. The
+*   widths are set on the kit's model at tt, which reads up to 0.3 % below
+*   260 l / (w + 0.006) + 70 / w ohm on the narrow segments.
 XRU1   VOUT  T8    VSS  rppd w=1.845u  l=16u
-XRU2   T8    WLO1  VSS  rppd w=4.51u   l=16u
+XRU2   T8    WLO1  VSS  rppd w=4.505u  l=16u
 XRU3   WLO1  T9    VSS  rppd w=3.15u   l=0.5u
-XRU4   T9    T10   VSS  rppd w=4.325u  l=16u
-XRU5   T10   T11   VSS  rppd w=4.43u   l=16u
-XRU6   T11   T12   VSS  rppd w=4.535u  l=16u
-XRU7   T12   T13   VSS  rppd w=4.645u  l=16u
-XRU8   T13   T14   VSS  rppd w=4.75u   l=16u
-XRU9   T14   WHI1  VSS  rppd w=3.55u   l=0.5u
-XRU10  WHI1  T15   VSS  rppd w=5.195u  l=16u
+XRU4   T9    T10   VSS  rppd w=4.33u   l=16u
+XRU5   T10   T11   VSS  rppd w=4.44u   l=16u
+XRU6   T11   T12   VSS  rppd w=4.54u   l=16u
+XRU7   T12   T13   VSS  rppd w=4.65u   l=16u
+XRU8   T13   T14   VSS  rppd w=4.76u   l=16u
+XRU9   T14   WHI1  VSS  rppd w=3.555u  l=0.5u
+XRU10  WHI1  T15   VSS  rppd w=5.205u  l=16u
 XRU11  T15   U1    VSS  rppd w=2.61u   l=16u
-XRU12  U1    T0    VSS  rppd w=2.61u   l=16u
+XRU12  U1    T0    VSS  rppd w=2.615u  l=16u
 
 * range 0 taps, 1.17 % apart in VOUT
 XRS1   T0    WLO0  VSS  rppd w=4.86u   l=16u
@@ -81,8 +85,8 @@ XRB01  B01   VSS   VSS  rppd w=2u      l=16u
 * trim mux, one transmission gate a tap, T8 to T15 for range 1
 *   The PMOS carries the tap at ss_cold, where the NMOS has only 0.44 V of
 *   drive. Its 4 um keep the switch near 3.6 kOhm there, below the string's
-*   own 13.8 kOhm, at the cost of a 20 mV kick on FB for 10 ns when the code
-*   changes.
+*   own 10 to 14 kOhm at the range 0 taps (2 to 8 kOhm at the range 1 taps),
+*   at the cost of a 20 mV kick on FB for 10 ns when the code changes.
 XMTN0  T0    SEL0   FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMTP0  T0    SELN0  FB   VIN  sg13_lv_pmos w=4u   l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMTN1  T1    SEL1   FB   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
