@@ -12,17 +12,18 @@ CELL = "divider"
 # -----------------------------------------------------------------------------
 GAP = 1.0           # body to body in the string
 STRAP = 0.3         # metal1 straps and columns
-WIRE = 0.3          # metal2 and metal3 runs
+WIRE = 0.3          # metal2 to metal4 runs and buses
 TOP = 17.5          # top pin edge
 TIE_TOP = -1.0      # substrate tie strip below the string
 NMOS_TOP = -3.0     # nmos active, top edge
 WELL_GAP = 1.0      # nmos active to pmos active
 GATE_REACH = 0.45   # active edge to gate contact centre
 GATE_SHIFT = 0.8    # tap column to gate
-FB_SHIFT = 0.45     # drain metal to FB run
+OUTPUT_SHIFT = 0.45 # drain metal to output run
 NTAP_GAP = 1.2      # pmos active to well tie
-BUS_GAP = 1.0       # well tie to FB bus centre
-PIN_GAP = 0.8       # FB bus to bottom pin edge
+BUS_GAP = 1.0       # well tie to the first bus centre
+BUS_PITCH = 0.8     # bus centre to bus centre
+PIN_GAP = 0.8       # last bus to bottom pin edge
 TIE = 1.0           # tie strip width, NBL.a for the ntap1
 ROW_MARGIN = 1.0    # switch row ends to well edge
 WELL_MARGIN = 0.4   # active to well edge, above and below
@@ -67,6 +68,12 @@ def gate_contact(drawing, x, y):
     # Widen the pads to the metal1 and metal2 minimum areas (M1.d, M2.d).
     drawing.box("Metal1", x - 0.3, y - 0.105, x + 0.3, y + 0.105)
     drawing.box("Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def bus_drop(drawing, x, y):
+    """Metal2 to metal4 stack at (X, Y) onto a bus, its lone metal3 pad widened (M3.d)."""
+    drawing.via("Metal2", "Metal4", x, y)
+    drawing.box("Metal3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
 
 
 def tie_strip(drawing, kind, x1, x2, top):
@@ -116,28 +123,33 @@ def draw():
         levels = [head.center().y for head in heads]
         nodes[net] = (column, min(levels), max(levels))
 
-    # pins on top
-    for net in ("VOUT", "WLO", "WHI"):
-        column, _, high = nodes[net]
-        drawing.via("Metal1", "Metal2", column, high)
-        run(drawing, "Metal2", column, high, TOP)
-        drawing.label("Metal2", net, column, TOP - 0.2)
+    # VOUT pin on top, away from the outputs below
+    column, _, high = nodes["VOUT"]
+    drawing.via("Metal1", "Metal2", column, high)
+    run(drawing, "Metal2", column, high, TOP)
+    drawing.label("Metal2", "VOUT", column, TOP - 0.2)
 
     # switch rows
-    nmos_width = max(dev["w"] for dev in devices.values() if dev["model"].endswith("nmos"))
-    pmos_width = max(dev["w"] for dev in devices.values() if dev["model"].endswith("pmos"))
-    pmos_top = NMOS_TOP - nmos_width - WELL_GAP
-    pmos_bottom = pmos_top - pmos_width
+    nmos_all = [dev for dev in devices.values() if dev["model"].endswith("nmos")]
+    pmos_all = [dev for dev in devices.values() if dev["model"].endswith("pmos")]
+    pmos_top = NMOS_TOP - max(dev["w"] for dev in nmos_all) - WELL_GAP
+    pmos_bottom = pmos_top - max(dev["w"] for dev in pmos_all)
     ntap_top = pmos_bottom - NTAP_GAP
-    bus = ntap_top - TIE - BUS_GAP
-    bottom = bus - PIN_GAP
+
+    # buses under the well tie, the window outputs first, then FB, then the range selects
+    outputs = ("WLO", "WHI", "FB")
+    selects = ("RSEL", "RSELN")
+    levels = {}
+    for index, net in enumerate(outputs + selects):
+        levels[net] = ntap_top - TIE - BUS_GAP - index * BUS_PITCH
+    bottom = levels[selects[-1]] - PIN_GAP
 
     # transmission gates under their taps
-    columns, fb_runs = [], []
-    for nmos in (dev for dev in devices.values() if dev["model"].endswith("nmos")):
-        tap = nmos["nodes"][0] if nmos["nodes"][2] == "FB" else nmos["nodes"][2]
-        pmos = next(dev for dev in devices.values()
-                    if dev["model"].endswith("pmos") and tap in dev["nodes"][::2])
+    columns, reaches = [], {net: [] for net in outputs + selects}
+    for nmos in nmos_all:
+        output = next(node for node in nmos["nodes"][::2] if node in outputs)
+        tap = next(node for node in nmos["nodes"][::2] if node != output)
+        pmos = next(dev for dev in pmos_all if set(dev["nodes"][::2]) == {tap, output})
         column, low, _ = nodes[tap]
         gate_x = column + GATE_SHIFT
         columns.append(column)
@@ -151,17 +163,19 @@ def draw():
             pair.append(instance)
         source, drain = drawing.shapes(pair[0], "Metal1")
         psource, pdrain = drawing.shapes(pair[1], "Metal1")
-        fb_x = drain.right + FB_SHIFT
+        output_x = drain.right + OUTPUT_SHIFT
 
-        # tap and FB plates
+        # tap and output plates
         drawing.box("Metal1", column - STRAP / 2, psource.bottom, source.right, source.top)
-        drawing.box("Metal1", drain.left, pdrain.bottom, fb_x + STRAP / 2, drain.top)
+        drawing.box("Metal1", drain.left, pdrain.bottom, output_x + STRAP / 2, drain.top)
         drawing.via("Metal1", "Metal2", column, low)
         drawing.via("Metal1", "Metal2", column, source.center().y)
         run(drawing, "Metal2", column, source.center().y, low)
-        drawing.via("Metal1", "Metal2", fb_x, pdrain.center().y, rows=2)
-        run(drawing, "Metal2", fb_x, bus, pdrain.center().y)
-        fb_runs.append(fb_x)
+        drawing.via("Metal1", "Metal2", output_x, pdrain.center().y, rows=2)
+        run(drawing, "Metal2", output_x, levels[output], pdrain.center().y)
+        if output != "FB":
+            bus_drop(drawing, output_x, levels[output])
+        reaches[output].append(output_x)
 
         # nmos gate up, pmos gate down and across
         half = nmos["l"] / 2
@@ -169,20 +183,29 @@ def draw():
         drawing.box("GatPoly", gate_x - half, NMOS_TOP, gate_x + half, pad)
         half = pmos["l"] / 2
         ppad = pmos_bottom - GATE_REACH
-        drawing.box("GatPoly", gate_x - half, pmos_bottom, gate_x + half, ppad)
+        drawing.box("GatPoly", gate_x - half, pmos_top - pmos["w"], gate_x + half, ppad)
         drawing.box("GatPoly", column, ppad - 0.15, gate_x + half, ppad + 0.15)
         for gate, pin_x, y in ((nmos["nodes"][1], gate_x, pad), (pmos["nodes"][1], column, ppad)):
             gate_contact(drawing, pin_x, y)
             run(drawing, "Metal3", pin_x, bottom, y)
-            drawing.label("Metal3", gate, pin_x, bottom + 0.2)
+            if gate in selects:
+                drawing.via("Metal3", "Metal4", pin_x, levels[gate])
+                reaches[gate].append(pin_x)
+            else:
+                drawing.label("Metal3", gate, pin_x, bottom + 0.2)
 
-    # well, well tie and FB bus
+    # well and well tie
     west = min(columns) - ROW_MARGIN
-    east = max(fb_runs) + ROW_MARGIN
+    east = max(reaches["FB"] + reaches["WLO"] + reaches["WHI"]) + ROW_MARGIN
     drawing.box("NWell", west, ntap_top - TIE - WELL_MARGIN, east, pmos_top + WELL_MARGIN)
     rail = tie_strip(drawing, "ntap1", west + WELL_MARGIN, east - WELL_MARGIN, ntap_top)
     drawing.label("Metal1", "VIN", rail.left + 0.5, rail.center().y)
+
+    # output and select buses, FB on metal2 and the rest on metal4
     half = WIRE / 2
-    fb_bus = drawing.box("Metal2", min(fb_runs) - half, bus - half, max(fb_runs) + half, bus + half)
-    drawing.label("Metal2", "FB", fb_bus.center().x, bus)
+    for net, xs in reaches.items():
+        layer = "Metal2" if net == "FB" else "Metal4"
+        y = levels[net]
+        bus = drawing.box(layer, min(xs) - half, y - half, max(xs) + half, y + half)
+        drawing.label(layer, net, bus.center().x, y)
     return drawing
