@@ -1,6 +1,6 @@
 design cases of the first cut
 * =============================================================================
-* design_cases.sp           headroom, light-load gain, floor and leakage
+* design_cases.sp           headroom, ceiling gain, floor and leakage
 * =============================================================================
 .include dut.sp
 .include fixture.sp
@@ -38,6 +38,15 @@ echo "gate_light_v = $&gate_light_v"
 ac dec 10 10 1k
 let ea_gain = db(v(xdut.gate) / v(fbe))
 meas ac ea_gain_light_db find ea_gain at=10
+
+* amplifier gain with the divider alone
+alter rload = 1e12
+op
+let gate_none_v = v(xdut.gate)
+echo "gate_none_v = $&gate_none_v"
+ac dec 10 10 1k
+let ea_gain = db(v(xdut.gate) / v(fbe))
+meas ac ea_gain_none_db find ea_gain at=10
 
 * gate floor at 10 mA
 alter rload = 85

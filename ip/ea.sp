@@ -1,32 +1,49 @@
 * =============================================================================
-* ea.sp                     NMOS-input folded cascode error amplifier
+* ea.sp                     error amplifier, starved loads and push-pull output
 * =============================================================================
 .subckt ea FB VREF GATE VOUT IBIAS PB PC NC VIN VSS
 
-* tail, 10 uA
-XMT    TAIL    IBIAS   VSS     VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail, 20 uA
+XMT    TAIL    IBIAS   VSS     VSS   sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* cascode level on the tail
+*   The narrow, long diode at 1 uA stands about 0.15 V above the cascodes'
+*   Vgs, so the pair drains follow TAIL at every corner. Its current comes
+*   out of the tail.
+XMPC   BIASC   PB      VIN     VIN   sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMCB   BIASC   BIASC   TAIL    VSS   sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * input pair, FB non-inverting
 *   20 um2 of gate each for flicker noise, and L = 1 um keeps Vgs plus the
 *   tail's Vdsat under 0.65 V at ss_cold
-XM1    FOLDP   FB      TAIL    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XM2    FOLDN   VREF    TAIL    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM1    LOWP    FB      TAIL    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM2    LOWN    VREF    TAIL    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* folding sources, 10 uA each
-XMF1   FOLDP   PB      VIN     VIN   sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XMF2   FOLDN   PB      VIN     VIN   sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* pair cascodes
+*   The pair alone has 10 uS of output conductance, which would set the
+*   gain at UP and DOWN.
+XMK1   UP      BIASC   LOWP    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMK2   DOWN    BIASC   LOWN    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* PMOS cascodes, 5 uA each
-XMC1   MIRROR  PC      FOLDP   VIN   sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMC2   GATE    PC      FOLDN   VIN   sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* starved loads
+*   The sources take all but 0.25 to 0.6 uA of each 9.5 uA half, so the
+*   diodes give UP and DOWN about 21 dB of gain while the whole signal
+*   current still reaches them.
+XMS1   UP      PB      VIN     VIN   sg13_lv_pmos w=26.4u l=1u ng=8 as=6.006p ad=5.016p ps=36.64u pd=29.44u
+XMS2   DOWN    PB      VIN     VIN   sg13_lv_pmos w=26.4u l=1u ng=8 as=6.006p ad=5.016p ps=36.64u pd=29.44u
+XMD1   UP      UP      VIN     VIN   sg13_lv_pmos w=4u l=1u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+XMD2   DOWN    DOWN    VIN     VIN   sg13_lv_pmos w=4u l=1u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 
-* NMOS low-voltage cascode mirror
-XMN1   MIRROR  NC      SINKP   VSS   sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMN2   GATE    NC      SINKN   VSS   sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMB1   SINKP   MIRROR  VSS     VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMB2   SINKN   MIRROR  VSS     VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* push-pull output, 5/8 of the diode current
+*   The pull-up is one device from VIN with a driven gate, so it keeps
+*   about 25 dB with GATE 0.11 V below VIN at ff_hot. The ratio sets f_u
+*   near 1.8 MHz at tt.
+XMU    GATE    UP      VIN     VIN   sg13_lv_pmos w=2.5u l=1u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
+XMM    MIRROR  DOWN    VIN     VIN   sg13_lv_pmos w=4u l=1u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+XMN0   MIRROR  MIRROR  VSS     VSS   sg13_lv_nmos w=4u l=1u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+XMDN   SINK    MIRROR  VSS     VSS   sg13_lv_nmos w=2.5u l=1u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
+XMDC   GATE    NC      SINK    VSS   sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * Miller capacitor, 6.3 pF
-*   f_u = beta gm1 / (2 pi Cc) near 2 MHz with gm1 about 100 uS
 XCC    VOUT    GATE    cap_cmim w=65u l=65u
 .ends
