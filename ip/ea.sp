@@ -10,8 +10,8 @@ XMT    TAIL    IBIAS   VSS     VSS   sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.5
 *   The narrow, long diode at 1 uA stands about 0.15 V above the cascodes'
 *   Vgs, so the pair drains follow TAIL at every corner. Its current comes
 *   out of the tail.
-XMPC   BIASC   PB      VIN     VIN   sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMCB   BIASC   BIASC   TAIL    VSS   sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPC   BIASC   PB      VIN     VIN   sg13_lv_pmos w=3.36u l=1u ng=1 as=1.142p ad=1.142p ps=7.4u pd=7.4u
+XMCB   BIASC   BIASC   TAIL    VSS   sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair, FB non-inverting
 *   20 um2 of gate each for flicker noise, and L = 1 um keeps Vgs plus the
@@ -29,20 +29,20 @@ XMK2   DOWN    BIASC   LOWN    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8
 *   The sources take all but 0.25 to 0.6 uA of each 9.5 uA half, so the
 *   diodes give UP and DOWN about 21 dB of gain while the whole signal
 *   current still reaches them.
-XMS1   UP      PB      VIN     VIN   sg13_lv_pmos w=26.4u l=1u ng=8 as=6.006p ad=5.016p ps=36.64u pd=29.44u
-XMS2   DOWN    PB      VIN     VIN   sg13_lv_pmos w=26.4u l=1u ng=8 as=6.006p ad=5.016p ps=36.64u pd=29.44u
-XMD1   UP      UP      VIN     VIN   sg13_lv_pmos w=4u l=1u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
-XMD2   DOWN    DOWN    VIN     VIN   sg13_lv_pmos w=4u l=1u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
+XMS1   UP      PB      VIN     VIN   sg13_lv_pmos w=26.88u l=1u ng=8 as=6.115p ad=5.107p ps=37.24u pd=29.92u
+XMS2   DOWN    PB      VIN     VIN   sg13_lv_pmos w=26.88u l=1u ng=8 as=6.115p ad=5.107p ps=37.24u pd=29.92u
+XMD1   UP      UP      VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+XMD2   DOWN    DOWN    VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
 * push-pull output, 5/8 of the diode current
 *   The pull-up is one device from VIN with a driven gate, so it keeps
 *   about 25 dB with GATE 0.11 V below VIN at ff_hot. The ratio sets f_u
 *   near 1.8 MHz at tt.
-XMU    GATE    UP      VIN     VIN   sg13_lv_pmos w=2.5u l=1u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
-XMM    MIRROR  DOWN    VIN     VIN   sg13_lv_pmos w=4u l=1u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
-XMN0   MIRROR  MIRROR  VSS     VSS   sg13_lv_nmos w=4u l=1u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
-XMDN   SINK    MIRROR  VSS     VSS   sg13_lv_nmos w=2.5u l=1u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
-XMDC   GATE    NC      SINK    VSS   sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMU    GATE    UP      VIN     VIN   sg13_lv_pmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
+XMM    MIRROR  DOWN    VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+XMN0   MIRROR  MIRROR  VSS     VSS   sg13_lv_nmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+XMDN   SINK    MIRROR  VSS     VSS   sg13_lv_nmos w=5u l=1u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
+XMDC   GATE    NC      SINK    VSS   sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Miller capacitor, 6.3 pF
 XCC    VOUT    GATE    cap_cmim w=65u l=65u

@@ -1,5 +1,5 @@
 # =============================================================================
-# ea.py                     folded cascode error amplifier with Miller capacitor
+# ea.py                     error amplifier with Miller capacitor
 # =============================================================================
 import pya
 
@@ -140,15 +140,18 @@ def draw():
     d = Drawing("ea")
     parts = devices("ea")
     wires = {}
-    pair = parts["XM1"]["w"] / parts["XM1"]["ng"]
-    mirror = parts["XMN1"]["w"] / parts["XMN1"]["ng"]
-    fold = parts["XMF1"]["w"] / parts["XMF1"]["ng"]
+
+    def width(name):
+        return parts[name]["w"] / parts[name]["ng"]
+
+    pair, cascode, tail = width("XM1"), width("XMK1"), width("XMT")
+    small, diode, source = width("XMN0"), width("XMD1"), width("XMS1")
 
     # input pair, ABBA over BAAB with end dummies
     dummy = (["XM1"], ["VSS", "VSS"], ["VSS"])
-    low = [dummy, (["XM1", "XM2", "XM2", "XM1"], ["FOLDP", "TAIL", "FOLDN", "TAIL", "FOLDP"]), dummy]
-    high = [dummy, (["XM2", "XM1", "XM1", "XM2"], ["FOLDN", "TAIL", "FOLDP", "TAIL", "FOLDN"]), dummy]
-    tracks = ["FOLDP", "TAIL", "FOLDN"]
+    low = [dummy, (["XM1", "XM2", "XM2", "XM1"], ["LOWP", "TAIL", "LOWN", "TAIL", "LOWP"]), dummy]
+    high = [dummy, (["XM2", "XM1", "XM1", "XM2"], ["LOWN", "TAIL", "LOWP", "TAIL", "LOWN"]), dummy]
+    tracks = ["LOWP", "TAIL", "LOWN"]
     y_low = RAIL + CLEAR + LANE
     strips, gates, span_pair = row(d, parts, low, y_low)
     connect(d, wires, strips, gates, y_low, pair, tracks,
@@ -159,40 +162,74 @@ def draw():
     connect(d, wires, strips, gates, y_high, pair, tracks,
             {"FB": (1, 0), "VREF": (-1, 0), "VSS": (1, 0)}, {"VSS": middle})
 
-    # tail and NMOS cascode mirror
-    y_sink = middle + RAIL + LANE
-    sink = [(["XMT"], ["VSS", "TAIL"]),
-            (["XMN1"], ["MIRROR", "SINKP"]), (["XMN2"], ["GATE", "SINKN"]),
-            (["XMB1", "XMB2"], ["SINKP", "VSS", "SINKN"]),
-            (["XMN2"], ["SINKN", "GATE"]), (["XMN1"], ["SINKP", "MIRROR"])]
-    strips, gates, span_sink = row(d, parts, sink, y_sink, centre=1)
-    connect(d, wires, strips, gates, y_sink, mirror, ["MIRROR", "SINKP", "TAIL", "SINKN", "GATE"],
-            {"IBIAS": (1, 0), "NC": (1, 0), "MIRROR": (1, 1)}, {"VSS": middle + RAIL})
+    # tail and output cascode
+    y_tail = middle + RAIL + LANE
+    strips, gates, span_tail = row(d, parts, [(["XMT", "XMT"], ["VSS", "TAIL", "VSS"]),
+                                              (["XMDC"], ["SINK", "GATE"])], y_tail)
+    connect(d, wires, strips, gates, y_tail, tail, ["TAIL", "SINK", "GATE"],
+            {"IBIAS": (1, 0), "NC": (1, 0)}, {"VSS": middle + RAIL})
 
-    # PMOS cascodes
-    y_cascode = y_sink + mirror + 2 * LANE + 2 * PITCH
-    cascode = [(["XMC1"], ["FOLDP", "MIRROR"]), (["XMC2"], ["FOLDN", "GATE"]),
-               (["XMC2"], ["GATE", "FOLDN"]), (["XMC1"], ["MIRROR", "FOLDP"])]
-    strips, gates, _ = row(d, parts, cascode, y_cascode)
-    connect(d, wires, strips, gates, y_cascode, mirror, ["MIRROR", "FOLDP", "FOLDN", "GATE"],
-            {"PC": (-1, 0)}, {})
+    # pair cascodes, ABBA in pairs of fingers
+    y_cascode = y_tail + tail + 2 * LANE
+    first = (["XMK1", "XMK1"], ["UP", "LOWP", "UP"])
+    second = (["XMK2", "XMK2"], ["DOWN", "LOWN", "DOWN"])
+    strips, gates, span_cascode = row(d, parts, [first, second, second, first], y_cascode)
+    connect(d, wires, strips, gates, y_cascode, cascode, ["UP", "LOWP", "LOWN", "DOWN"],
+            {"BIASC": (1, 0)}, {})
+    lower = y_cascode + cascode + LANE + CLEAR
 
-    # folding sources, AABBBBAA twice on shared VIN sources
-    y_fold = y_cascode + mirror + 2 * LANE
-    top = y_fold + fold + LANE + CLEAR
-    drains = ["FOLDP", "FOLDN", "FOLDN", "FOLDP"] * 2
-    strips = ["VIN"] + [net for drain in drains for net in (drain, "VIN")]
-    names = [{"FOLDP": "XMF1", "FOLDN": "XMF2"}[drain] for drain in drains for _ in range(2)]
-    strips, gates, span_fold = row(d, parts, [(names, strips)], y_fold)
-    connect(d, wires, strips, gates, y_fold, fold, ["FOLDP", "FOLDN"], {"PB": (-1, 0)}, {"VIN": top})
+    # NMOS mirror of the pull-down, its fingers interleaved
+    y_mirror = lower + RAIL + LANE
+    nets = ["VSS", "SINK", "VSS", "MIRROR", "VSS", "MIRROR", "VSS", "SINK",
+            "VSS", "MIRROR", "VSS", "MIRROR", "VSS", "SINK"]
+    names = ["XMDN" if "SINK" in pair_nets else "XMN0" for pair_nets in zip(nets, nets[1:])]
+    strips, gates, span_mirror = row(d, parts, [(names, nets)], y_mirror)
+    connect(d, wires, strips, gates, y_mirror, small, ["MIRROR", "SINK"],
+            {"MIRROR": (1, 0)}, {"VSS": lower + RAIL})
+
+    # cascode level diode
+    y_level = y_mirror + small + 2 * LANE
+    strips, gates, span_level = row(d, parts, [(["XMCB"], ["TAIL", "BIASC"])], y_level)
+    connect(d, wires, strips, gates, y_level, width("XMCB"), ["BIASC", "TAIL"],
+            {"BIASC": (1, 0)}, {})
+
+    # pull-up and its diode, interleaved
+    y_up = y_level + width("XMCB") + 2 * LANE + PITCH
+    well = y_up - LANE
+    inner = y_up + diode + LANE + CLEAR
+    drains = ["UP", "GATE", "UP", "UP", "GATE", "UP", "GATE"]
+    nets = [net for drain in drains for net in ("VIN", drain)]
+    names = ["XMU" if "GATE" in pair_nets else "XMD1" for pair_nets in zip(nets, nets[1:])]
+    strips, gates, span_up = row(d, parts, [(names, nets)], y_up)
+    connect(d, wires, strips, gates, y_up, diode, ["UP", "GATE"], {"UP": (-1, 0)}, {"VIN": inner})
+
+    # pull-down drive and its diode, ABBA
+    y_down = inner + RAIL + LANE
+    drains = ["DOWN", "MIRROR", "MIRROR", "DOWN"] * 2
+    nets = ["VIN"] + [net for drain in drains for net in (drain, "VIN")]
+    names = [{"DOWN": "XMD2", "MIRROR": "XMM"}[drain] for drain in drains for _ in range(2)]
+    strips, gates, span_down = row(d, parts, [(names, nets)], y_down)
+    connect(d, wires, strips, gates, y_down, diode, ["DOWN", "MIRROR"], {"DOWN": (1, 0)},
+            {"VIN": inner + RAIL})
+
+    # load sources, AABBBBAA twice on shared VIN sources, and the level source
+    y_source = y_down + diode + 2 * LANE + PITCH
+    top = y_source + source + LANE + CLEAR
+    drains = ["UP", "DOWN", "DOWN", "UP"] * 2
+    nets = ["VIN"] + [net for drain in drains for net in (drain, "VIN")]
+    names = [{"UP": "XMS1", "DOWN": "XMS2"}[drain] for drain in drains for _ in range(2)]
+    strips, gates, span_source = row(d, parts, [(names, nets), (["XMPC"], ["VIN", "BIASC"])], y_source)
+    connect(d, wires, strips, gates, y_source, source, ["UP", "DOWN", "BIASC"], {"PB": (-1, 0)},
+            {"VIN": top})
 
     # risers
-    half = max(-span_pair[0], span_pair[1], -span_sink[0], span_sink[1], -span_fold[0], span_fold[1])
-    left = ["FOLDP", "MIRROR", "TAIL", "FB", "VREF", "IBIAS"]
-    right = ["FOLDN", "GATE", "NC", "PC", "PB"]
+    spans = (span_pair, span_tail, span_cascode, span_mirror, span_level, span_up, span_down, span_source)
+    half = max(max(-left, right) for left, right in spans)
+    left = ["LOWP", "TAIL", "SINK", "MIRROR", "FB", "VREF", "IBIAS"]
+    right = ["LOWN", "UP", "DOWN", "GATE", "BIASC", "NC", "PB", "PC"]
     risers = {net: -(half + MARGIN + index * STEP) for index, net in enumerate(left)}
     risers.update({net: half + MARGIN + index * STEP for index, net in enumerate(right)})
-    reached = finish(d, wires, risers, ("FOLDP", "FOLDN"))
+    reached = finish(d, wires, risers, ("LOWP", "LOWN"))
     edge_left = min(risers.values()) - MARGIN
     edge_right = max(risers.values()) + MARGIN
     ports = ("FB", "VREF", "GATE", "IBIAS", "PB", "PC", "NC")
@@ -202,13 +239,16 @@ def draw():
         if net in ports:
             d.label("Metal3", net, x, (low + high) / 2)
 
-    # rails, VSS joined on the left
-    rail(d, "ptap", edge_left, edge_right, 0.0)
-    rail(d, "ptap", edge_left, edge_right, middle)
-    rail(d, "ntap", edge_left, edge_right, top)
-    d.box("Metal1", edge_left, 0.0, edge_left + RAIL, middle + RAIL)
-    d.box("NWell", edge_left, y_cascode - LANE, edge_right, top + RAIL)
-    d.box("pSD", edge_left, y_cascode - 0.3, edge_right, y_fold + fold + 0.3)
+    # rails, VSS joined on the left and VIN on the right
+    for y in (0.0, middle, lower):
+        rail(d, "ptap", edge_left, edge_right, y)
+    for y in (inner, top):
+        rail(d, "ntap", edge_left, edge_right, y)
+    d.box("Metal1", edge_left, 0.0, edge_left + RAIL, lower + RAIL)
+    d.box("Metal1", edge_right - RAIL, inner, edge_right, top + RAIL)
+    d.box("NWell", edge_left, well, edge_right, top + RAIL)
+    d.box("pSD", edge_left, y_up - 0.3, edge_right, y_up + diode + 0.3)
+    d.box("pSD", edge_left, y_down - 0.3, edge_right, y_source + source + 0.3)
     d.label("Metal1", "VSS", edge_left + RAIL / 2, RAIL / 2)
     d.label("Metal1", "VIN", edge_left + RAIL / 2, top + RAIL / 2)
 
@@ -218,7 +258,7 @@ def draw():
     capacitor = d.pcell("cmim", {"w": f"{size['w']}u", "l": f"{size['l']}u"},
                         plate + OVERHANG, OVERHANG)
     bottom_plate = d.shapes(capacitor, "Metal5")[0]
-    tab = (y_sink + y_cascode) / 2
+    tab = (middle + y_cascode) / 2
     d.box("Metal5", risers["GATE"] - 0.5, tab - 1.0, bottom_plate.left + 1.0, tab + 1.0)
     d.via("Metal3", "Metal5", risers["GATE"], tab, columns=2, rows=2)
     centre = d.shapes(capacitor, "TopMetal1")[0].center()
