@@ -2,6 +2,7 @@
 * ea.sp                     error amplifier, starved loads and push-pull output
 * =============================================================================
 .subckt ea FB VREF GATE VOUT IBIAS PB PC NC VIN VSS
+* PC is not used here. The port stays so that every cell shares the bias lines.
 
 * tail, 20 uA
 XMT    TAIL    IBIAS   VSS     VSS   sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -10,7 +11,7 @@ XMT    TAIL    IBIAS   VSS     VSS   sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.5
 *   The narrow, long diode at 1 uA stands about 0.15 V above the cascodes'
 *   Vgs, so the pair drains follow TAIL at every corner. Its current comes
 *   out of the tail.
-XMPC   BIASC   PB      VIN     VIN   sg13_lv_pmos w=3.36u l=1u ng=1 as=1.142p ad=1.142p ps=7.4u pd=7.4u
+XMPC   BIASC   PB      VIN     VIN   sg13_lv_pmos w=3.33u l=1u ng=1 as=1.132p ad=1.132p ps=7.34u pd=7.34u
 XMCB   BIASC   BIASC   TAIL    VSS   sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair, FB non-inverting
@@ -26,11 +27,11 @@ XMK1   UP      BIASC   LOWP    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8
 XMK2   DOWN    BIASC   LOWN    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * starved loads
-*   The sources take all but 0.25 to 0.6 uA of each 9.5 uA half, so the
+*   The sources take all but 0.2 to 0.6 uA of each 9.5 uA half, so the
 *   diodes give UP and DOWN about 21 dB of gain while the whole signal
 *   current still reaches them.
-XMS1   UP      PB      VIN     VIN   sg13_lv_pmos w=26.88u l=1u ng=8 as=6.115p ad=5.107p ps=37.24u pd=29.92u
-XMS2   DOWN    PB      VIN     VIN   sg13_lv_pmos w=26.88u l=1u ng=8 as=6.115p ad=5.107p ps=37.24u pd=29.92u
+XMS1   UP      PB      VIN     VIN   sg13_lv_pmos w=26.64u l=1u ng=8 as=6.061p ad=5.062p ps=36.94u pd=29.68u
+XMS2   DOWN    PB      VIN     VIN   sg13_lv_pmos w=26.64u l=1u ng=8 as=6.061p ad=5.062p ps=36.94u pd=29.68u
 XMD1   UP      UP      VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 XMD2   DOWN    DOWN    VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
@@ -42,6 +43,7 @@ XMU    GATE    UP      VIN     VIN   sg13_lv_pmos w=5u l=0.5u ng=5 as=1.1p ad=1.
 XMM    MIRROR  DOWN    VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 XMN0   MIRROR  MIRROR  VSS     VSS   sg13_lv_nmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 XMDN   SINK    MIRROR  VSS     VSS   sg13_lv_nmos w=5u l=1u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
+*   The cascode is wide so that the full 6 uA sink still passes at the floor.
 XMDC   GATE    NC      SINK    VSS   sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Miller capacitor, 6.3 pF

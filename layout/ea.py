@@ -225,8 +225,8 @@ def draw():
     # risers
     spans = (span_pair, span_tail, span_cascode, span_mirror, span_level, span_up, span_down, span_source)
     half = max(max(-left, right) for left, right in spans)
-    left = ["LOWP", "TAIL", "SINK", "MIRROR", "FB", "VREF", "IBIAS"]
-    right = ["LOWN", "UP", "DOWN", "GATE", "BIASC", "NC", "PB", "PC"]
+    left = ["LOWP", "DOWN", "TAIL", "MIRROR", "SINK", "FB", "VREF", "IBIAS"]
+    right = ["LOWN", "UP", "BIASC", "GATE", "NC", "PB", "PC"]
     risers = {net: -(half + MARGIN + index * STEP) for index, net in enumerate(left)}
     risers.update({net: half + MARGIN + index * STEP for index, net in enumerate(right)})
     reached = finish(d, wires, risers, ("LOWP", "LOWN"))
