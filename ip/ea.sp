@@ -1,32 +1,51 @@
 * =============================================================================
-* ea.sp                     NMOS-input folded cascode error amplifier
+* ea.sp                     error amplifier, starved loads and push-pull output
 * =============================================================================
 .subckt ea FB VREF GATE VOUT IBIAS PB PC NC VIN VSS
+* PC is not used here. The port stays so that every cell shares the bias lines.
 
-* tail, 10 uA
-XMT    TAIL    IBIAS   VSS     VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* tail, 20 uA
+XMT    TAIL    IBIAS   VSS     VSS   sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* cascode level on the tail
+*   The narrow, long diode at 1 uA stands about 0.15 V above the cascodes'
+*   Vgs, so the pair drains follow TAIL at every corner. Its current comes
+*   out of the tail.
+XMPC   BIASC   PB      VIN     VIN   sg13_lv_pmos w=3.33u l=1u ng=1 as=1.132p ad=1.132p ps=7.34u pd=7.34u
+XMCB   BIASC   BIASC   TAIL    VSS   sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair, FB non-inverting
 *   20 um2 of gate each for flicker noise, and L = 1 um keeps Vgs plus the
 *   tail's Vdsat under 0.65 V at ss_cold
-XM1    FOLDP   FB      TAIL    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XM2    FOLDN   VREF    TAIL    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM1    LOWP    FB      TAIL    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XM2    LOWN    VREF    TAIL    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* folding sources, 10 uA each
-XMF1   FOLDP   PB      VIN     VIN   sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-XMF2   FOLDN   PB      VIN     VIN   sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* pair cascodes
+*   The pair alone has 10 uS of output conductance, which would set the
+*   gain at UP and DOWN.
+XMK1   UP      BIASC   LOWP    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMK2   DOWN    BIASC   LOWN    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* PMOS cascodes, 5 uA each
-XMC1   MIRROR  PC      FOLDP   VIN   sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMC2   GATE    PC      FOLDN   VIN   sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* starved loads
+*   The sources take all but 0.2 to 0.6 uA of each 9.5 uA half, so the
+*   diodes give UP and DOWN about 21 dB of gain while the whole signal
+*   current still reaches them.
+XMS1   UP      PB      VIN     VIN   sg13_lv_pmos w=26.64u l=1u ng=8 as=6.061p ad=5.062p ps=36.94u pd=29.68u
+XMS2   DOWN    PB      VIN     VIN   sg13_lv_pmos w=26.64u l=1u ng=8 as=6.061p ad=5.062p ps=36.94u pd=29.68u
+XMD1   UP      UP      VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+XMD2   DOWN    DOWN    VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
-* NMOS low-voltage cascode mirror
-XMN1   MIRROR  NC      SINKP   VSS   sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMN2   GATE    NC      SINKN   VSS   sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMB1   SINKP   MIRROR  VSS     VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMB2   SINKN   MIRROR  VSS     VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* push-pull output, 5/8 of the diode current
+*   The pull-up is one device from VIN with a driven gate, so it keeps
+*   about 25 dB with GATE 0.11 V below VIN at ff_hot. The ratio sets f_u
+*   near 1.8 MHz at tt.
+XMU    GATE    UP      VIN     VIN   sg13_lv_pmos w=5u l=0.5u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
+XMM    MIRROR  DOWN    VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+XMN0   MIRROR  MIRROR  VSS     VSS   sg13_lv_nmos w=8u l=1u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+XMDN   SINK    MIRROR  VSS     VSS   sg13_lv_nmos w=5u l=1u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
+*   The cascode is wide so that the full 6 uA sink still passes at the floor.
+XMDC   GATE    NC      SINK    VSS   sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Miller capacitor, 6.3 pF
-*   f_u = beta gm1 / (2 pi Cc) near 2 MHz with gm1 about 100 uS
 XCC    VOUT    GATE    cap_cmim w=65u l=65u
 .ends
