@@ -252,15 +252,28 @@ def draw():
     d.label("Metal1", "VSS", edge_left + RAIL / 2, RAIL / 2)
     d.label("Metal1", "VIN", edge_left + RAIL / 2, top + RAIL / 2)
 
+    # zero resistor, upright between the right rail and the capacitor
+    size = parts["XRZ"]
+    resistor = d.pcell("rppd", {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0},
+                       edge_right + MARGIN, (middle + y_cascode) / 2)
+    low_head, high_head = d.shapes(resistor, "Metal1")
+
     # Miller capacitor, VOUT on the top plate
     size = parts["XCC"]
-    plate = edge_right + MARGIN
+    plate = max(low_head.right, high_head.right) + MARGIN
     capacitor = d.pcell("cmim", {"w": f"{size['w']}u", "l": f"{size['l']}u"},
                         plate + OVERHANG, OVERHANG)
     bottom_plate = d.shapes(capacitor, "Metal5")[0]
-    tab = (middle + y_cascode) / 2
-    d.box("Metal5", risers["GATE"] - 0.5, tab - 1.0, bottom_plate.left + 1.0, tab + 1.0)
-    d.via("Metal3", "Metal5", risers["GATE"], tab, columns=2, rows=2)
+
+    # GATE to the resistor's lower head, its upper head to the bottom plate
+    # Both joins run on Metal5, so the GATE join clears the Metal3 risers.
+    gate_level = low_head.center().y
+    d.box("Metal5", risers["GATE"] - 0.5, gate_level - 0.5, low_head.center().x + 0.5, gate_level + 0.5)
+    d.via("Metal3", "Metal5", risers["GATE"], gate_level, columns=2, rows=2)
+    d.via("Metal1", "Metal5", low_head.center().x, gate_level, columns=2, rows=2)
+    plate_level = high_head.center().y
+    d.box("Metal5", high_head.center().x - 0.5, plate_level - 0.5, bottom_plate.left + 1.0, plate_level + 0.5)
+    d.via("Metal1", "Metal5", high_head.center().x, plate_level, columns=2, rows=2)
     centre = d.shapes(capacitor, "TopMetal1")[0].center()
     d.label("TopMetal1", "VOUT", centre.x, centre.y)
 
