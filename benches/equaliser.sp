@@ -8,7 +8,7 @@ replica drain equaliser phase margin
 
 * supply, load and test load off
 VIN    VIN     0       {vdd}
-RLOAD  VOUT    0       {0.85 / iload}
+RLOAD  VOUT    0       {target / iload}
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 

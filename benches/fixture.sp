@@ -3,6 +3,14 @@
 * =============================================================================
 .param code=4 range=0
 
+* output target and window trips of the range
+.param target    = {0.85 - 0.1 * range}
+.param trip_low  = {range ? 0.7275 : 0.825}
+.param trip_high = {range ? 0.7725 : 0.875}
+.csparam target    = {target}
+.csparam trip_low  = {trip_low}
+.csparam trip_high = {trip_high}
+
 * reference and bias current
 VREFS  VREFS   0       0.7
 RREF   VREFS   VREF    2k

@@ -7,7 +7,7 @@ quiescent current at 0.1 mA
 
 * supply, 0.1 mA load and test load off
 VIN    VIN     0       {vdd}
-RLOAD  VOUT    0       8.5k
+RLOAD  VOUT    0       {target / 0.1m}
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 
@@ -16,7 +16,7 @@ XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 .control
 tran 10n 40u
 let iin = -i(vin)
-let iload = v(vout) / 8.5k
+let iload = v(vout) / (target / 0.1m)
 meas tran input_a avg iin from=30u to=40u
 meas tran load_a avg iload from=30u to=40u
 let iq_ua = (input_a - load_a) * 1e6

@@ -7,7 +7,7 @@ output noise at 5 mA
 
 * supply, 5 mA load and test load off
 VIN    VIN     0       {vdd} ac 1
-RLOAD  VOUT    0       170
+RLOAD  VOUT    0       {target / 5m}
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 

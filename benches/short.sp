@@ -7,7 +7,7 @@ current into a shorted output
 
 * supply, 10 mA load and test load off
 VIN    VIN     0       {vdd}
-RLOAD  VOUT    0       85
+RLOAD  VOUT    0       {target / 10m}
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 

@@ -1,9 +1,11 @@
 start-up into a 10 mA load
 * =============================================================================
-* startup.sp                VIN ramp 0 to 1.2 V in 10 us, 85 Ohm load
+* startup.sp                VIN ramp 0 to 1.2 V in 10 us, 10 mA load
 * =============================================================================
 .include dut.sp
 .param code=4 range=0
+.param target = {0.85 - 0.1 * range}
+.csparam target = {target}
 
 * supply ramp
 VIN    VIN     0       pwl(0 0 10u {vdd})
@@ -24,7 +26,7 @@ BRNG   RANGES  0       v = {range} * v(vin)
 RRNG   RANGES  RANGE   1k
 
 * load, test load held off, flags into kit inverters
-RLOAD  VOUT    0       85
+RLOAD  VOUT    0       {target / 10m}
 XTL0   TL0     VIN     VIN     0       sg13g2_inv_1
 XTL1   TL1     VIN     VIN     0       sg13g2_inv_1
 XLUV   UVN     UV      VIN     0       sg13g2_inv_1
@@ -39,7 +41,7 @@ meas tran peak_iin max iin from=0 to=30u
 meas tran vout_20us find v(vout) at=20u
 meas tran vout_30us find v(vout) at=30u
 let peak_iin_ma = peak_iin * 1000
-let error_20us_pct = abs(vout_20us / 0.85 - 1) * 100
+let error_20us_pct = abs(vout_20us / target - 1) * 100
 echo "peak_iin_ma = $&peak_iin_ma"
 echo "error_20us_pct = $&error_20us_pct"
 

@@ -7,7 +7,7 @@ load step undershoot
 
 * supply, 0.1 mA load and test load off
 VIN    VIN     0       {vdd}
-RLOAD  VOUT    0       8.5k
+RLOAD  VOUT    0       {target / 0.1m}
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 

@@ -7,7 +7,7 @@ whole circuit through the test sequence of the sequencer
 
 * supply and 0.1 uA keeper load
 VIN    VIN     0       {vdd}
-RKEEP  VOUT    0       8.5meg
+RKEEP  VOUT    0       {target / 0.1u}
 
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
@@ -150,13 +150,13 @@ end
 let bit1  = sdo1 gt half
 let bit2  = sdo2 gt half
 let bit3  = sdo3 gt half
-let pass1 = (vout_step1 gt 0.825) and (vout_step1 lt 0.875)
-let pass2 = (vout_step2 gt 0.825) and (vout_step2 lt 0.875)
-let pass3 = (vout_step3 gt 0.825) and (vout_step3 lt 0.875)
+let pass1 = (vout_step1 gt trip_low) and (vout_step1 lt trip_high)
+let pass2 = (vout_step2 gt trip_low) and (vout_step2 lt trip_high)
+let pass3 = (vout_step3 gt trip_low) and (vout_step3 lt trip_high)
 let bit_errors = abs(bit1 - pass1) + abs(bit2 - pass2) + abs(bit3 - pass3)
-let error1 = abs(vout_step1 / 0.85 - 1) * 100
-let error2 = abs(vout_step2 / 0.85 - 1) * 100
-let error3 = abs(vout_step3 / 0.85 - 1) * 100
+let error1 = abs(vout_step1 / target - 1) * 100
+let error2 = abs(vout_step2 / target - 1) * 100
+let error3 = abs(vout_step3 / target - 1) * 100
 let error_pct = max(max(error1, error2), error3)
 let dip_mv = (vout_idle - vout_min) * 1000
 if valid

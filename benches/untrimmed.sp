@@ -7,7 +7,7 @@ untrimmed output error at the reset code
 
 * supply, load and test load off
 VIN    VIN     0       {vdd}
-RLOAD  VOUT    0       170
+RLOAD  VOUT    0       {target / 5m}
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 
@@ -15,7 +15,7 @@ XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 .control
 op
-let error_pct = (v(vout) / 0.85 - 1) * 100
+let error_pct = (v(vout) / target - 1) * 100
 echo "vout_v = $&v(vout)"
 echo "error_pct = $&error_pct"
 .endc
