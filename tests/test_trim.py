@@ -110,3 +110,57 @@ def test_command_without_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert trim.main() != 0
+
+
+# output range
+
+@pytest.mark.parametrize("text, expected", [("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
+def test_range_is_read_from_signoff(text, expected):
+    assert trim.output_range({"SIGNOFF_RANGE": text}) == expected
+
+
+def test_missing_range_means_range_0():
+    assert trim.output_range({}) == 0
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "-1", "one", "", "nan"])
+def test_garbled_range_fails(text):
+    with pytest.raises(trim.TrimError, match="SIGNOFF_RANGE"):
+        trim.output_range({"SIGNOFF_RANGE": text})
+
+
+def test_command_with_garbled_range_fails(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_RANGE", "3")
+    assert trim.main() != 0
+    assert "SIGNOFF_RANGE is '3'" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_range_1_search_picks_the_code_nearest_0_75_v():
+    volts = search("search_range1_tt.log")
+    assert trim.choose_code(volts, trim.TARGETS[1]) == 3
+    assert trim.choose_code(volts) == 7
+
+
+def test_range_1_error_is_taken_from_0_75_v():
+    error, where = trim.worst_error({"low": 0.7425, "high": 0.7560}, trim.TARGETS[1])
+    assert (where, error) == ("low", pytest.approx(1.0))
+    error, where = trim.worst_error({"high": 0.7590, "low": 0.7440}, trim.TARGETS[1])
+    assert (where, error) == ("high", pytest.approx(1.2))
+
+
+def test_range_1_bench_drives_range_and_load_from_the_supply():
+    lines = trim.set_point(2, 1.32, 105.0, 5e-3, 1)
+    assert "alter vrng dc = 1.32" in lines
+    assert "alter rload = 150.0" in lines
+    assert trim.range_source(1, "1.2").startswith("VRNG   RANGES  0       1.2\n")
+
+
+def test_range_0_bench_ties_range_low():
+    lines = trim.set_point(2, 1.32, 105.0, 5e-3)
+    assert "alter vrng dc = 0.0" in lines
+    assert "alter rload = 170.0" in lines
+    assert trim.range_source(0, "1.2").startswith("VRNG   RANGES  0       0\n")

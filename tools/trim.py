@@ -4,10 +4,11 @@
 # =============================================================================
 """Command bench of the trim rows.
 
-The search run measures VOUT at every code at 1.2 V, 27 C and 5 mA and picks
-the code nearest 0.85 V. The hold run keeps that code and sweeps supply,
-temperature and load. Both runs use the same header, so the same mismatch
-sample, and the hold run measures the search point again to prove it.
+The search run measures VOUT at every code of the output range at 1.2 V,
+27 C and 5 mA and picks the code nearest the range's target. The hold run
+keeps that code and sweeps supply, temperature and load. Both runs use the
+same header, so the same mismatch sample, and the hold run measures the
+search point again to prove it.
 """
 
 import os
@@ -16,7 +17,7 @@ from pathlib import Path
 
 from spice_run import RunError, parse_values, simulate
 
-TARGET = 0.85
+TARGETS = {0: 0.85, 1: 0.75}
 CODES = range(8)
 SEARCH = (1.2, 27.0, 5e-3)
 SUPPLIES = (1.14, 1.2, 1.32)
@@ -37,7 +38,7 @@ class TrimError(RunError):
     """A trim search whose readings cannot be used."""
 
 
-def choose_code(volts, target=TARGET):
+def choose_code(volts, target=TARGETS[0]):
     """The code whose output is nearest the target; the lower code on a tie."""
     if sorted(volts) != list(CODES):
         raise TrimError(f"the search needs all eight codes, got {sorted(volts)}")
@@ -59,7 +60,7 @@ def same_sample(search, again):
     return abs(search - again) <= SAME_SAMPLE_V
 
 
-def worst_error(points, target=TARGET):
+def worst_error(points, target=TARGETS[0]):
     """(largest |VOUT / target - 1| in percent, its conditions) over {conditions: volts}."""
     if not points:
         raise TrimError("no held-code point was measured")
@@ -70,6 +71,18 @@ def worst_error(points, target=TARGET):
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
+
+
+def output_range(environment):
+    """The output range from SIGNOFF_RANGE, 0 when it is not set."""
+    text = environment.get("SIGNOFF_RANGE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in TARGETS:
+        raise TrimError(f"SIGNOFF_RANGE is {text!r}, and the output range is 0 or 1")
+    return int(value)
 
 
 def point_name(supply, temperature, load):
@@ -83,8 +96,15 @@ def trim_sources(code, supply):
                    for bit, level in enumerate(bits))
 
 
-def circuit(header, netlist, title="trim search and held code", supply="1.2", code=4, load_resistance=TARGET / SEARCH[2]):
+def range_source(selected, supply):
+    """RANGE through 1 kOhm, at the supply for range 1."""
+    return f"VRNG   RANGES  0       {supply if selected else 0}\nRRNG   RANGES  RANGE   1k\n"
+
+
+def circuit(header, netlist, title="trim search and held code", supply="1.2", code=4, selected=0, load_resistance=None):
     """The top level in its fixture, VIN carrying the AC source of a noise run."""
+    if load_resistance is None:
+        load_resistance = TARGETS[selected] / SEARCH[2]
     top = (ROOT / "ip/maglo.sp").read_text()
     kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return f"""{title}
@@ -97,8 +117,7 @@ VREFS  VREFS   0       0.7
 RREF   VREFS   VREF    2k
 IBIAS  VIN     IBIAS   10u
 RBIAS  VIN     IBIAS   10meg
-{trim_sources(code, supply)}RRNG   RANGE   0       1k
-RTL0   TL0     0       1k
+{trim_sources(code, supply)}{range_source(selected, supply)}RTL0   TL0     0       1k
 RTL1   TL1     0       1k
 XLUV   UVN     UV      VIN     0       sg13g2_inv_1
 XLOV   OVN     OV      VIN     0       sg13g2_inv_1
@@ -107,29 +126,30 @@ XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 """
 
 
-def set_point(code, supply, temperature, load):
-    """Control lines that move the bench to one code and condition. The trim bits follow the supply."""
+def set_point(code, supply, temperature, load, selected=0):
+    """Control lines that move the bench to one code and condition. The trim bits and RANGE follow the supply."""
     bits = [(code >> bit) & 1 for bit in range(3)]
-    lines = [f"alter vin dc = {supply}", f"option temp = {temperature}", f"alter rload = {TARGET / load}"]
+    lines = [f"alter vin dc = {supply}", f"option temp = {temperature}", f"alter rload = {TARGETS[selected] / load}"]
     lines += [f"alter vt{bit} dc = {supply * level}" for bit, level in enumerate(bits)]
+    lines += [f"alter vrng dc = {supply * selected}"]
     return lines
 
 
-def search_deck(header, netlist):
+def search_deck(header, netlist, selected=0):
     control = []
     for code in CODES:
-        control += set_point(code, *SEARCH) + ["op", f"echo \"code_{code} = $&v(vout)\""]
-    return circuit(header, netlist) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+        control += set_point(code, *SEARCH, selected) + ["op", f"echo \"code_{code} = $&v(vout)\""]
+    return circuit(header, netlist, selected=selected) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
-def hold_deck(header, netlist, code):
-    control = set_point(code, *SEARCH) + ["op", "echo \"search_again = $&v(vout)\""]
+def hold_deck(header, netlist, code, selected=0):
+    control = set_point(code, *SEARCH, selected) + ["op", "echo \"search_again = $&v(vout)\""]
     for supply in SUPPLIES:
         for temperature in TEMPERATURES:
             for load in LOADS:
-                control += set_point(code, supply, temperature, load)
+                control += set_point(code, supply, temperature, load, selected)
                 control += ["op", f"echo \"{point_name(supply, temperature, load)} = $&v(vout)\""]
-    return circuit(header, netlist) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    return circuit(header, netlist, selected=selected) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
 
 
 def main():
@@ -140,22 +160,29 @@ def main():
         return 2
     folder = Path(folder)
     try:
-        log = simulate(folder, "search", search_deck(header, netlist))
+        selected = output_range(os.environ)
+    except TrimError as error:
+        print(f"trim.py: {error}", file=sys.stderr)
+        return 2
+    target = TARGETS[selected]
+    try:
+        log = simulate(folder, "search", search_deck(header, netlist, selected))
         volts = {code: value for code, value in zip(CODES, parse_values(log, [f"code_{code}" for code in CODES]).values())}
-        code = choose_code(volts)
+        code = choose_code(volts, target)
         up, down = spans(volts)
 
         names = {point_name(*point): point for point in
                  ((s, t, i) for s in SUPPLIES for t in TEMPERATURES for i in LOADS)}
-        log = simulate(folder, "hold", hold_deck(header, netlist, code))
+        log = simulate(folder, "hold", hold_deck(header, netlist, code, selected))
         held = parse_values(log, ["search_again", *names])
         if not same_sample(volts[code], held.pop("search_again")):
             raise TrimError("the hold run did not reproduce the search point, so it is another sample")
-        error, where = worst_error(held)
+        error, where = worst_error(held, target)
     except RunError as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1
 
+    print(f"output_range = {selected}")
     print(f"code = {code}")
     print(f"trimmed_v = {volts[code]:.6f}")
     print(f"span_up_pct = {up:.4f}")
