@@ -20,7 +20,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 VREF = 0.7
 CODE = 4
-LOAD_RESISTANCE = 170.0
 LOADS = (1e-4, regulator.NOMINAL_LOAD, 1e-2)
 NOISE_SWEEP = "dec 20 10 10meg"
 
@@ -71,17 +70,17 @@ RBIAS  VIN     IBIAS   10meg
 """
 
 
-def pass_deck(header, netlist, supply):
+def pass_deck(header, netlist, supply, target):
     # The gate is driven through 1 kOhm, so the clamp can still pull it when
     # the current passes the limit, and v(gate) is what the ea must deliver.
-    return preamble("model pass run, gate swept at VOUT 0.85 V", header, netlist) + bias_lines() + f"""
+    return preamble(f"model pass run, gate swept at VOUT {target:g} V", header, netlist) + bias_lines() + f"""
 * window and test load currents returned to ground
 XBIAS  IBIAS   PB      PC      NC      0       0       VIN     0       bias
 
 * pass with the replica path as in the top level
 VGS    GS      0       0.5
 RG     GS      GATE    1k
-VOS    VOS     0       0.85
+VOS    VOS     0       {target:g}
 RVOS   VOS     VOUT    0.01
 XPASS  GATE    VIN     VOUT    RD                                      pass
 XSENSE RD VOUT SNS EQ CLAMP IBIAS PB PC VIN 0                          limit_sense
@@ -96,10 +95,10 @@ wrdata pass_sweep.txt v(gate) i(VOS)
 """
 
 
-def ea_circuit(title, header, netlist):
+def ea_circuit(title, header, netlist, target):
     # FB is fed through 10 Ohm, so its source adds no noise. The divider's
     # noise comes from the divider run and VREF keeps its 2 kOhm.
-    return preamble(title, header, netlist) + bias_lines() + """
+    return preamble(title, header, netlist) + bias_lines() + f"""
 * window and test load currents returned to ground
 XBIAS  IBIAS   PB      PC      NC      0       0       VIN     0       bias
 
@@ -110,15 +109,15 @@ VFBS   FBS     0       0.7     ac 1
 RFB    FBS     FB      10
 
 * Cc returned to a held VOUT, gate unloaded
-VOS    VOS     0       0.85
+VOS    VOS     0       {target:g}
 RVOS   VOS     VOUT    1
 XEA    FB      VREF    GATE    VOUT    IBIAS   PB      PC      NC      VIN     0       ea
 """
 
 
-def ea_coarse_deck(header, netlist):
+def ea_coarse_deck(header, netlist, target):
     low, high = VREF - COARSE_SPAN_V, VREF + COARSE_SPAN_V
-    return ea_circuit("model ea run, coarse input sweep", header, netlist) + f"""
+    return ea_circuit("model ea run, coarse input sweep", header, netlist, target) + f"""
 .control
 set wr_singlescale
 dc VFBS {low:.6f} {high:.6f} {COARSE_STEP_V:.6g}
@@ -128,8 +127,8 @@ wrdata ea_coarse.txt v(fb)-v(vref) v(gate)
 """
 
 
-def ea_fine_deck(header, netlist, low, high, bias):
-    return ea_circuit("model ea run, fine sweep, noise and gain", header, netlist) + f"""
+def ea_fine_deck(header, netlist, target, low, high, bias):
+    return ea_circuit("model ea run, fine sweep, noise and gain", header, netlist, target) + f"""
 .control
 set wr_singlescale
 dc VFBS {low:.7f} {high:.7f} {FINE_STEP_V:.6g}
@@ -150,25 +149,26 @@ wrdata ea_gain.txt gain
 """
 
 
-def divider_deck(header, netlist, supply):
+def divider_deck(header, netlist, supply, selected):
     def select(code):
         return [f"alter VT{bit} dc = {supply if (code >> bit) & 1 else 0:g}" for bit in range(3)]
 
+    target = trim.TARGETS[selected]
     lines = []
     for code in regulator.CODES:
         lines += select(code) + ["op", "let beta = v(fb) / v(vout)", f"echo \"beta_{code} = $&beta\""]
     lines += select(CODE) + ["op", "let string_ohm = -v(vout) / i(VOS)", "echo \"string_ohm = $&string_ohm\""]
-    return preamble("model divider run, every code at VOUT 0.85 V", header, netlist) + """VIN    VIN     0       {vdd}
+    control = "\n".join(lines)
+    return preamble(f"model divider run, every code of range {selected} at VOUT {target:g} V", header, netlist) + f"""VIN    VIN     0       {{vdd}}
 
-* trim code through 1 kOhm, set by the control block
-""" + trim.trim_sources(0, "{vdd}") + """RRNG   RANGE   0       1k
-XDEC   TRIM0 TRIM1 TRIM2 RANGE
+* trim code and range through 1 kOhm, the code set by the control block
+{trim.trim_sources(0, "{vdd}")}{trim.range_source(selected, "{vdd}")}XDEC   TRIM0 TRIM1 TRIM2 RANGE
 +      SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 +      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15
 +      RSEL RSELN VIN 0                                         trim_decode
 
-* string held at 0.85 V, FB and the window taps unloaded
-VOS    VOS     0       0.85    ac 1
+* string held at the target, FB and the window taps unloaded
+VOS    VOS     0       {target:g}    ac 1
 RVOS   VOS     VOUT    1
 XDIV   VOUT FB WLO WHI
 +      SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
@@ -177,7 +177,7 @@ XDIV   VOUT FB WLO WHI
 
 .control
 set wr_singlescale
-""" + "\n".join(lines) + f"""
+{control}
 
 noise v(fb) VOS {NOISE_SWEEP}
 setplot previous
@@ -187,8 +187,8 @@ wrdata divider_noise.txt onoise_spectrum
 """
 
 
-def loop_deck(header, netlist):
-    return trim.circuit(header, netlist, "model closed loop at 5 mA, reset code", "{vdd}", CODE, LOAD_RESISTANCE) + f"""
+def loop_deck(header, netlist, selected):
+    return trim.circuit(header, netlist, "model closed loop at 5 mA, reset code", "{vdd}", CODE, selected) + f"""
 .control
 op
 echo "loop_vout = $&v(vout)"
@@ -216,15 +216,15 @@ def input_for(sweep, gate):
     return float(np.interp(gate, gates[k - 1:k + 1], differential[k - 1:k + 1]))
 
 
-def pass_run(folder, header, netlist, supply):
-    simulate(folder, "pass", pass_deck(header, netlist, supply))
+def pass_run(folder, header, netlist, supply, target):
+    simulate(folder, "pass", pass_deck(header, netlist, supply, target))
     sweep = read_table(folder / "pass_sweep.txt", 3)
     return regulator.pass_device(sweep[:, 1], sweep[:, 2])
 
 
-def ea_run(folder, header, netlist, gate0):
+def ea_run(folder, header, netlist, target, gate0):
     """(amplifier, noise spectrum as frequency and V/rtHz at FB, unity-gain frequency)."""
-    simulate(folder, "ea_coarse", ea_coarse_deck(header, netlist))
+    simulate(folder, "ea_coarse", ea_coarse_deck(header, netlist, target))
     coarse = read_table(folder / "ea_coarse.txt", 3)[:, 1:]
     # The window is cut short where the ea runs into its own rails, as it can
     # near the light-load ceiling at ff_hot.
@@ -232,7 +232,7 @@ def ea_run(folder, header, netlist, gate0):
     top = min(gate0 + FINE_GATE_SPAN_V, coarse[:, 1].max() - 1e-3)
     low, high, bias = (input_for(coarse, gate) for gate in (bottom, top, gate0))
 
-    log = simulate(folder, "ea_fine", ea_fine_deck(header, netlist, VREF + low, VREF + high, VREF + bias))
+    log = simulate(folder, "ea_fine", ea_fine_deck(header, netlist, target, VREF + low, VREF + high, VREF + bias))
     fine = read_table(folder / "ea_fine.txt", 3)[:, 1:]
     ea = regulator.amplifier(fine[:, 0], fine[:, 1], gate0)
     noise_gate = parse_values(log, ["noise_gate"])["noise_gate"]
@@ -243,8 +243,8 @@ def ea_run(folder, header, netlist, gate0):
     return ea, spectrum, regulator.unity_frequency(gain[:, 0], gain[:, 1])
 
 
-def divider_run(folder, header, netlist, supply):
-    log = simulate(folder, "divider", divider_deck(header, netlist, supply))
+def divider_run(folder, header, netlist, supply, selected):
+    log = simulate(folder, "divider", divider_deck(header, netlist, supply, selected))
     names = [f"beta_{code}" for code in regulator.CODES]
     values = parse_values(log, names + ["string_ohm"])
     string = regulator.divider({code: values[f"beta_{code}"] for code in regulator.CODES}, values["string_ohm"])
@@ -280,19 +280,26 @@ def main():
         return 2
     folder = Path(folder)
     try:
-        device = pass_run(folder, header, netlist, supply)
+        selected = trim.output_range(os.environ)
+    except trim.TrimError as error:
+        print(f"bench.py: {error}", file=sys.stderr)
+        return 2
+    target = trim.TARGETS[selected]
+    load_resistance = target / regulator.NOMINAL_LOAD
+    try:
+        device = pass_run(folder, header, netlist, supply, target)
         gates = {load: device.gate_for(load) for load in LOADS}
 
         # Vg0 is the gate that passes 5 mA, because the offset of an ea of
         # finite gain depends on the gate level at which it is read. The gain
         # term then carries only the loop's departure from that load.
-        ea, ea_noise, ea_unity = ea_run(folder, header, netlist, gates[regulator.NOMINAL_LOAD])
-        string, divider_noise = divider_run(folder, header, netlist, supply)
+        ea, ea_noise, ea_unity = ea_run(folder, header, netlist, target, gates[regulator.NOMINAL_LOAD])
+        string, divider_noise = divider_run(folder, header, netlist, supply, selected)
 
-        log = simulate(folder, "loop", loop_deck(header, netlist))
+        log = simulate(folder, "loop", loop_deck(header, netlist, selected))
         loop = parse_values(log, ["loop_vout", "loop_noise"])
 
-        vout, gate = regulator.regulated_output(VREF, ea, string, device, CODE, LOAD_RESISTANCE)
+        vout, gate = regulator.regulated_output(VREF, ea, string, device, CODE, load_resistance)
         same_frequencies(ea_noise, divider_noise)
 
         # loop unity gain, beta gm1 / (2 pi Cc)
@@ -305,6 +312,7 @@ def main():
 
     magnitude, signed = dc_error_mv(vout, loop["loop_vout"])
     figures = {
+        "output_range": f"{selected}",
         "model_vout_v": f"{vout:.6f}",
         "vout_v": f"{loop['loop_vout']:.6f}",
         "dc_error_mv": f"{magnitude:.4f}",

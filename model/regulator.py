@@ -6,8 +6,9 @@
 The output is VOUT = (VREF + Vos + (Vg(I) - Vg0) / A) / beta(code). The ea
 takes FB on its non-inverting input, so the gate rises when FB exceeds VREF.
 Vos is the input offset read with the gate at Vg0, A the gain there, Vg(I)
-the gate voltage at which the pass device carries I into VOUT at 0.85 V, and
-beta the divider's ratio FB / VOUT at the trim code.
+the gate voltage at which the pass device carries I into VOUT at the range's
+target (0.85 V in range 0, 0.75 V in range 1), and beta the divider's ratio
+FB / VOUT at the trim code of that range's taps.
 """
 
 import math

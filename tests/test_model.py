@@ -21,8 +21,8 @@ def ea_case(name="model_ea_tt.txt"):
     return bench.read_table(CASES / name, 3)[:, 1:]
 
 
-def pass_case():
-    sweep = bench.read_table(CASES / "model_pass_tt.txt", 3)
+def pass_case(name="model_pass_tt.txt"):
+    sweep = bench.read_table(CASES / name, 3)
     return regulator.pass_device(sweep[:, 1], sweep[:, 2])
 
 
@@ -138,6 +138,48 @@ def test_divider_run_at_tt():
     assert string.resistance == pytest.approx(85046.3)
 
 
+def test_divider_run_in_range_1():
+    string = divider_case("model_divider_range1_tt.log")
+    assert string.beta[0] == pytest.approx(0.973216, abs=1e-6)
+    assert string.beta[7] == pytest.approx(0.896536, abs=1e-6)
+    assert (string.beta[3] + string.beta[4]) / 2 == pytest.approx(0.7 / 0.75, abs=1e-3)
+    assert string.resistance == pytest.approx(85056)
+
+
+def test_pass_run_holds_vout_at_the_range_1_target():
+    assert pass_case("model_pass_range1_tt.txt").gate_for(5e-3) == pytest.approx(0.61294, abs=1e-4)
+    assert "VOS    VOS     0       0.75\n" in bench.pass_deck("h", "n", 1.2, 0.75)
+    assert "VOS    VOS     0       0.75\n" in bench.ea_coarse_deck("h", "n", 0.75)
+
+
+def test_divider_deck_selects_the_range_and_holds_its_target():
+    first = bench.divider_deck("h", "n", 1.2, 1)
+    assert "VRNG   RANGES  0       {vdd}\n" in first
+    assert "VOS    VOS     0       0.75    ac 1\n" in first
+    zero = bench.divider_deck("h", "n", 1.2, 0)
+    assert "VRNG   RANGES  0       0\n" in zero
+    assert "VOS    VOS     0       0.85    ac 1\n" in zero
+
+
+def test_closed_loop_deck_uses_the_range(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    first = bench.loop_deck("h", "n", 1)
+    assert "VRNG   RANGES  0       {vdd}\n" in first
+    assert "RLOAD  VOUT    0       150\n" in first
+    assert "RLOAD  VOUT    0       170\n" in bench.loop_deck("h", "n", 0)
+
+
+def test_bench_with_garbled_range_fails(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_RANGE", "high")
+    assert bench.main() != 0
+    assert "SIGNOFF_RANGE is 'high'" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
 def test_swapped_codes_are_refused():
     ratios = {code: 0.86 - 0.01 * code for code in range(8)}
     ratios[3], ratios[4] = ratios[4], ratios[3]
@@ -157,6 +199,18 @@ def test_model_matches_the_transistors_at_tt():
     transistors = bench.parse_values((CASES / "model_loop_tt.log").read_text(), ["loop_vout"])["loop_vout"]
     assert vout == pytest.approx(0.855421, abs=2e-6)
     assert gate < ea.gate0
+    assert bench.dc_error_mv(vout, transistors)[0] < 3
+
+
+def test_model_matches_the_transistors_in_range_1():
+    device = pass_case("model_pass_range1_tt.txt")
+    sweep = ea_case("model_ea_range1_tt.txt")
+    ea = regulator.amplifier(sweep[:, 0], sweep[:, 1], device.gate_for(5e-3))
+    string = divider_case("model_divider_range1_tt.log")
+    vout, gate = regulator.regulated_output(0.7, ea, string, device, 4, 0.75 / 5e-3)
+    transistors = bench.parse_values((CASES / "model_loop_range1_tt.log").read_text(), ["loop_vout"])["loop_vout"]
+    assert vout == pytest.approx(0.754820, abs=2e-6)
+    assert transistors == pytest.approx(0.754816)
     assert bench.dc_error_mv(vout, transistors)[0] < 3
 
 
