@@ -2,12 +2,12 @@
 # Makefile                  Maglo benches, tests and sign-off
 # =============================================================================
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := untrimmed trim loop equaliser step psrr short limit startup iq noise window system model logic
+BENCHES  := untrimmed trim loop equaliser step psrr short limit startup iq noise window range_step system model logic
 DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tt cases knee crossings window-mismatch trim-yield curves flow test unit signoff layout extract rules plot junctions clean
+.PHONY: all tt cases knee crossings window-mismatch range-step-light trim-yield curves flow test unit signoff layout extract rules plot junctions clean
 
 all: test
 
@@ -36,6 +36,10 @@ crossings: extract build/rtl/maglo_seq.vvp
 window-mismatch: extract
 	signoff sim signoff/maglo.toml window --corner tt --samples 30
 	signoff sim signoff/maglo.toml window --corner ss_cold --samples 30
+
+# range change at 0.1 mA, every corner, outside CI
+range-step-light: extract
+	signoff sim signoff/maglo.toml range_step --at iload=1e-4
 
 # trim yield of the model from 30 fixed-seed mismatch samples at tt, outside CI
 trim-yield: extract
