@@ -2,7 +2,7 @@
 # Makefile                  Maglo benches, tests and sign-off
 # =============================================================================
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := untrimmed trim loop equaliser step psrr short limit startup iq noise window range_step system model logic
+BENCHES  := untrimmed trim span loop equaliser step psrr short limit startup iq noise window no_load range_step system model logic
 DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

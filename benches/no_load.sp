@@ -7,7 +7,7 @@ output at the reset code, 5 mA and no load
 
 * supply, 5 mA load and test load off
 VIN    VIN     0       {vdd}
-RLOAD  VOUT    0       {(0.85 - 0.1 * range) / 5m}
+RLOAD  VOUT    0       {target / 5m}
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 

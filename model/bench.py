@@ -29,8 +29,9 @@ COARSE_STEP_V = 50e-6
 FINE_STEP_V = 1e-6
 FINE_GATE_SPAN_V = 0.1
 
-# The noise run's operating point comes from the coarse sweep, so its gate
-# lands near Vg0 but not on it.
+# The noise run's input is read off the fine sweep, so its gate lands within
+# a few mV of Vg0 where the gain is near 80 dB, and only a broken run is
+# further off than this.
 NOISE_GATE_TOLERANCE_V = 0.05
 
 # -----------------------------------------------------------------------------
@@ -127,14 +128,22 @@ wrdata ea_coarse.txt v(fb)-v(vref) v(gate)
 """
 
 
-def ea_fine_deck(header, netlist, target, low, high, bias):
-    return ea_circuit("model ea run, fine sweep, noise and gain", header, netlist, target) + f"""
+def ea_fine_deck(header, netlist, target, low, high):
+    return ea_circuit("model ea run, fine sweep", header, netlist, target) + f"""
 .control
 set wr_singlescale
 dc VFBS {low:.7f} {high:.7f} {FINE_STEP_V:.6g}
 wrdata ea_fine.txt v(fb)-v(vref) v(gate)
+.endc
+.end
+"""
 
-alter VFBS dc = {bias:.7f}
+
+def ea_noise_deck(header, netlist, target, bias):
+    return ea_circuit("model ea run, noise and gain at Vg0", header, netlist, target) + f"""
+.control
+set wr_singlescale
+alter VFBS dc = {bias:.8f}
 op
 echo "noise_gate = $&v(gate)"
 noise v(gate) VFBS {NOISE_SWEEP}
@@ -230,11 +239,15 @@ def ea_run(folder, header, netlist, target, gate0):
     # near the light-load ceiling at ff_hot.
     bottom = max(gate0 - FINE_GATE_SPAN_V, coarse[:, 1].min() + 1e-3)
     top = min(gate0 + FINE_GATE_SPAN_V, coarse[:, 1].max() - 1e-3)
-    low, high, bias = (input_for(coarse, gate) for gate in (bottom, top, gate0))
+    low, high = (input_for(coarse, gate) for gate in (bottom, top))
 
-    log = simulate(folder, "ea_fine", ea_fine_deck(header, netlist, target, VREF + low, VREF + high, VREF + bias))
+    simulate(folder, "ea_fine", ea_fine_deck(header, netlist, target, VREF + low, VREF + high))
     fine = read_table(folder / "ea_fine.txt", 3)[:, 1:]
     ea = regulator.amplifier(fine[:, 0], fine[:, 1], gate0)
+
+    # The noise run is biased from the fine sweep, because one coarse step
+    # moves the gate by up to 0.5 V where the ea's gain is near 80 dB.
+    log = simulate(folder, "ea_noise", ea_noise_deck(header, netlist, target, VREF + ea.offset))
     noise_gate = parse_values(log, ["noise_gate"])["noise_gate"]
     if abs(noise_gate - gate0) > NOISE_GATE_TOLERANCE_V:
         raise ModelError(f"the ea noise run sits with its gate at {noise_gate:.4f} V, not near Vg0 = {gate0:.4f} V")
