@@ -6,28 +6,30 @@
 Maglo design notes
 =====================
 
-1. Design cases of the first cut
-================================
+1. Design cases
+===============
 
-The cases bench (``make cases``, ``benches/design_cases.sp``) checks the sizing cases of the plan on the whole schematic with the loop opened at FB. The figures below come from ``signoff sim`` of that bench on 2026-12-24 at each corner, on the schematic netlists.
+The cases bench (``make cases``, ``benches/design_cases.sp``) checks the sizing cases of the plan on the whole schematic with the loop opened at FB. It reads device operating points, which only the schematic names. The figures below come from ``signoff sim`` of that bench on 2026-12-25 at each corner, with the ea of failure 3.15.
 
-+---------------------------------------------+-------------+---------+---------+---------+---------+
-| case                                        | requirement | tt      | ss_cold | ss_hot  | ff_hot  |
-+=============================================+=============+=========+=========+=========+=========+
-| pair Vgs plus tail Vdsat at 0.7 V (V)       | 0.65 or less| 0.450   | 0.496   | 0.483   | 0.398   |
-+---------------------------------------------+-------------+---------+---------+---------+---------+
-| ea gain at the 0.11 mA gate voltage (dB)    | 45 or more  | 52.4    | 56.8    | 45.2    | 26.0    |
-+---------------------------------------------+-------------+---------+---------+---------+---------+
-| gate voltage at 0.11 mA (V)                 |             | 0.848   | 0.694   | 0.803   | 1.102   |
-+---------------------------------------------+-------------+---------+---------+---------+---------+
-| gate voltage at 10 mA (V)                   | 0.3 or more | 0.516   | 0.388   | 0.414   | 0.732   |
-+---------------------------------------------+-------------+---------+---------+---------+---------+
-| pass leakage at Vsg = 0 (uA)                | 3 or less   | 0.007   | 0.00004 | 0.054   | 1.09    |
-+---------------------------------------------+-------------+---------+---------+---------+---------+
++---------------------------------------------+--------------+---------+---------+---------+---------+
+| case                                        | requirement  | tt      | ss_cold | ss_hot  | ff_hot  |
++=============================================+==============+=========+=========+=========+=========+
+| pair Vgs plus tail Vdsat at 0.7 V (V)       | 0.65 or less | 0.490   | 0.532   | 0.527   | 0.445   |
++---------------------------------------------+--------------+---------+---------+---------+---------+
+| ea gain at the 0.11 mA gate voltage (dB)    | 45 or more   | 72.4    | 76.0    | 65.5    | 60.3    |
++---------------------------------------------+--------------+---------+---------+---------+---------+
+| ea gain at the no-load gate voltage (dB)    | 45 or more   | 70.8    | 75.2    | 62.1    | 45.3    |
++---------------------------------------------+--------------+---------+---------+---------+---------+
+| gate voltage at 0.11 mA (V)                 |              | 0.848   | 0.694   | 0.803   | 1.103   |
++---------------------------------------------+--------------+---------+---------+---------+---------+
+| gate voltage with the divider alone (V)     |              | 0.936   | 0.770   | 0.914   | 1.211   |
++---------------------------------------------+--------------+---------+---------+---------+---------+
+| gate voltage at 10 mA (V)                   | 0.3 or more  | 0.516   | 0.388   | 0.414   | 0.732   |
++---------------------------------------------+--------------+---------+---------+---------+---------+
+| pass leakage at Vsg = 0 (uA)                | 3 or less    | 0.007   | 0.00004 | 0.054   | 1.09    |
++---------------------------------------------+--------------+---------+---------+---------+---------+
 
-The light-load ceiling at ff_hot is the one case not met. The gate must sit 0.22 V below VIN (1.32 V) to pass 0.11 mA, while the folding source and the PMOS cascode of the output branch need about 0.2 V and 0.1 V at 105 C. The output branch then leaves saturation and the ea gain falls to 26 dB. The trimmed output still holds at 0.97 % there, so the case is kept open as a margin item rather than a failed row. The remaining levers are a smaller pass with the floor rechecked, a lower cascode level, and a sink from VOUT that tracks the pass leakage.
-
-These figures come from the first cut, whose ea, pass and divider still carried wire-load capacitors. The drawn core leaves the sizes unchanged. ``make cases`` of 2026-12-25, on the schematics without those capacitors (the bench reads device operating points, which only the schematic names), gave the same figures to the digits shown.
+Every case is met. The light-load ceiling at ff_hot was the one case the first cut missed. There the gate must sit 0.22 V below VIN (1.32 V) to pass 0.11 mA and 0.11 V below it with the divider alone, where the folded cascode's output branch left saturation and its gain fell to 26 dB at 0.11 mA. The ea now drives its pull-up from a node with voltage gain (failure 3.15), so it keeps 60 dB at 0.11 mA and 45 dB with no load, and the output moves by 0.05 % at most between 5 mA and no load (row no_load_error).
 
 2. Drawn core
 =============
@@ -40,23 +42,31 @@ These figures come from the first cut, whose ea, pass and divider still carried 
 +---------+-----------------+-----------------------------+--------------------+------------------+
 | cell    | size (um)       | placement                   | extracted devices  | wiring (fF)      |
 +=========+=================+=============================+====================+==================+
-| ea      | 105.3 x 66.2    | pair ABBA over BAAB in two  | 39 MOS fingers and | 170.7            |
-|         |                 | rows of 5 um fingers, end   | one cap_cmim       |                  |
-|         |                 | dummies; folding sources    |                    |                  |
-|         |                 | AABBBBAA twice; Cc beside   |                    |                  |
+| ea      | 113.9 x 66.2    | pair ABBA over BAAB in two  | 83 MOS fingers,    | 228.7            |
+|         |                 | rows of 5 um fingers, end   | one rppd and one   |                  |
+|         |                 | dummies; pair cascodes      | cap_cmim, merged   |                  |
+|         |                 | ABBA; load sources AABBBBAA | by LVS into 18     |                  |
+|         |                 | twice; each starved diode   | devices            |                  |
+|         |                 | interleaved with its mirror |                    |                  |
+|         |                 | copy; Cc and its zero       |                    |                  |
+|         |                 | resistor beside             |                    |                  |
 +---------+-----------------+-----------------------------+--------------------+------------------+
 | pass    | 44.1 x 38.8     | nine rows of 72 fingers,    | 643 fingers, three | 321.7            |
 |         |                 | replica at the centre of    | devices merged     |                  |
 |         |                 | the middle row between two  |                    |                  |
 |         |                 | dummy fingers               |                    |                  |
 +---------+-----------------+-----------------------------+--------------------+------------------+
-| divider | 204.5 x 31.5    | 47 segments in string order | 49 rppd and 16 MOS | 336              |
+| divider | 243.7 x 34.7    | 53 segments in string order | 55 rppd and 40 MOS | 497.2            |
 |         |                 | with a dummy at each end;   |                    |                  |
-|         |                 | switches in a row under the |                    |                  |
-|         |                 | taps, FB bus at the bottom  |                    |                  |
+|         |                 | sixteen trim gates and four |                    |                  |
+|         |                 | window gates in a row under |                    |                  |
+|         |                 | the taps, FB bus at the     |                    |                  |
+|         |                 | bottom, WLO, WHI and the    |                    |                  |
+|         |                 | range selects on Metal4     |                    |                  |
+|         |                 | buses                       |                    |                  |
 +---------+-----------------+-----------------------------+--------------------+------------------+
 
-After extraction FOLDP carries 28.3 fF and FOLDN 28.95 fF. The dummies of the ea pair and of the pass have every terminal on one supply, so LVS drops them. The dummy resistors of the divider have both ends on VSS.
+The dummies of the ea pair and of the pass have every terminal on one supply, so LVS drops them. The dummy resistors of the divider have both ends on VSS.
 
 Magic extracts each finger of a multi-finger PCell as its own device, so the pass came out as 643 devices and each whole-circuit run took about three times as long as on the schematic (step bench at tt: 120 s against 40 s). ``tools/merge_fingers.py`` (``make extract``) merges parallel fingers of one model, length and finger width into one device with ng fingers, keeping each junction's area and perimeter on its own net. signoff simulates that netlist in signoff/maglo.toml (``extracted``), after checking that it matches the schematic and keeps Magic's capacitance. signoff/pass.toml signs the pass off on the same merged netlist. Its extraction runs with that path set empty (``-D merged=``), because the merge needs Magic's netlist first (failure 3.13). The step bench at tt gives 69.2 mV of undershoot on the merged netlist and 70.0 mV on Magic's finger-by-finger netlist, with the same DC operating point to five digits.
 
@@ -187,20 +197,55 @@ signoff/pass.toml first simulated Magic's own extraction of the pass, 643 single
 
 Under 30 mismatch samples the OV trip of one sample lay at 0.8663 V at tt and ss_cold, 8.7 mV low, with a sigma of 2.3 to 2.6 mV for both trips. The input pairs (8u/1u, 8 um2 of gate) set most of the offset. One further sample at tt stopped at its OV edge with 'timestep too small' at VREF, where the hysteresis switch closes the comparator's regenerative loop under gear integration. Each pair is now 16u/2u in two fingers, four times the area at the same W/L, so the tail keeps its headroom (0.35 V or more at ss_cold) and the trip sigma halves to about 1.4 mV. The window bench alone integrates with the trapezoidal method. On the wider pair, gear integration stopped one or two samples of thirty at tt and ss_cold, at different samples with each change of step size, and the trapezoidal method stopped none (section 4.4). The larger gates load the window taps of the string, which costs 1.5 degrees of phase margin at 0.1 mA (57.6 to 56.1 degrees at tt, 55.9 degrees worst at ss_cold) and 1.1 mV of undershoot at ss_hot (92.6 to 93.7 mV), both in the make test runs of 2026-12-25.
 
+3.15 Error amplifier gain near VIN
+----------------------------------
+
+With no load the pass carries only the divider's 10 uA, so at ff_hot its gate must sit about 0.12 V below VIN (1.20 V of 1.32 V). The folded cascode stacked a folding source and a PMOS cascode between VIN and the gate, and both left saturation there. Its gain fell from 54 dB at 0.9 V to 26 dB at 1.10 V and 10 dB at 1.20 V (open-loop ea sweep of the model bench, ff_hot, 2026-12-25), so VOUT rose 2.4 % from 5 mA to no load. A single stage whose pull-up sits at Vsd = x kT/q in weak inversion has at most about (e^x - 1)/n of gain with a weak-inversion input pair, whatever its mirror ratio, which is about 30 dB at 0.12 V and 105 C. No re-biasing of the folded cascode could therefore reach 45 dB at zero load.
+
+The ea now drives both output devices. The pair drains carry NMOS cascodes and are loaded by PMOS current sources beside starved diodes that take only the 0.2 to 0.6 uA left over, so UP and DOWN have about 21 dB of gain while the whole signal current reaches them. The pull-up is one PMOS from VIN driven by UP, and the pull-down is a mirror of DOWN cascoded by NC, both at 5/8 of the diode current. Near VIN the pull-up runs in triode, but its gate is driven, so the gain holds. A sink from VOUT that tracks the pass leakage was not taken, because the retention mode must hand the load to ret_pass with the pass current at zero. Three versions were run on the schematic:
+
+- Starved loads without pair cascodes gave 47 to 52 dB mid-range and 43.9 dB with the gate at 1.20 V (ff_hot), because the pair's own 7 to 10 uS of output conductance loaded UP and DOWN.
+- Pair cascodes gave 65 to 75 dB mid-range and 49 dB at 1.20 V. The output ratio then set the trade between phase margin, PSRR and undershoot. At 1/2 the worst margin was 62.6 deg but PSRR at ss_hot only 40.4 dB and undershoot 142 mV. At 5/8 they were 54.5 deg, 43.6 dB and 116 mV, at 3/4 49.8 deg, 45.0 dB and 109 mV, and at 1 the margin fell to 40.6 deg.
+- With the fingers set for the layout, the load sources of 26.88 um left 81 dB of gain at ss_cold, where the model bench's noise run missed Vg0 (failure 3.19), and 26.4 um left 44.8 dB at the no-load gate at ff_hot. The sources are 26.64 um.
+
+The cases bench (schematic, 2026-12-25) gives 45.3 dB at the no-load gate voltage at ff_hot and 60.3 dB or more at the 0.11 mA gate voltage at every corner, and the no-load row reads 0.054 % at worst. The ea offset sigma fell from 1.81 to 1.19 mV, because the tail now carries 20 uA.
+
+3.16 Phase margin of the new ea
+-------------------------------
+
+The new ea lost about 7 deg against the folded cascode. The starved diodes set poles near 15 to 20 MHz at UP, DOWN and MIRROR, and extraction added about 5 deg more through the wiring on those nodes. At 0.1 mA the extracted margin was 48.2 deg at tt in range 0 and 45.4 deg in range 1, where the loop crosses over 10 % higher. A rppd of about 4 kOhm (1 um by 15 um) in series with Cc now puts a left-half-plane zero near 6 MHz. On the schematic at tt and range 1, 2, 4 and 8 kOhm gave 58.7, 66.2 and 78.5 deg at 0.1 mA. 4 kOhm was kept, with 20 to 25 dB of gain margin at 0.1 and 10 mA. On the extracted core the margin is now 62.7 deg at worst in range 0 and 63.3 deg in range 1 (tt, 0.1 mA), and the undershoot fell by about 10 mV (80 mV at tt, 106 mV at ss_hot). Above the zero Cc no longer loads the gate, so the current-limit loop crosses over at 4 to 10 MHz instead of near 1 MHz, with 95 deg or more of phase margin and 19 dB or more of gain margin at its -180 deg point near 150 MHz. The gate also follows VOUT less during a fast short, so the current stays above 30 mA longer (section 4.1).
+
+3.17 Range 1 taps on the kit's resistor model
+---------------------------------------------
+
+The upper string's widths were first computed from R = 260 l / (w + 0.006) + 70 / w. On the kit's rppd model the range 0 taps then sat about 110 ppm low and T15 90 ppm low, because the model reads up to 0.3 % below that formula on narrow segments. The widths were set again on the model, on the 5 nm grid, and every tap now lies within 29 ppm of its target (divider run at tt, VOUT held at 0.85 V).
+
+3.18 Range change at light load
+-------------------------------
+
+The plan estimated the fall from 0.85 to 0.75 V at 0.1 mA as 90 us. 100 pF times 0.1 V over 0.11 mA is 91 ns, not 90 us. With the folded cascode the range_step bench measured the fall to within 1.5 % of 0.75 V in 0.18 to 0.34 us at 0.1 mA, after which the output dipped below the band by 2.5 to 7.3 mV (0.7319 V at tt against the 0.7388 V edge), because the gate had to come back from VIN once the ea had turned the pass off. With the ea of failure 3.15, whose pull-down is driven, and the zero resistor of failure 3.16, ``make range-step-light`` of 2026-12-25 gives a fall of 0.26 to 0.32 us and no excursion at any corner. A waveform of the tt run, written out from a copy of its deck, falls from 0.8554 to 0.7570 V in 0.3 us, dips to 0.7529 V and settles at 0.7548 V. The rise overshoots by 0.6 mV.
+
+3.19 Noise run of the model bench
+---------------------------------
+
+The model bench biased its ea noise run from the coarse sweep of 50 uV steps. With about 80 dB of gain at ss_cold one step moves the gate by up to 0.5 V, so the noise run sat 58 mV from Vg0 and the bench stopped. The noise and gain run is now biased from the fine sweep of 1 uV steps.
+
 4. Characterisation runs
 ========================
 
 4.1 Short from 10 mA
 --------------------
 
-The short bench prints the peak input current and the time above 30 mA after a 1 ns short from 10 mA (R8 and R11 of the design review). On the extracted core (``make test`` of 2026-12-25) the peak is 123 mA at tt and 108 to 132 mA over the four corners, and the current stays above 30 mA for 51 to 102 ns, longest at ss_hot. The static short current is 22.0 to 22.7 mA. The 50 ns aim is not met at any corner. The clamp mirror gain of 2, chosen for the stability of the limit loop, sets the recovery time, and Cc pulls the gate to the floor within the short's edge. The case stays open in signoff/pending as short_recovery.
+The short bench prints the peak input current and the time above 30 mA after a 1 ns short from 10 mA (R8 and R11 of the design review). On the extracted core (clean-clone ``.ci/run`` of commit 461db65, 2026-12-25) the peak is 92 mA at tt and 81 to 96 mA over the four corners in range 0 (69 to 78 mA in range 1), and the current stays above 30 mA for 63 to 117 ns (61 to 110 ns in range 1), longest at ss_hot. The static short current is 21.6 to 22.3 mA in both ranges. The 50 ns aim is not met at any corner. The clamp mirror gain of 2, chosen for the stability of the limit loop, sets the recovery time. With the folded-cascode ea the peak was 108 to 132 mA and the time above 30 mA 51 to 102 ns. The zero resistor of failure 3.16 lowers the peak, because Cc no longer pulls the gate to the floor within the short's edge, but the gate then recovers later. The case stays open in signoff/pending as short_recovery.
 
-The undershoot of the load step (60 to 94 mV on the extracted core, worst at ss_hot) is about twice the plan's estimate of 45 mV. The step starts from 0.1 mA, where the loop has its least margin (55.9 to 59.3 degrees) and crosses over at 1.45 MHz at ss_hot, and the gate must travel 0.39 V there. Rerun at a 1 ns step in place of 5 ns with the first window pairs, the ss_hot figure moved from 92.64 to 92.53 mV.
+The undershoot of the load step (72 to 106 mV in range 0 and 66 to 99 mV in range 1 on the extracted core, worst at ss_hot) is about twice the plan's estimate of 45 mV. The step starts from 0.1 mA, where the loop crosses over at 1.46 MHz at ss_hot, and the gate must travel 0.39 V there.
+
+When the 10 mA load is released the output overshoots by 91 to 136 mV in range 0 (82 to 124 mV in range 1, worst at ss_hot) and returns within about 0.5 us, as the typical step curve of the datasheet shows. No row bounds the overshoot. It is larger than the undershoot because the pass must be turned off with the load at 0.1 mA, where the output pole is lowest.
 
 4.2 Limit knee
 --------------
 
-The knee bench (``make knee``) holds 5 mA and then ramps the load to 30 mA at 0.125 mA/us, and prints the load current at which VOUT has fallen 1 % below its 5 mA value. On the extracted core (``signoff sim`` of the knee bench, 2026-12-25) the knee lies at 19.97 mA at tt, 19.99 mA at ss_cold, 19.96 mA at ss_hot and 19.70 mA at ff_hot. At 20 mA the output has sagged by 1.2, 1.1, 1.3 and 2.3 %. Regulation therefore holds to about twice the rated 10 mA before the limit takes over near 22 mA.
+The knee bench (``make knee``) holds 5 mA and then ramps the load to 30 mA at 0.125 mA/us, and prints the load current at which VOUT has fallen 1 % below its 5 mA value. On the extracted core (``signoff sim`` of the knee bench, 2026-12-25, with the ea of failure 3.15) the knee lies at 19.94 mA at tt, 19.94 mA at ss_cold, 19.97 mA at ss_hot and 19.63 mA at ff_hot. At 20 mA the output has sagged by 1.8, 1.9, 1.3 and 3.7 %, against 1.2, 1.1, 1.3 and 2.3 % with the folded-cascode ea. Regulation therefore holds to about twice the rated 10 mA before the limit takes over near 22 mA.
 
 4.3 Crossings
 -------------
@@ -243,10 +288,12 @@ The knee bench (``make knee``) holds 5 mA and then ramps the load to 30 mA at 0.
 
 Every row holds at every crossing, and no block stopped working. These runs came before the window's input pairs were enlarged (failure 3.14), so the trips above are those of the 8u/1u pairs. The time above 30 mA after a short misses the 50 ns aim here as at the signed-off corners (section 4.1), except at ff_cold, where it is 49.6 ns. The largest dip of the system run is 88 mV at ff_slowRC, against 41 to 70 mV elsewhere.
 
+The table above comes from the folded-cascode ea and the eight-tap divider. With the ea of failure 3.15 and the sixteen-tap divider, ``make crossings`` was started again on 2026-12-25 and stopped after its first corner, sf_cold, because each corner now takes about 12 minutes of wall time on 8 cores. At sf_cold every block held its row: untrimmed error 0.60 %, span 4.095 % up and 4.095 % down, phase margin 61.3 and 83.2 deg at 0.1 and 10 mA, undershoot 71.5 mV, PSRR 45.5 dB, short-circuit current 22.0 mA (1 ns short: 104 mA peak, 86 ns above 30 mA), limit loop 116.2 deg, equaliser 59.2 and 79.9 deg, start-up 10.3 mA and 0.60 %, trips 0.8252 and 0.8749 V, and the whole circuit 0.60 % with no bit error. The other seven crossings were not rerun and stand in signoff/pending as crossings_rerun.
+
 4.4 Window trips under mismatch
 -------------------------------
 
-``make window-mismatch`` runs the window bench under 30 fixed-seed mismatch samples at tt and ss_cold, on the extracted core. The figures below come from that run of 2026-12-25, with the 16u/2u input pairs and trapezoidal integration in the window bench (failure 3.14).
+``make window-mismatch`` runs the window bench under 30 fixed-seed mismatch samples at tt and ss_cold, on the extracted core. The figures below come from that run of 2026-12-25, with the 16u/2u input pairs and trapezoidal integration in the window bench (failure 3.14), before the ea of failure 3.15 and the range-selected window taps. It was not rerun, and not run in range 1.
 
 +---------+-----------------------------+-----------------------------+----------------------------------+
 | corner  | UV trip, mean and sigma     | OV trip, mean and sigma     | range of the 30 samples          |
@@ -263,18 +310,21 @@ Every sample of both corners ran to the end, and every trip lies inside the stre
 4.5 Planted faults
 ------------------
 
-The faults check of the clean-clone run of 2026-12-25 reports every planted fault caught.
+The faults check of the clean-clone run of commit 461db65 (2026-12-25) reports every planted fault caught.
 
 +------------------------+-------------------------------------------+---------------------------------------------+
 | fault                  | slip                                      | caught by                                   |
 +========================+===========================================+=============================================+
-| fault_replica_drain    | pass replica drain joined to VOUT in      | short_circuit: 56 to 114 mA                 |
+| fault_replica_drain    | pass replica drain joined to VOUT in      | short_circuit: 57 to 116 mA                 |
 |                        | ip/maglo.sp                               |                                             |
 +------------------------+-------------------------------------------+---------------------------------------------+
-| fault_divider_width    | lower string 2.4 um wide in ip/divider.sp | untrimmed_error: 4.93 % (3 sigma, ff_hot)   |
+| fault_divider_width    | lower string 2.4 um wide in ip/divider.sp | untrimmed_error: 4.98 % (3 sigma, ff_hot)   |
 +------------------------+-------------------------------------------+---------------------------------------------+
-| fault_feedback_tap     | ea FB input on the window tap WLO in      | model_agreement: 29.97 to 30.06 mV          |
+| fault_feedback_tap     | ea FB input on the window tap WLO in      | model_agreement: 29.97 to 30.08 mV          |
 |                        | ip/maglo.sp                               |                                             |
++------------------------+-------------------------------------------+---------------------------------------------+
+| fault_range_tap        | outputs of range 1's code 6 and code 7    | trim_span_up_range1: 2.924 to 2.925 %       |
+|                        | selects swapped in ip/trim_decode.sp      |                                             |
 +------------------------+-------------------------------------------+---------------------------------------------+
 | fault_sequencer_settle | sampler judges each step in its third     | logic_bench: 11 failures                    |
 |                        | cycle in rtl/maglo_seq.sv                 |                                             |
@@ -286,24 +336,23 @@ The faults check of the clean-clone run of 2026-12-25 reports every planted faul
 4.6 Model
 ---------
 
-The model bench (``model/bench.py``) prints the model's output beside the transistors' at the reset code and 5 mA. The figures below come from its runs of 2026-12-25 through ``signoff sim`` at each corner (model and closed loop on the extracted core).
+The model bench (``model/bench.py``) prints the model's output beside the transistors' at the reset code and 5 mA, in the output range that signoff names. The figures below come from the clean-clone run of commit 461db65 (2026-12-25) at each corner, with the ea of failure 3.15 (model and closed loop on the extracted core). Vos, A and f_u are those of range 0. Range 1 reads the same ea within 3 uV and 0.02 dB.
 
-+---------+------------------+------------------+-------------+-------------+-------------+---------------+------------------+
-| corner  | model VOUT (V)   | loop VOUT (V)    | error (mV)  | Vos (uV)    | A (dB)      | f_u (MHz)     | noise, model and |
-|         |                  |                  |             |             |             |               | .noise (uV)      |
-+=========+==================+==================+=============+=============+=============+===============+==================+
-| tt      | 0.855421         | 0.855416         | 0.0054      | 371.6       | 57.10       | 2.48          | 84.1 and 81.9    |
-+---------+------------------+------------------+-------------+-------------+-------------+---------------+------------------+
-| ss_cold | 0.855087         | 0.855085         | 0.0018      | 99.1        | 58.24       | 2.56          | 76.6 and 74.6    |
-+---------+------------------+------------------+-------------+-------------+-------------+---------------+------------------+
-| ss_hot  | 0.855400         | 0.855393         | 0.0067      | 369.1       | 54.23       | 1.75          | 94.5 and 89.8    |
-+---------+------------------+------------------+-------------+-------------+-------------+---------------+------------------+
-| ff_hot  | 0.856625         | 0.856580         | 0.0448      | 1370.8      | 54.02       | 2.27          | 97.2 and 94.4    |
-+---------+------------------+------------------+-------------+-------------+-------------+---------------+------------------+
++---------+-----------+---------+-----------+---------------------+---------------------+
+| corner  | Vos (uV)  | A (dB)  | f_u (MHz) | error, range 0 (mV) | error, range 1 (mV) |
++=========+===========+=========+===========+=====================+=====================+
+| tt      | 291.5     | 75.78   | 2.34      | 0.0054              | 0.0045              |
++---------+-----------+---------+-----------+---------------------+---------------------+
+| ss_cold | 69.7      | 78.20   | 2.38      | 0.0019              | 0.0012              |
++---------+-----------+---------+-----------+---------------------+---------------------+
+| ss_hot  | 667.8     | 67.70   | 1.84      | 0.0065              | 0.0050              |
++---------+-----------+---------+-----------+---------------------+---------------------+
+| ff_hot  | 1499.8    | 69.27   | 1.78      | 0.0569              | 0.0487              |
++---------+-----------+---------+-----------+---------------------+---------------------+
 
-The model and the loop agree within 0.05 mV, far inside the 3 mV of the row, because the block runs simulate the same devices at the loop's own operating point and the offset term carries nearly all of the error. The single-pole noise model reads 2 to 5 % above .noise. These noise figures were taken with the 8u/1u window pairs, and the tt .noise figure reads 82.7 uV with the 16u/2u pairs.
+The model and the loop agree within 0.06 mV in both ranges, far inside the 3 mV of the row, because the block runs simulate the same devices at the loop's own operating point and the offset term carries nearly all of the error. The single-pole noise model reads 1 to 5 % above .noise. The ea's gain at Vg0 is now 68 to 78 dB, so one 50 uV step of the coarse sweep moves its gate by up to 0.5 V, and the noise run is biased from the fine sweep (failure 3.19).
 
-Under fault_divider_width, on a copy built with ``make layout extract``, beta at code 4 falls from 0.818743 to 0.791370, and at tt the model predicts 0.885004 V where the loop gives 0.884996 V (0.0082 mV apart). The model's output moves with the transistors', because its divider run reads the drawn divider. Under fault_feedback_tap the model still predicts 0.855421 V, while the loop settles at 0.825439 V (29.98 mV apart).
+Under fault_divider_width, on a copy built with ``make layout extract`` with the folded-cascode ea and the eight-tap divider, beta at code 4 fell from 0.818743 to 0.791370, and at tt the model predicted 0.885004 V where the loop gave 0.884996 V (0.0082 mV apart). The model's output moves with the transistors', because its divider run reads the drawn divider. In the faults check of the run above, fault_feedback_tap moves the loop 29.97 to 30.08 mV away from the model.
 
 ``make trim-yield`` runs the model bench under 30 fixed-seed mismatch samples at tt and draws 100,000 parts at a fixed seed from the sigmas of the ea offset (1.81 mV) and of the divider ratio (196 ppm at code 4). Its run of 2026-12-25 predicts an untrimmed error of 0.70 % with a sigma of 0.26 % at 1.2 V (3-sigma range -0.08 to 1.48 %), and every part within 1.5 % after trim (worst 0.64 % over 0.1 to 10 mA). Two thirds of the parts take a code other than 4. The untrimmed bench on the transistors at tt and 1.14 V gave -0.04 to 1.31 % under its own 30 samples. Under mismatch each block run draws its own sample, so the per-sample difference between the model and the loop (up to 9.2 mV) is no agreement figure, and the row model_agreement is run without mismatch.
 
@@ -312,22 +361,22 @@ Under fault_divider_width, on a copy built with ``make layout extract``, beta at
 
 ``rtl/logic.sh`` runs two Icarus benches. The self-checking bench runs twelve sequences back to back around a model of the analog side that holds UV high for 100 cycles after every change of TL and holds UV or OV through a failing step. They cover all eight pass and fail patterns, a step failing on both flags, START held past DONE, a START pulse inside a sequence and a reset inside a sequence. Five variants of the RTL that were built outside the project (reversed bit order, a 127-cycle step, DONE cleared while idle, OV ignored, a restart while START is held) gave 5, 23, 347, 5 and 35 failures. The reset test starts every input at X, asserts RST_N at power-up and again inside a step, and counts every X or Z output bit over 429 checks. An SDO without reset gave 412 unknown bits and a synchronous reset 4.
 
-The system bench runs the whole circuit with the RTL in Icarus through d_cosim. The figures below come from ``signoff sim`` of that bench on 2026-12-25 at each corner, on the extracted core with the 8u/1u window pairs.
+The system bench runs the whole circuit with the RTL in Icarus through d_cosim. The figures below come from the clean-clone run of commit 461db65 (2026-12-25) at each corner, on the extracted core with the ea of failure 3.15.
 
-+---------+-------------+-------------+-------------+------------+-----------------------------+-------------+
-| corner  | error (%)   | dip (mV)    | bit errors  | bits       | VOUT at the three samples   | CPU (s)     |
-|         |             |             |             |            | (V)                         |             |
-+=========+=============+=============+=============+============+=============================+=============+
-| tt      | 0.693       | 47.6        | 0           | 1 1 1      | 0.85589, 0.85539, 0.85522   | 313         |
-+---------+-------------+-------------+-------------+------------+-----------------------------+-------------+
-| ss_cold | 0.639       | 41.6        | 0           | 1 1 1      | 0.85543, 0.85508, 0.85494   | 312         |
-+---------+-------------+-------------+-------------+------------+-----------------------------+-------------+
-| ss_hot  | 0.735       | 60.3        | 0           | 1 1 1      | 0.85625, 0.85537, 0.85510   | 311         |
-+---------+-------------+-------------+-------------+------------+-----------------------------+-------------+
-| ff_hot  | 1.097       | 76.4        | 0           | 1 1 1      | 0.85932, 0.85651, 0.85625   | 308         |
-+---------+-------------+-------------+-------------+------------+-----------------------------+-------------+
++---------+-------------+-------------+-------------+------------+-----------------------------+
+| corner  | error (%)   | dip (mV)    | bit errors  | bits       | VOUT at the three samples   |
+|         |             |             |             |            | (V)                         |
++=========+=============+=============+=============+============+=============================+
+| tt      | 0.631       | 65.8        | 0           | 1 1 1      | 0.85536, 0.85530, 0.85528   |
++---------+-------------+-------------+-------------+------------+-----------------------------+
+| ss_cold | 0.595       | 62.0        | 0           | 1 1 1      | 0.85506, 0.85502, 0.85501   |
++---------+-------------+-------------+-------------+------------+-----------------------------+
+| ss_hot  | 0.685       | 74.9        | 0           | 1 1 1      | 0.85582, 0.85567, 0.85560   |
++---------+-------------+-------------+-------------+------------+-----------------------------+
+| ff_hot  | 0.808       | 71.4        | 0           | 1 1 1      | 0.85687, 0.85669, 0.85662   |
++---------+-------------+-------------+-------------+------------+-----------------------------+
 
-Each run takes about 5 CPU minutes, against 2 in the plan's estimate. The same deck with VOUT held by a source took 15 to 19 s, so the regulator's transistors set the time, not the clock or the bridges. The dip is taken from the level before the first step, which at ff_hot sits at 0.880 V with only the 0.1 uA keeper as load (section 5). A run at tt with the waveform written out (a copy of the deck with one wrdata line, 2026-12-25) shows the expected sequence: UV pulses for about 0.3 us as the 5 mA step dips VOUT to 0.808 V, the bits leave SDO in the three cycles before DONE, and when the 10 mA load is removed VOUT overshoots to 0.892 V and OV is high from 43.66 to 44.24 us, after the last sample.
+Each run took 8 to 9 min of wall time in that run, with the other benches on the same 8 cores, and about 5 CPU minutes alone before this release. The plan's estimate was 2. The same deck with VOUT held by a source took 15 to 19 s, so the regulator's transistors set the time, not the clock or the bridges. The dip is taken from the level before the first step. With the folded-cascode ea that level sat at 0.880 V at ff_hot with only the 0.1 uA keeper as load, and the dip read 76 mV there. Now the output holds its level without load, so the three samples of each corner lie within 0.25 mV of each other. A run at tt of the earlier design with the waveform written out (a copy of the deck with one wrdata line, 2026-12-25) showed the expected sequence: UV pulsed for about 0.3 us as the 5 mA step dipped VOUT to 0.808 V, the bits left SDO in the three cycles before DONE, and when the 10 mA load was removed VOUT overshot to 0.892 V and OV was high from 43.66 to 44.24 us, after the last sample. That waveform was not written out again for this release.
 
 Under fault_sequencer_settle the logic bench reports 11 failures. The system bench at tt on the same patch still reads the bits 1 1 1 with no bit error, as finding R13 of the design review predicts. The patched sampler judges each step 0.3 us after the load change, before the test load's 1 us ramp has moved VOUT, so the flags are still low and the bits match those of a correct sampler. Only the logic bench catches that fault.
 
@@ -355,11 +404,23 @@ Under fault_sequencer_settle the logic bench reports 11 failures. The system ben
 
 The routing DRC count is the detailed router's own check, not the kit's KLayout deck, and the fill cells are placed after it. Both corners are timed with the flow's one extracted parasitics file. The port budgets give a fifth of the 100 ns period outside the block, and UV, OV and RST_N are timed as if they were synchronous to CLK, which only tightens their paths.
 
+4.9 Second output range
+-----------------------
+
+Range 1 uses taps T8 to T15 in the upper string and its own window taps, so the string's total and the range 0 ratios are unchanged (failure 3.17). Every range 1 row is met at every corner in the clean-clone run of commit 461db65 (README, section 3). The range 1 figures lie within a few tenths of a percent or a few mV of range 0's, except where a figure scales with the output: the 1 ns short peaks 15 to 20 % lower and the PSRR reads 1 to 1.4 dB higher, because beta is 13 % higher.
+
+The loop crosses over about 10 % higher in range 1, as beta rises from 0.82 to 0.93, but its margin at 0.1 mA is 0 to 1.2 deg higher than range 0's, not 2 to 3 deg lower as the plan estimated, because the zero of failure 3.16 sits above the crossover. Sixteen switches on FB in place of eight cost about 0.5 deg at 0.1 mA. With the folded-cascode ea and the schematic divider, the worst margin at 0.1 mA moved from 55.9 to 55.4 deg (ss_cold, ``signoff sim`` of the loop bench, 2026-12-25).
+
+``make range-step-light`` runs the range_step bench at 0.1 mA. Its run of 2026-12-25 (extracted core) gives a fall to within 1.5 % of 0.75 V in 0.26 to 0.32 us, a rise to within 1.5 % of 0.85 V in 0.21 to 0.27 us, a peak input current of 0.25 to 0.34 mA and no excursion beyond the band at any corner. The fall at 0.1 mA is set by the load and the divider discharging 100 pF by 0.1 V, about 0.1 us, and by the gate's return from VIN (failure 3.18).
+
+In the clean-clone run of commit 461db65 the trim bench took 157 of the 265 CPU minutes of the whole-circuit rows, half of them in range 1. The range 1 trim rows run at tt, ss_cold and ff_hot only, because that bench sets supply and temperature itself, so its ss_hot run repeats the ss_cold one to the digit (both ranges, every sample, in that run).
+
 5. Open points
 ==============
 
 - While VIN is below about 0.5 V during start-up, both window outputs follow VIN weakly, so OV reads high. Taking OV from the second inverter would put the hysteresis on the OV trip edge.
-- After a 1 ns short from 10 mA the input current stays above 30 mA for 51 to 102 ns against the 50 ns aim (section 4.1).
-- With less than the 0.1 mA minimum load the output rises above its set point at ff_hot (0.880 V with 0.1 uA in the system run), which is the light-load ceiling of finding R4 of the design review. The gate voltage of that run was not read.
+- After a 1 ns short from 10 mA the input current stays above 30 mA for 61 to 117 ns against the 50 ns aim (section 4.1).
+- ``make trim-yield`` (model/trim_yield.py) predicts the trim yield of range 0 only.
+- The model's divider run in range 1 prints ngspice's singular-matrix and pivot warnings during its operating point at some codes, which the range 0 run does not. Its ratios agree with the span bench and the model with the loop (section 4.6), so the warnings were not traced further.
 - Mismatch of the test load and of the divider ratio has been run only inside the untrimmed and trim rows and the model's block runs, not block by block on the transistors.
 - The system run takes about 5 CPU minutes a corner, two and a half times the plan's estimate.

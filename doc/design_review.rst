@@ -9,7 +9,7 @@ Maglo design review
 1. Findings
 ===========
 
-Each finding below is a failing case found in the plan before design work, with its severity, the fix taken into the first-cut circuit (or the reason for none) and the test or run that covers it. The figures come from make test of 2026-12-25 on the extracted ea, pass and divider with the other cells as schematics, at the corners tt, ss_cold, ss_hot and ff_hot, unless the row names another run.
+Each finding below is a failing case found in the plan before design work, with its severity, the fix taken into the first-cut circuit (or the reason for none) and the test or run that covers it. The figures come from the clean-clone run of .ci/run (make test) of commit 461db65 on 2026-12-25, on the extracted ea, pass and divider with the other cells as schematics, at the corners tt, ss_cold, ss_hot and ff_hot, unless the row names another run.
 
 The following table lists the findings.
 
@@ -17,42 +17,47 @@ The following table lists the findings.
 | id  | failing case                | severity          | fix or reason for none                      | covered by                                 |
 +=====+=============================+===================+=============================================+============================================+
 | R1  | Equal unit segments reach   | breaks            | The divider segments are graded so the      | trim bench, rows trim_span_up and          |
-|     | only -3.87 % at code 0.     | trim_span_down    | eight codes sit 1.17 % apart in VOUT. Span  | trim_span_down: 4.09 % or more at every    |
-|     |                             |                   | -4.10 % to +4.10 % about codes 3 and 4.     | corner and sample.                         |
+|     | only -3.87 % at code 0.     | trim_span_down    | eight codes sit 1.17 % apart in VOUT. Span  | trim_span_down: 4.085 % or more at every   |
+|     |                             |                   | -4.10 % to +4.10 % about codes 3 and 4.     | corner and sample, and 4.088 % or more in  |
+|     |                             |                   |                                             | range 1.                                   |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R2  | FB on the inverting input   | breaks every row  | FB drives the non-inverting input (XM1 of   | every DC bench regulates at 0.85 V. The    |
-|     | latches the loop.           |                   | ea) and VREF the inverting one. The planted | planted fault fault_feedback_tap is caught |
-|     |                             |                   | fault is recast as FB on the 0.825 V tap.   | by model_agreement: 29.97 to 30.06 mV.     |
+| R2  | FB on the inverting input   | breaks every row  | FB drives the non-inverting input (XM1 of   | every DC bench regulates at the target.    |
+|     | latches the loop.           |                   | ea) and VREF the inverting one. The planted | The planted fault fault_feedback_tap is    |
+|     |                             |                   | fault is recast as FB on the 0.825 V tap.   | caught by model_agreement: 29.97 to 30.08  |
+|     |                             |                   |                                             | mV.                                        |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R3  | PSRR at ss_hot near 41.6 dB | risk to psrr      | The first cut keeps a fixed tail current.   | psrr row at four corners: 43.5 dB worst    |
-|     | with a fixed tail current.  |                   | The loop crosses over at 1.16 to 1.50 MHz   | (ss_hot, extracted core), 44.3 dB or more  |
-|     |                             |                   | at ss_hot. A tail rising with temperature   | at the eight crossings (design notes,      |
-|     |                             |                   | is the next lever if margin is needed.      | 4.3).                                      |
+| R3  | PSRR at ss_hot near 41.6 dB | risk to psrr      | The tail current is fixed (20 uA since the  | psrr row at four corners: 43.8 dB worst    |
+|     | with a fixed tail current.  |                   | ea of design notes 3.15). The loop crosses  | (ss_hot, extracted core), 45.1 dB in range |
+|     |                             |                   | over at 1.46 MHz at ss_hot and 0.1 mA. A    | 1; 44.3 dB or more at the eight crossings  |
+|     |                             |                   | tail rising with temperature is the next    | of the earlier ea (design notes, 4.3).     |
+|     |                             |                   | lever if margin is needed.                  |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R4  | ea gain collapses at        | risk to           | Pass of 640 um at L = 0.2 um leaks 1.09 uA  | trimmed_output at ff_hot: 0.93 % (met,     |
-|     | ff_hot, 0.11 mA.            | trimmed_output    | at ff_hot. The gain requirement is not met  | extracted core). The cases bench prints    |
-|     |                             | and function      | there (26 dB against 45 dB), see the design | the gain at every corner (make cases);     |
-|     |                             |                   | notes. The error stays inside the row.      | ea_light_load_gain stands in               |
-|     |                             |                   |                                             | signoff/pending.                           |
+| R4  | ea gain collapses at        | risk to           | Pass of 640 um at L = 0.2 um leaks 1.09 uA  | trimmed_output at ff_hot (met, extracted   |
+|     | ff_hot, 0.11 mA.            | trimmed_output    | at ff_hot. The folded cascode reached only  | core), row no_load_error (0.054 % worst).  |
+|     |                             | and function      | 26 dB there. The ea now drives its pull-up  | The cases bench prints the gain at every   |
+|     |                             |                   | from a node with voltage gain, so it keeps  | corner (make cases).                       |
+|     |                             |                   | 60.3 dB at 0.11 mA and 45.3 dB with no load |                                            |
+|     |                             |                   | at ff_hot (design notes, 3.15).             |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R5  | Kit-inverter load edges dip | risk to function  | Each testload segment gate ramps over about | system bench, rows function_tt (0.69 %)    |
-|     | VOUT by 0.3 V.              |                   | 1 us. system.error_pct is taken at the      | and function (1.10 % worst, ff_hot),       |
-|     |                             |                   | sample instant, and the worst dip printed.  | extracted core. Worst dip 48 mV at tt and  |
-|     |                             |                   |                                             | 77 mV at ff_hot, with the sequencer in the |
+| R5  | Kit-inverter load edges dip | risk to function  | Each testload segment gate ramps over about | system bench, rows function_tt (0.63 %)    |
+|     | VOUT by 0.3 V.              |                   | 1 us. system.error_pct is taken at the      | and function (0.81 % worst, ff_hot),       |
+|     |                             |                   | sample instant, and the worst dip printed.  | extracted core. Worst dip 66 mV at tt and  |
+|     |                             |                   |                                             | 75 mV at ss_hot, with the sequencer in the |
 |     |                             |                   |                                             | run.                                       |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R6  | Equaliser loop stability    | breaks            | The equaliser amplifier is in limit_sense   | equaliser bench, row equaliser_stability:  |
 |     | never shown.                | verification      | and its series device in limit_clamp, so    | 56.5 deg worst (ff_hot, 0.1 mA, extracted  |
-|     |                             |                   | the loop crosses the EQ port.               | core), 55.8 deg or more at the crossings.  |
+|     |                             |                   | the loop crosses the EQ port.               | core), 59.2 deg at the sf_cold crossing.   |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R7  | Limit loop probe inside a   | breaks            | maglo_open splits FB, CLAMP and EQ at cell  | loop, limit and equaliser benches probe    |
 |     | cell that will be drawn.    | verification      | ports. The benches inject at those ports.   | the split ports on the extracted core:     |
-|     |                             |                   |                                             | 55.9, 70.0 and 56.5 deg worst.             |
+|     |                             |                   |                                             | 62.7, 94.9 and 56.5 deg worst.             |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R8  | A 1 ns short from 10 mA     | risk to the       | Not met. The clamp mirror gain is 2 to keep | short bench prints peak_iin_ma and         |
-|     | conducts 55 to 60 mA.       | purpose of the    | the limit loop stable, so the gate recovers | above_30ma_ns: 108 to 132 mA peak, 51 to   |
-|     |                             | limit             | in 51 to 102 ns against the 50 ns aim.      | 102 ns above 30 mA on the extracted core   |
-|     |                             |                   |                                             | (short_recovery in signoff/pending).       |
+|     | conducts 55 to 60 mA.       | purpose of the    | the limit loop stable, so the gate recovers | above_30ma_ns: 81 to 96 mA peak, 63 to 117 |
+|     |                             | limit             | in 61 to 117 ns against the 50 ns aim.      | ns above 30 mA on the extracted core in    |
+|     |                             |                   |                                             | range 0 (short_recovery in                 |
+|     |                             |                   |                                             | signoff/pending).                          |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R9  | Pass headroom at ss_hot     | risk              | The pass carries 10 mA at ss_hot, 1.14 V    | trimmed_output at ss_hot (extracted core). |
 |     | after trim.                 |                   | with its gate at 0.414 V, above the 0.3 V   | The pass straps add 0.25 Ohm, 0.34 Ohm at  |
@@ -60,20 +65,20 @@ The following table lists the findings.
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R10 | CI time on an extracted     | risk to the 30    | Magic extracts every finger of the pass,    | The pass fingers are merged after          |
 |     | pass of single fingers.     | minute aim        | 643 devices, which tripled the run time of  | extraction (design notes, 2.1). .ci/run,   |
-|     |                             |                   | every whole-circuit bench. The project      | which calls make test, took 14 min 44 s on |
-|     |                             |                   | merges parallel fingers into multi-finger   | 8 cores (87 CPU min, 2026-12-25) with the  |
-|     |                             |                   | devices, and signoff checks that netlist    | model, the logic and the flow.             |
+|     |                             |                   | every whole-circuit bench. The project      | which calls make test, took 47 min 41 s on |
+|     |                             |                   | merges parallel fingers into multi-finger   | 8 cores (292 CPU min, commit 461db65,      |
+|     |                             |                   | devices, and signoff checks that netlist    | 2026-12-25) with the second output range.  |
 |     |                             |                   | against the schematic.                      |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R11 | The 1 ns short, sampled at  | misleading figure | The short is a conductance ramped to 10 S   | short bench: 108 to 132 mA peak, 51 to 102 |
-|     | a 1 ns step, printed a 1015 |                   | over 1 ns, with a breakpoint every 20 ps    | ns above 30 mA (short_recovery in          |
-|     | mA peak at ff_hot.          |                   | for 200 ns (design notes, 3.9). The ideal   | signoff/pending).                          |
+| R11 | The 1 ns short, sampled at  | misleading figure | The short is a conductance ramped to 10 S   | short bench: 81 to 96 mA peak, 63 to 117   |
+|     | a 1 ns step, printed a 1015 |                   | over 1 ns, with a breakpoint every 20 ps    | ns above 30 mA in range 0 (short_recovery  |
+|     | mA peak at ff_hot.          |                   | for 200 ns (design notes, 3.9). The ideal   | in signoff/pending).                       |
 |     |                             |                   | switch of the first bench had closed at one |                                            |
 |     |                             |                   | instant.                                    |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R12 | Circuit faults inside a     | breaks the faults | fault_replica_drain is written in           | faults check of signoff/maglo.toml:        |
-|     | drawn cell never reach a    | check             | ip/maglo.sp and fault_divider_width in      | short_circuit 56 to 114 mA and             |
-|     | row.                        |                   | ip/divider.sp, which the layout script      | untrimmed_error 4.93 % under the faults.   |
+|     | drawn cell never reach a    | check             | ip/maglo.sp and fault_divider_width in      | short_circuit 57 to 116 mA and             |
+|     | row.                        |                   | ip/divider.sp, which the layout script      | untrimmed_error 4.98 % under the faults.   |
 |     |                             |                   | reads (build make layout).                  | fault_feedback_tap is caught by            |
 |     |                             |                   |                                             | model_agreement.                           |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
@@ -94,4 +99,54 @@ The following table lists the findings.
 | R16 | The limit was marked as     | inconsistency     | limit_sense and limit_clamp stay            | layout/core.py draws those three cells     |
 |     | drawn, with no locked       |                   | schematics. The drawn core is the ea, the   | only.                                      |
 |     | configuration.              |                   | pass and the divider.                       |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+
+
+2. Findings on the modes
+========================
+
+The plan for the second output range, the retention mode and the drawing of every analog cell was reviewed in the same way once the specification stood, by reading, hand calculation and a time-step hand model of the loops. The following table lists its findings with what covers each. Only the second output range and the ea's ceiling are built so far, so the findings on the retention mode are covered by parts that are not built yet and stand in signoff/pending.
+
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| id  | failing case                | severity          | fix or reason for none                      | covered by                                 |
++=====+=============================+===================+=============================================+============================================+
+| M1  | RETAIN at 0.01 mA: the rail | breaks ret_hold   | Proportional-integral code law, with one    | Not built yet. The retention mode stands   |
+|     | and a plain up/down code    | and ret_ripple    | step switched directly by CMP and the       | in signoff/pending (maglo_ret, ret_rows,   |
+|     | are two integrators with a  |                   | integral moved after 8 equal samples. The   | ret_model).                                |
+|     | sign decision and a period  |                   | model steps the loop in discrete time.      |                                            |
+|     | of delay, and the swing     |                   |                                             |                                            |
+|     | grows until the code hits   |                   |                                             |                                            |
+|     | zero.                       |                   |                                             |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M2  | LEAVE at 0.01 mA, ss_cold:  | breaks ret_leave  | HOLD ties the gate to a preset at the       | Not built yet. The switch and preset stand |
+|     | the gate waits at VIN and   |                   | pass's conduction edge while the bias is    | in signoff/pending (ret_enable_hold), the  |
+|     | the ea slews 0.39 V while   |                   | on, and LEAVE steps the integral down one   | row under ret_rows.                        |
+|     | Cc kicks VOUT down,         |                   | step every 16 periods.                      |                                            |
+|     | estimated -13 %.            |                   |                                             |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M3  | A range tap fault that      | breaks the faults | fault_range_tap swaps the outputs of range  | Row trim_span_up_range1 (span bench, whole |
+|     | decodes code 7 onto T7 of   | check             | 1's code 6 and code 7 selects in            | circuit): 4.090 % or more at every corner, |
+|     | range 0 gives +18 %, which  |                   | ip/trim_decode.sp, so code 7 closes the     | 2.924 to 2.925 % under the fault, which    |
+|     | a minimum-only span row     |                   | code 6 tap and the span up falls to about   | the faults check reports caught.           |
+|     | passes.                     |                   | 2.9 %.                                      |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M4  | The top of the retention    | risk to ret_hold  | Threshold at +1.5 %, comparator sigma 1 mV  | Not built yet. ret_comparator and ret_rows |
+|     | band: designed offset,      |                   | or less, limit cycle 25 mV or less, offset  | stand in signoff/pending.                  |
+|     | offset difference, trim     |                   | set by a device ratio.                      |                                            |
+|     | residual and half the limit |                   |                                             |                                            |
+|     | cycle reach +5.7 % against  |                   |                                             |                                            |
+|     | +5 %.                       |                   |                                             |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M5  | Range 1 reruns, separate    | breaks the 30     | Retention rows from one chained run a       | With the second output range .ci/run took  |
+|     | retention runs and          | minute aim        | corner plus a short one, range_step at 0.1  | 47 min 41 s and 292 CPU minutes on 8 cores |
+|     | range_step would take about |                   | mA and mismatch as make targets. The range  | (commit 461db65), over the aim and inside  |
+|     | 400 CPU minutes of CI.      |                   | 1 trim rows skip ss_hot, which repeats      | the 120 minute limit. The retention runs   |
+|     |                             |                   | ss_cold in that bench.                      | are not built yet.                         |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M6  | With no load VOUT rose to   | breaks ret_enter  | The ea drives both output devices from      | Row no_load_error in both ranges: 0.054 %  |
+|     | 0.880 V (+3.5 %) at ff_hot, | at ff_hot         | starved-diode nodes, so the pull-up keeps   | worst (ff_hot, range 1). The cases bench   |
+|     | because the folded          |                   | its gain in triode near VIN (design notes,  | gives 45.3 dB at the no-load gate voltage  |
+|     | cascode's output branch     |                   | 3.15).                                      | and 60.3 dB or more at 0.11 mA (design     |
+|     | left saturation near VIN    |                   |                                             | notes, section 1).                         |
+|     | (26 dB).                    |                   |                                             |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+

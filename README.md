@@ -1,6 +1,6 @@
 # Maglo
 
-Maglo is a capacitor-less low-dropout regulator on IHP SG13G2. It turns the 1.2 V core supply (1.14 to 1.32 V) into a quiet 0.85 V rail of up to 10 mA for the clock-recovery and driver blocks of an optical-link transceiver, with only 100 pF of cap_cmim on chip at its output. A replica of one pass finger senses the load current, and above about 21 mA a clamp pulls the pass gate back toward VIN, so a short, an overload or a heavy load at start-up cannot drag down the shared core grid.
+Maglo is a capacitor-less low-dropout regulator on IHP SG13G2. It turns the 1.2 V core supply (1.14 to 1.32 V) into a quiet 0.85 V rail of up to 10 mA for the clock-recovery and driver blocks of an optical-link transceiver, or a 0.75 V rail for their low-rate mode when the static input RANGE is high, with only 100 pF of cap_cmim on chip at its output. A replica of one pass finger senses the load current, and above about 21 mA a clamp pulls the pass gate back toward VIN, so a short, an overload or a heavy load at start-up cannot drag down the shared core grid.
 
 The circuit is a set of SPICE subcircuits under `ip/`, one block a file, using sg13_lv devices, rppd resistors and cap_cmim. The regulation core (the ea, the pass array with its replica finger, and the divider) is drawn from the kit's PCells by a KLayout script under `layout/` and signed off on its extracted netlists.
 
@@ -14,8 +14,8 @@ VREF ──┼──────────┤  ea   ├─GATE─┤  pass  �
 IBIAS─ bias ──────┴───────┘  │   └────────┘    │    │            │
        │              limit_clamp ◄── EQ, CLAMP ── limit_sense ◄─┤
        │                                                         │
-       │ TRIM[2:0] ──► trim_decode ──► divider ◄──────────────────┘
-       │                               │ FB, WLO, WHI
+       │ TRIM[2:0], RANGE ──► trim_decode ──► divider ◄───────────┘
+       │                                         │ FB, WLO, WHI
        └───────────────────────────► window ──► UV, OV ──► maglo_seq ──► TL, SDO, DONE
 ```
 
@@ -24,13 +24,13 @@ The following table lists the cells.
 | cell | file | function | drawn |
 |---|---|---|---|
 | bias | ip/bias.sp | NMOS and PMOS bias lines, cascode levels, window and test-load currents from IBIAS | no |
-| ea | ip/ea.sp | NMOS-input folded cascode with the 6.3 pF Miller capacitor | yes |
+| ea | ip/ea.sp | NMOS-input pair with starved loads and a driven push-pull output, 6.3 pF Miller capacitor with a 4 kOhm zero resistor | yes |
 | pass | ip/pass.sp | 640 fingers of 1 um by 0.2 um, and one replica finger | yes |
 | limit_sense | ip/limit_sense.sp | replica drain equaliser amplifier, 32.8 uA reference sink, comparator | no |
 | limit_clamp | ip/limit_clamp.sp | replica series device and pass gate clamp | no |
-| trim_decode | ip/trim_decode.sp | three inverters and the 3-to-8 decode driving the mux | no |
-| divider | ip/divider.sp | graded rppd string, eight trim taps 1.17 % apart, transmission-gate mux, window taps | yes |
-| window | ip/window.sp | two continuous-time comparators, UV below 0.825 V and OV above 0.875 V | no |
+| trim_decode | ip/trim_decode.sp | 4-to-16 decode of RANGE and TRIM[2:0] driving the mux, range select of the window taps | no |
+| divider | ip/divider.sp | graded rppd string, eight trim taps 1.17 % apart in each range, sixteen-way transmission-gate mux, window taps of both ranges | yes |
+| window | ip/window.sp | two continuous-time comparators, UV below 0.97 and OV above 1.03 times the target | no |
 | testload | ip/testload.sp | 0.1, 5 and 10 mA sinks with gate ramps of about 1 us | no |
 | cout | ip/cout.sp | 100 pF cap_cmim array | no |
 | maglo_seq | rtl/maglo_seq.sv | test-mode sequencer in SystemVerilog on sg13g2_stdcell | placed and routed by the stock flow |
@@ -44,50 +44,56 @@ The top-level ports are these.
 | port | direction | value |
 |---|---|---|
 | VIN, VSS | supply | 1.14 to 1.32 V |
-| VOUT | output | 0.85 V, 0.1 to 10 mA |
+| VOUT | output | 0.85 V (RANGE 0) or 0.75 V (RANGE 1), 0.1 to 10 mA |
 | VREF | input | 0.7 V, no DC current |
 | IBIAS | input | 10 uA sourced into the pin |
 | TRIM[2:0] | input, static | code 7 gives the highest output, code 4 is the reset code |
+| RANGE | input, static | 0: VOUT 0.85 V, 1: VOUT 0.75 V |
 | TL[1:0] | input | 00 off, 01 0.1 mA, 10 5 mA, 11 10 mA |
-| UV, OV | output | CMOS on VIN |
+| UV, OV | output | CMOS on VIN, high below 0.97 or above 1.03 times the target |
 
 ## 3. Results
 
-The figures below come from the run of `.ci/run` on a clean clone of 2026-12-25, which calls `make test`, on the extracted ea, pass and divider with every other cell as its schematic. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and over the mismatch samples where the row has them. Every configuration in `signoff/` ended in SIGNOFF PASS. The rows of the three drawn cells are also signed off in their own configurations (section 4). `doc/datasheet.rst` gives the same figures with their conditions.
+The figures below come from the run of `.ci/run` on a clean clone of commit 461db65 on 2026-12-25, which calls `make test`. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and over the mismatch samples where the row has them. Every configuration in `signoff/` ended in SIGNOFF PASS. The range 0 rows are the specification's own, locked in `signoff/maglo.limits.toml`. The range 1 rows, the no-load row and the range-change rows are the project's own, with the specification's limits, in `signoff/maglo.toml`. `doc/datasheet.rst` gives the same figures with their conditions.
 
-| row | limit | worst | where | source |
+The ea, the pass and the divider are simulated from their extracted layout. bias, limit_sense, limit_clamp, trim_decode, window, testload and cout are still schematics, so signoff reports every row of `signoff/maglo.toml` as "met on the schematic", although the drawn cells in those runs are extracted. The drawn cells' own configurations (section 4), in which every other cell comes from an extracted netlist or is not on the row's path, report "met". In the table, "extracted core" means the three drawn cells extracted and the seven others as schematics.
+
+| row | limit | range 0 (0.85 V) | range 1 (0.75 V) | source |
 |---|---|---|---|---|
-| untrimmed error, 3 sigma of 30 samples | within 3 % | 1.44 % | ff_hot, 1.14 V | extracted core |
-| trim span up | 4 % or more | 4.09 % | ss_cold | extracted core |
-| trim span down | 4 % or more | 4.09 % | ss_cold | extracted core |
-| trim span up and down, drawn divider alone (span bench) | 4 % or more | 4.09 % | ss_hot | extracted divider |
-| output after trim, held over supply, temperature and load | 1.5 % or less | 0.93 % | ff_hot | extracted core |
-| phase margin, 0.1 to 10 mA | 45 deg or more | 55.9 deg | ss_cold, 0.1 mA | extracted core |
-| undershoot, 0.1 to 10 mA in 1 us at 1.14 V | 150 mV or less | 93.7 mV | ss_hot | extracted core |
-| PSRR at 10 kHz, 5 mA | 40 dB or more | 43.5 dB | ss_hot | extracted core |
-| current into a shorted output | 15 to 30 mA | 21.99 to 22.66 mA | ff_hot, ss_cold | extracted core |
-| current-limit loop phase margin | 45 deg or more | 70.0 deg | ff_hot | extracted core |
-| equaliser loop phase margin | 45 deg or more | 56.5 deg | ff_hot, 0.1 mA | extracted core |
-| start-up peak input current | 30 mA or less | 10.4 mA | ss_hot | extracted core |
-| start-up error at 20 us | 1.5 % or less | 0.72 % | ff_hot | extracted core |
-| quiescent current at 0.1 mA | 200 uA or less | 82.4 uA | tt | extracted core |
-| whole circuit with the sequencer, error at the test-load steps | 3 % or less | 0.69 % at tt, 1.10 % at ff_hot | | extracted core and RTL |
-| shifted bits that disagree with VOUT | 0 | 0 | every corner | extracted core and RTL |
-| model against the transistors at 5 mA | 3 mV or less | 0.045 mV | ff_hot | model and extracted core |
-| sequencer bench failures | 0 | 0 | | RTL, Icarus |
-| unknown outputs after reset | 0 | 0 | | RTL, Icarus |
-| setup slack, slow and fast, 5 % derate | 0 ns or more | 78.83 ns | slow | routed layout |
-| hold slack, slow and fast, 5 % derate | 0 ns or more | 0.125 ns | fast | routed layout |
+| untrimmed error, 3 sigma of 30 samples, 1.14 V | within 3 % | 0.04 to 1.46 % (ff_hot) | 0.04 to 1.47 % (ff_hot) | extracted core |
+| trim span up, 10 samples | 4 % or more | 4.086 % (ss_cold) | 4.089 % (ss_cold) | extracted core |
+| trim span down, 10 samples | 4 % or more | 4.085 % (ss_cold) | 4.088 % (ss_cold) | extracted core |
+| trim span up and down, span bench | 4 % or more | 4.093 % (ss_hot, drawn divider alone) | 4.090 % (ss_hot) | extracted divider, extracted core |
+| output after trim, held over supply, temperature and load | 1.5 % or less | 0.68 % (tt) | 0.79 % (ss_cold) | extracted core |
+| output from 5 mA to no load | 0.5 % or less | 0.048 % (ff_hot) | 0.054 % (ff_hot) | extracted core |
+| phase margin, 0.1 to 10 mA | 45 deg or more | 62.7 deg (tt, 0.1 mA) | 63.3 deg (tt, 0.1 mA) | extracted core |
+| undershoot, 0.1 to 10 mA in 1 us at 1.14 V | 150 mV or less | 106.0 mV (ss_hot) | 98.9 mV (ss_hot) | extracted core |
+| PSRR at 10 kHz, 5 mA | 40 dB or more | 43.8 dB (ss_hot) | 45.1 dB (ss_hot) | extracted core |
+| current into a shorted output | 15 to 30 mA | 21.60 to 22.30 mA | 21.60 to 22.30 mA | extracted core |
+| current-limit loop phase margin | 45 deg or more | 94.9 deg (ff_hot) | | extracted core |
+| equaliser loop phase margin | 45 deg or more | 56.5 deg (ff_hot, 0.1 mA) | | extracted core |
+| start-up peak input current | 30 mA or less | 10.45 mA (ss_hot) | 10.35 mA (ss_hot) | extracted core |
+| start-up error at 20 us | 1.5 % or less | 0.77 % (ff_hot) | 0.77 % (ff_hot) | extracted core |
+| quiescent current at 0.1 mA | 200 uA or less | 81.7 uA (tt) | 80.5 uA (tt) | extracted core |
+| whole circuit with the sequencer, error at the test-load steps | 3 % or less | 0.63 % at tt, 0.81 % at ff_hot | | extracted core and RTL |
+| shifted bits that disagree with VOUT | 0 | 0 at every corner | | extracted core and RTL |
+| model against the transistors at 5 mA | 3 mV or less | 0.057 mV (ff_hot) | 0.049 mV (ff_hot) | model and extracted core |
+| sequencer bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL, Icarus |
+| setup and hold slack, slow and fast, 5 % derate | 0 ns or more | 78.83 ns and 0.125 ns | | routed layout |
 | routing DRC, antenna and unrouted nets | 0 | 0 | | routed layout |
-| output noise, 10 Hz to 10 MHz (stretch, .noise) | 150 uV or less | 95.1 uV | ff_hot | extracted core |
-| UV trip (stretch) | 0.817 to 0.833 V | 0.8250 to 0.8252 V | | extracted core |
-| OV trip (stretch) | 0.867 to 0.883 V | 0.8748 to 0.8749 V | | extracted core |
+| RANGE 0 to 1 at 1 mA, settling to 1.5 % | 20 us or less | | 0.37 us (ss_hot) | extracted core |
+| RANGE 1 to 0 at 1 mA, settling to 1.5 % | 20 us or less | 0.28 us (ss_hot) | | extracted core |
+| input current during the range moves | 30 mA or less | 1.25 mA (ss_cold), both moves | | extracted core |
+| excursion beyond 1.5 % once settled | 0 mV | 0 mV at every corner, both moves | | extracted core |
+| output noise, 10 Hz to 10 MHz (stretch, .noise) | 150 uV or less | 71.3 uV (ss_hot) | | extracted core |
+| UV trip (stretch) | within 8 mV of 0.825 V or 0.7275 V | 0.8251 V | 0.7275 to 0.7277 V | extracted core |
+| OV trip (stretch) | within 8 mV of 0.875 V or 0.7725 V | 0.8747 to 0.8749 V | 0.7723 to 0.7724 V | extracted core |
 
-The faults check reports all five planted faults caught: fault_replica_drain by the short-circuit current (56 to 114 mA), fault_divider_width by the untrimmed error (4.93 %), fault_feedback_tap by the model's agreement (29.97 to 30.06 mV), fault_sequencer_settle by the sequencer bench (11 failures) and fault_replica_contact by the LVS of the pass.
+The faults check reports all six planted faults caught: fault_replica_drain by the short-circuit current (57 to 116 mA), fault_divider_width by the untrimmed error (4.98 %), fault_feedback_tap by the model's agreement (29.97 to 30.08 mV), fault_range_tap by the range 1 span up (2.92 %), fault_sequencer_settle by the sequencer bench (11 failures) and fault_replica_contact by the LVS of the pass.
 
-The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 108 to 132 mA and stays above 30 mA for 51 to 102 ns, against an aim of 50 ns. Regulation holds to 19.7 mA of load or more before VOUT has fallen 1 % (`make knee`). Under 30 mismatch samples at tt and ss_cold every window trip lies within the stretch limits (`make window-mismatch`). The corner crossings, the mismatch runs, the model's trim yield and the planted faults are recorded in `doc/design_notes.rst`, section 4.
+The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 69 to 96 mA and stays above 30 mA for 61 to 117 ns, against an aim of 50 ns. The corner crossings, the mismatch runs, the model's trim yield and the range change at 0.1 mA are recorded in `doc/design_notes.rst`, section 4.
 
-`signoff/pending`, which CI prints, holds the design cases of the plan that are still open. `.ci/run` took 14 min 44 s of wall time on a clean clone on 8 cores (87 CPU minutes, 2026-12-25), against the aim of 30 minutes.
+`signoff/pending`, which CI prints, holds the design cases of the plan that are still open and the parts not built yet (the retention mode and the undrawn cells). `.ci/run` on the clean clone of commit 461db65 took 47 min 41 s of wall time on 8 cores (292 CPU minutes), against the aim of 30 minutes. The trim rows take about half of the CPU time, and the fault on the replica drain, whose short bench runs slowly without the limit, 12 minutes of the wall time.
 
 ## 4. Layout
 
@@ -97,13 +103,13 @@ The short bench also prints what a 1 ns short from 10 mA does. The input current
 
 The picture is made by `make plot` (`layout/plot.py`) from the GDS files.
 
-The following table gives each drawn cell (signoff runs of 2026-12-25, extracted).
+The following table gives each drawn cell (signoff runs of signoff/ea.toml, pass.toml and divider.toml in the clean-clone run of section 3, extracted).
 
 | cell | size | DRC | LVS | row on the extracted cell |
 |---|---|---|---|---|
-| ea | 105.3 x 66.2 um | no error | match | phase margin 55.9 deg |
-| pass | 44.1 x 38.8 um | no error | match | undershoot 93.7 mV |
-| divider | 204.5 x 31.5 um | no error | match | trim span 4.09 % up and down |
+| ea | 113.9 x 66.2 um | no error | match | phase margin 62.7 deg |
+| pass | 44.1 x 38.8 um | no error | match | undershoot 105.9 mV |
+| divider | 243.7 x 34.7 um | no error | match | trim span 4.093 % in range 0, 4.090 % in range 1 |
 
 The VIN and VOUT straps of the pass add 0.25 Ohm (0.34 Ohm at the high corner), computed from the kit's sheet resistances. `make rules` measures the latch-up tie distance (6.5 um at most against 20 um) and the space beside wide metal lines on each GDS. The kit's DRC deck is the gate for both.
 
@@ -117,7 +123,7 @@ The tests (unit tests of the measurement scripts and the model, the drawn core a
 
     make test
 
-`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make trim-yield`, `make knee` and `make cases`. `make curves` draws the datasheet's typical curves from the benches' own data, `make flow` runs the sequencer through the stock flow by hand, and `make plot` draws the core.
+`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make trim-yield`, `make range-step-light`, `make knee` and `make cases`. `make curves` draws the datasheet's typical curves from the benches' own data, `make flow` runs the sequencer through the stock flow by hand, and `make plot` draws the core.
 
 ## 6. Tools
 
