@@ -240,7 +240,7 @@ The short bench prints the peak input current and the time above 30 mA after a 1
 
 The undershoot of the load step (72 to 106 mV in range 0 and 66 to 99 mV in range 1 on the extracted core, worst at ss_hot) is about twice the plan's estimate of 45 mV. The step starts from 0.1 mA, where the loop crosses over at 1.46 MHz at ss_hot, and the gate must travel 0.39 V there.
 
-When the 10 mA load is released the output overshoots by 91 to 136 mV in range 0 (82 to 124 mV in range 1, worst at ss_hot) and returns within about 0.5 us, as the typical step curve of the datasheet shows. No row bounds the overshoot. It is larger than the undershoot because the pass must be turned off with the load at 0.1 mA, where the output pole is lowest.
+When the 10 mA load is released the output overshoots by 91 to 136 mV in range 0 (82 to 124 mV in range 1, worst at ss_hot) and returns within about 0.5 us, as the typical step curve of the datasheet shows. No row bounds the overshoot, and its cause was not traced further.
 
 4.2 Limit knee
 --------------
