@@ -13,7 +13,7 @@ VTLN1  TLN1    0       {vdd}
 
 * regulation loop opened at FB for the amplifier gain
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
-+      FBD FBE CLAMP CLAMP EQ EQ maglo_open
++      FBD FBE CLAMP CLAMP EQ EQ SERVO SERVO maglo_open
 VPROBE FBE     FBD     dc 0 ac 1
 
 * pass leakage at Vsg = 0, output at 0.85 V
@@ -34,6 +34,14 @@ echo "tail_vdsat_v = $&tail_vdsat"
 echo "input_headroom_v = $&headroom_v"
 echo "gate_light_v = $&gate_light_v"
 
+* standing current of the starved diodes and the pull-up
+let diode_up_ua = @n.xdut.xea.xmd1.nsg13_lv_pmos[ids] * 1e6
+let diode_down_ua = @n.xdut.xea.xmd2.nsg13_lv_pmos[ids] * 1e6
+let pullup_ua = @n.xdut.xea.xmu.nsg13_lv_pmos[ids] * 1e6
+echo "diode_up_light_ua = $&diode_up_ua"
+echo "diode_down_light_ua = $&diode_down_ua"
+echo "pullup_light_ua = $&pullup_ua"
+
 * amplifier gain at the light-load gate voltage
 ac dec 10 10 1k
 let ea_gain = db(v(xdut.gate) / v(fbe))
@@ -44,9 +52,25 @@ alter rload = 1e12
 op
 let gate_none_v = v(xdut.gate)
 echo "gate_none_v = $&gate_none_v"
+let diode_up_ua = @n.xdut.xea.xmd1.nsg13_lv_pmos[ids] * 1e6
+let diode_down_ua = @n.xdut.xea.xmd2.nsg13_lv_pmos[ids] * 1e6
+let pullup_ua = @n.xdut.xea.xmu.nsg13_lv_pmos[ids] * 1e6
+echo "diode_up_none_ua = $&diode_up_ua"
+echo "diode_down_none_ua = $&diode_down_ua"
+echo "pullup_none_ua = $&pullup_ua"
 ac dec 10 10 1k
 let ea_gain = db(v(xdut.gate) / v(fbe))
 meas ac ea_gain_none_db find ea_gain at=10
+
+* standing current at 5 mA
+alter rload = 170
+op
+let diode_up_ua = @n.xdut.xea.xmd1.nsg13_lv_pmos[ids] * 1e6
+let diode_down_ua = @n.xdut.xea.xmd2.nsg13_lv_pmos[ids] * 1e6
+let pullup_ua = @n.xdut.xea.xmu.nsg13_lv_pmos[ids] * 1e6
+echo "diode_up_5ma_ua = $&diode_up_ua"
+echo "diode_down_5ma_ua = $&diode_down_ua"
+echo "pullup_5ma_ua = $&pullup_ua"
 
 * gate floor at 10 mA
 alter rload = 85

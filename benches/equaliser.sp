@@ -14,7 +14,7 @@ VTLN1  TLN1    0       {vdd}
 
 * loop broken at EQ, amplifier side drives
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
-+      FB FB CLAMP CLAMP PROBE_DRIVE PROBE_SENSE maglo_open
++      FB FB CLAMP CLAMP PROBE_DRIVE PROBE_SENSE SERVO SERVO maglo_open
 
 .include stability.sp
 .end

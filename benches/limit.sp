@@ -13,7 +13,7 @@ VTLN1  TLN1    0       {vdd}
 
 * loop broken at CLAMP, comparator side drives
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
-+      FB FB PROBE_DRIVE PROBE_SENSE EQ EQ maglo_open
++      FB FB PROBE_DRIVE PROBE_SENSE EQ EQ SERVO SERVO maglo_open
 
 .include stability.sp
 .end

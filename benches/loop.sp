@@ -14,7 +14,7 @@ VTLN1  TLN1    0       {vdd}
 
 * loop broken at FB, divider side drives
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
-+      PROBE_DRIVE PROBE_SENSE CLAMP CLAMP EQ EQ maglo_open
++      PROBE_DRIVE PROBE_SENSE CLAMP CLAMP EQ EQ SERVO SERVO maglo_open
 
 .include stability.sp
 .end

@@ -1,7 +1,7 @@
 * =============================================================================
 * ea.sp                     error amplifier, starved loads and push-pull output
 * =============================================================================
-.subckt ea FB VREF GATE VOUT IBIAS PB PC NC VIN VSS
+.subckt ea FB VREF GATE VOUT IBIAS PB PC NC SERVO_AMP SERVO_GATE VIN VSS
 * PC is not used here. The port stays so that every cell shares the bias lines.
 
 * tail, 20 uA
@@ -27,13 +27,30 @@ XMK1   UP      BIASC   LOWP    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8
 XMK2   DOWN    BIASC   LOWN    VSS   sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * starved loads
-*   The sources take all but 0.2 to 0.6 uA of each 9.5 uA half, so the
-*   diodes give UP and DOWN about 21 dB of gain while the whole signal
-*   current still reaches them.
-XMS1   UP      PB      VIN     VIN   sg13_lv_pmos w=26.64u l=1u ng=8 as=6.061p ad=5.062p ps=36.94u pd=29.68u
-XMS2   DOWN    PB      VIN     VIN   sg13_lv_pmos w=26.64u l=1u ng=8 as=6.061p ad=5.062p ps=36.94u pd=29.68u
+*   The fixed sources take about 8.3 uA of each 9.5 uA half and the servo
+*   sources all but the 0.3 uA that the diodes carry, so UP and DOWN have
+*   about 21 dB of gain while the whole signal current still reaches them.
+*   Each servo source is one more finger of its fixed source, so it stays
+*   saturated with UP a diode drop below VIN.
+XMS1   UP      PB      VIN     VIN   sg13_lv_pmos w=23.76u l=1u ng=8 as=5.405p ad=4.514p ps=33.34u pd=26.8u
+XMS2   DOWN    PB      VIN     VIN   sg13_lv_pmos w=23.76u l=1u ng=8 as=5.405p ad=4.514p ps=33.34u pd=26.8u
+XMV1   UP      SERVO_GATE VIN  VIN   sg13_lv_pmos w=2.97u l=1u ng=1 as=1.01p ad=1.01p ps=6.62u pd=6.62u
+XMV2   DOWN    SERVO_GATE VIN  VIN   sg13_lv_pmos w=2.97u l=1u ng=1 as=1.01p ad=1.01p ps=6.62u pd=6.62u
 XMD1   UP      UP      VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 XMD2   DOWN    DOWN    VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+
+* standing current servo
+*   Half-size copies of the two diodes sum into SRV against a sink of
+*   1/40 of IBIAS, so the diodes stand near 0.3 uA whatever the mismatch
+*   of the fixed sources. The long gain device keeps the loop's
+*   transconductance low, so 1 pF puts its crossover near 0.9 MHz, well
+*   below the poles at UP, DOWN and SERVO_AMP.
+XMC1   SRV     UP      VIN     VIN   sg13_lv_pmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMC2   SRV     DOWN    VIN     VIN   sg13_lv_pmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMRF   SRV     IBIAS   VSS     VSS   sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA    SERVO_AMP SRV   VSS     VSS   sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB    SERVO_AMP SERVO_AMP VIN VIN   sg13_lv_pmos w=2.97u l=1u ng=1 as=1.01p ad=1.01p ps=6.62u pd=6.62u
+XCS    SRV     VSS     cap_cmim w=26u l=26u
 
 * push-pull output, 5/8 of the diode current
 *   The pull-up is one device from VIN with a driven gate, so it keeps

@@ -6,11 +6,13 @@
 * maglo_open, every loop split at a cell boundary
 * -----------------------------------------------------------------------------
 * FB_DIV to FB_EA is the regulation loop, CLAMP_SENSE to CLAMP_DRIVE the
-* current-limit loop and EQ_SENSE to EQ_DRIVE the drain equaliser.
+* current-limit loop, EQ_SENSE to EQ_DRIVE the drain equaliser and
+* SERVO_AMP to SERVO_GATE the ea's standing current servo.
 .subckt maglo_open VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
-+ FB_DIV FB_EA CLAMP_SENSE CLAMP_DRIVE EQ_SENSE EQ_DRIVE
++ FB_DIV FB_EA CLAMP_SENSE CLAMP_DRIVE EQ_SENSE EQ_DRIVE SERVO_AMP SERVO_GATE
 XBIAS  IBIAS PB PC NC IWIN ITL VIN VSS                          bias
-XEA    FB_EA VREF GATE VOUT IBIAS PB PC NC VIN VSS              ea
+XEA    FB_EA VREF GATE VOUT IBIAS PB PC NC SERVO_AMP SERVO_GATE VIN VSS
++                                                               ea
 XPASS  GATE VIN VOUT RD                                         pass
 XSENSE RD VOUT SNS EQ_SENSE CLAMP_SENSE IBIAS PB PC VIN VSS     limit_sense
 XCLAMP RD EQ_DRIVE SNS CLAMP_DRIVE GATE VIN VSS                 limit_clamp
@@ -32,5 +34,5 @@ XCOUT  VOUT VSS                                                 cout
 * -----------------------------------------------------------------------------
 .subckt maglo VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
 XCORE  VIN VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
-+      FB FB CLAMP CLAMP EQ EQ                                   maglo_open
++      FB FB CLAMP CLAMP EQ EQ SERVO SERVO                       maglo_open
 .ends
