@@ -40,14 +40,17 @@ XMD1   UP      UP      VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1
 XMD2   DOWN    DOWN    VIN     VIN   sg13_lv_pmos w=8u l=0.5u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
 * standing current servo
-*   Half-size copies of the two diodes sum into SRV against a sink of
-*   1/40 of IBIAS, so the diodes stand near 0.3 uA whatever the mismatch
-*   of the fixed sources. The long gain device keeps the loop's
-*   transconductance low, so 1 pF puts its crossover near 0.9 MHz, well
-*   below the poles at UP, DOWN and SERVO_AMP.
-XMC1   SRV     UP      VIN     VIN   sg13_lv_pmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMC2   SRV     DOWN    VIN     VIN   sg13_lv_pmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-XMRF   SRV     IBIAS   VSS     VSS   sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+*   The two diode copies in series pass about a quarter of the smaller
+*   diode current, so a swing that starves one diode lowers SRV and gives
+*   both diodes more current, where a sum of copies would starve the one
+*   that slews. The sink is four 1u/16u devices at the density of the
+*   IBIAS diode, 1/128 of IBIAS, so the diodes stand near 0.3 uA.
+XMC1   MID     UP      VIN     VIN   sg13_lv_pmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMC2   SRV     DOWN    MID     VIN   sg13_lv_pmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMR1   SRV     IBIAS   REF1    VSS   sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR2   REF1    IBIAS   REF2    VSS   sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR3   REF2    IBIAS   REF3    VSS   sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR4   REF3    IBIAS   VSS     VSS   sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA    SERVO_AMP SRV   VSS     VSS   sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB    SERVO_AMP SERVO_AMP VIN VIN   sg13_lv_pmos w=2.97u l=1u ng=1 as=1.01p ad=1.01p ps=6.62u pd=6.62u
 XCS    SRV     VSS     cap_cmim w=26u l=26u
