@@ -2,7 +2,7 @@
 # Makefile                  Maglo benches, tests and sign-off
 # =============================================================================
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := untrimmed trim span loop equaliser step psrr short limit startup iq noise window no_load range_step system model logic
+BENCHES  := untrimmed trim span loop equaliser servo step psrr short limit startup iq noise window no_load range_step system model logic
 DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -25,12 +25,12 @@ knee: extract
 	signoff sim signoff/maglo.toml knee
 
 # shortest benches at the crossings of the ranges, outside CI
-CROSSINGS := sf_cold sf_hot fs_cold fs_hot ff_cold_low ss_hot_high ss_fast_passives ff_slow_passives
+# Every crossing runs in one command, so the corners share the cores.
+CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_low,ff_cold_high,ss_hot_high,ss_fast_passives,ff_slow_passives
 crossings: extract build/rtl/maglo_seq.vvp
-	@for corner in $(CROSSINGS); do \
-		signoff sim benches/crossings.toml untrimmed span step psrr short limit startup window system --corner $$corner; \
-		signoff sim benches/crossings.toml loop equaliser --corner $$corner --at iload=1e-4,1e-2; \
-	done
+	signoff sim benches/crossings.toml untrimmed span step psrr short limit startup window no_load system --corner $(CROSSINGS) --out build/crossings/benches
+	signoff sim benches/crossings.toml loop equaliser servo --corner $(CROSSINGS) --at iload=1e-4,1e-2 --out build/crossings/loops
+	signoff sim benches/crossings.toml cases --schematic --corner $(CROSSINGS) --out build/crossings/cases
 
 # window trips under 30 fixed-seed mismatch samples, outside CI
 window-mismatch: extract
