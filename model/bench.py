@@ -109,10 +109,11 @@ RREF   VREFS   VREF    2k
 VFBS   FBS     0       0.7     ac 1
 RFB    FBS     FB      10
 
-* Cc returned to a held VOUT, gate unloaded
+* Cc returned to a held VOUT, gate unloaded, servo closed
 VOS    VOS     0       {target:g}
 RVOS   VOS     VOUT    1
-XEA    FB      VREF    GATE    VOUT    IBIAS   PB      PC      NC      VIN     0       ea
+XEA    FB      VREF    GATE    VOUT    IBIAS   PB      PC      NC      SERVO   SERVO   VIN     0
++      ea
 """
 
 
