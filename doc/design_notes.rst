@@ -9,27 +9,31 @@ Maglo design notes
 1. Design cases
 ===============
 
-The cases bench (``make cases``, ``benches/design_cases.sp``) checks the sizing cases of the plan on the whole schematic with the loop opened at FB. It reads device operating points, which only the schematic names. The figures below come from ``signoff sim`` of that bench on 2026-12-25 at each corner, with the ea of failure 3.15.
+The cases bench (``make cases``, ``benches/design_cases.sp``) checks the sizing cases of the plan on the whole schematic with the loop opened at FB. It reads device operating points, which only the schematic names. The figures below come from ``signoff sim`` of that bench on 2026-12-25 at each corner and at the fast, cold, high-supply crossing (ff devices and passives, -20 C, 1.32 V), with the ea and servo of failure 3.21.
 
-+---------------------------------------------+--------------+---------+---------+---------+---------+
-| case                                        | requirement  | tt      | ss_cold | ss_hot  | ff_hot  |
-+=============================================+==============+=========+=========+=========+=========+
-| pair Vgs plus tail Vdsat at 0.7 V (V)       | 0.65 or less | 0.490   | 0.532   | 0.527   | 0.445   |
-+---------------------------------------------+--------------+---------+---------+---------+---------+
-| ea gain at the 0.11 mA gate voltage (dB)    | 45 or more   | 72.4    | 76.0    | 65.5    | 60.3    |
-+---------------------------------------------+--------------+---------+---------+---------+---------+
-| ea gain at the no-load gate voltage (dB)    | 45 or more   | 70.8    | 75.2    | 62.1    | 45.3    |
-+---------------------------------------------+--------------+---------+---------+---------+---------+
-| gate voltage at 0.11 mA (V)                 |              | 0.848   | 0.694   | 0.803   | 1.103   |
-+---------------------------------------------+--------------+---------+---------+---------+---------+
-| gate voltage with the divider alone (V)     |              | 0.936   | 0.770   | 0.914   | 1.211   |
-+---------------------------------------------+--------------+---------+---------+---------+---------+
-| gate voltage at 10 mA (V)                   | 0.3 or more  | 0.516   | 0.388   | 0.414   | 0.732   |
-+---------------------------------------------+--------------+---------+---------+---------+---------+
-| pass leakage at Vsg = 0 (uA)                | 3 or less    | 0.007   | 0.00004 | 0.054   | 1.09    |
-+---------------------------------------------+--------------+---------+---------+---------+---------+
++---------------------------------------------+--------------+---------+---------+---------+---------+-----------+
+| case                                        | requirement  | tt      | ss_cold | ss_hot  | ff_hot  | ff, -20 C,|
+|                                             |              |         |         |         |         | 1.32 V    |
++=============================================+==============+=========+=========+=========+=========+===========+
+| pair Vgs plus tail Vdsat at 0.7 V (V)       | 0.65 or less | 0.490   | 0.532   | 0.527   | 0.445   | 0.452     |
++---------------------------------------------+--------------+---------+---------+---------+---------+-----------+
+| ea gain at the 0.11 mA gate voltage (dB)    | 45 or more   | 68.8    | 69.4    | 67.4    | 60.4    | 68.8      |
++---------------------------------------------+--------------+---------+---------+---------+---------+-----------+
+| ea gain at the no-load gate voltage (dB)    | 45 or more   | 67.1    | 68.6    | 64.0    | 45.3    | 67.4      |
++---------------------------------------------+--------------+---------+---------+---------+---------+-----------+
+| diode standing current at 5 mA, UP and      | within a     | 0.44,   | 0.46,   | 0.45,   | 0.47,   | 0.43,     |
+| DOWN (uA)                                   | factor of 2  | 0.38    | 0.45    | 0.37    | 0.31    | 0.37      |
++---------------------------------------------+--------------+---------+---------+---------+---------+-----------+
+| gate voltage at 0.11 mA (V)                 |              | 0.848   | 0.694   | 0.803   | 1.103   | 0.987     |
++---------------------------------------------+--------------+---------+---------+---------+---------+-----------+
+| gate voltage with the divider alone (V)     |              | 0.936   | 0.770   | 0.914   | 1.211   | 1.062     |
++---------------------------------------------+--------------+---------+---------+---------+---------+-----------+
+| gate voltage at 10 mA (V)                   | 0.3 or more  | 0.516   | 0.388   | 0.414   | 0.732   | 0.691     |
++---------------------------------------------+--------------+---------+---------+---------+---------+-----------+
+| pass leakage at Vsg = 0 (uA)                | 3 or less    | 0.007   | 0.00004 | 0.054   | 1.09    | 0.004     |
++---------------------------------------------+--------------+---------+---------+---------+---------+-----------+
 
-Every case is met. The light-load ceiling at ff_hot was the one case the first cut missed. There the gate must sit 0.22 V below VIN (1.32 V) to pass 0.11 mA and 0.11 V below it with the divider alone, where the folded cascode's output branch left saturation and its gain fell to 26 dB at 0.11 mA. The ea now drives its pull-up from a node with voltage gain (failure 3.15), so it keeps 60 dB at 0.11 mA and 45 dB with no load, and the output moves by 0.05 % at most between 5 mA and no load (row no_load_error).
+Every case is met. The light-load ceiling at ff_hot was the one case the first cut missed. There the gate must sit 0.22 V below VIN (1.32 V) to pass 0.11 mA and 0.11 V below it with the divider alone, where the folded cascode's output branch left saturation and its gain fell to 26 dB at 0.11 mA. The ea now drives its pull-up from a node with voltage gain (failure 3.15), so it keeps 60 dB at 0.11 mA and 45 dB with no load, and the output moves by 0.06 % at most between 5 mA and no load (row no_load_error). The standing current of the starved diodes is held by the servo of failure 3.21 (section 4.10).
 
 2. Drawn core
 =============
@@ -230,6 +234,20 @@ The plan estimated the fall from 0.85 to 0.75 V at 0.1 mA as 90 us. 100 pF times
 
 The model bench biased its ea noise run from the coarse sweep of 50 uV steps. With about 80 dB of gain at ss_cold one step moves the gate by up to 0.5 V, so the noise run sat 58 mV from Vg0 and the bench stopped. The noise and gain run is now biased from the fine sweep of 1 uV steps.
 
+3.20 Standing current of the ea
+-------------------------------
+
+The starved diodes of the ea of failure 3.15, and the push-pull output that copies them, ran on the difference between each 9.5 uA half of the tail and a 9 uA load source mirrored from PB. Under 30 fixed-seed samples that difference spread from 0.02 to 0.82 uA at tt and from 1.3 nA to 0.78 uA at ss_cold around about 0.25 uA (section 4.10), and at ff, -20 C, 1.32 V it was 16 to 22 nA without any mismatch, because the load sources and the tail's mirrors differ in output conductance. A starved sample moves the poles at UP and DOWN down by the same factor, so the loop crossed over near 0.17 MHz and the PSRR at 10 kHz fell to 26.8 dB at ss_cold. Scaling every current by one ratio would keep the spread but lose the gain near VIN, which rests on the diodes carrying a small part of the pair current.
+
+The load sources are now split. Eight fingers of 2.97 um from PB carry about 8.3 uA of each half, and a ninth finger on each side, its gate on SERVO_GATE, carries the rest but the diode current. A servo in the ea compares a copy of the diode currents with a sink from IBIAS and drives SERVO_GATE through a long NMOS and a PMOS diode. Its line leaves the ea on SERVO_AMP and returns on SERVO_GATE, so maglo_open splits it and the servo bench measures its margin by double injection (row servo_stability). A 1 pF MIM on the servo's integrating node SRV puts its crossover at 0.2 MHz, an eighth of the regulation loop's. The first servo sources were 1u/4u devices, whose 0.3 V saturation voltage exceeded the diode drop at ff_hot, so they ran in triode with no load and the ea's gain at the no-load gate fell to 43.1 dB. One finger of the fixed sources' own size runs in weak inversion and restores 45.4 dB.
+
+3.21 Servo sensing during a load step
+-------------------------------------
+
+The first servo summed half-size copies of the two diodes into SRV against a 0.25 uA sink. Its small-signal loop was sound (crossover 0.9 MHz, 85 deg or more), but during the load step the undershoot rose from 92 to 165 to 174 mV at the four corners, against 150 mV. A step drives the pair's whole differential current into one diode and cuts the other off. The sum of copies then reads the slewing diode's large current as excess, the servo sources take more, and the current that the pull-down needs is taken away. With the servo held at its operating point by a 1 GH inductor in its line (a copy of the step deck at tt) the undershoot was 79 mV, so the servo alone caused the rise.
+
+The copies are now in series. In weak inversion two devices in series with a common well pass I1 I2 / (I1 + I2) of the currents that each would pass alone, which is a quarter of the diode current when they are equal and falls to the smaller one when they are not. A swing that starves either diode therefore lowers SRV, and the servo gives both diodes more current, which only speeds the ea up. The reference is four 1u/16u devices in series from IBIAS, at the current density of the IBIAS diode. The undershoot is now 69 to 107 mV on the schematic (79.5 mV at tt), the servo crosses over at 0.2 MHz with 89 deg of margin, and the diodes stand at 0.3 to 0.5 uA at every corner and at the fast, cold, high-supply crossing.
+
 4. Characterisation runs
 ========================
 
@@ -414,6 +432,31 @@ The loop crosses over about 10 % higher in range 1, as beta rises from 0.82 to 0
 ``make range-step-light`` runs the range_step bench at 0.1 mA. Its run of 2026-12-25 (extracted core) gives a fall to within 1.5 % of 0.75 V in 0.26 to 0.32 us, a rise to within 1.5 % of 0.85 V in 0.21 to 0.27 us, a peak input current of 0.25 to 0.34 mA and no excursion beyond the band at any corner. The fall at 0.1 mA is set by the load and the divider discharging 100 pF by 0.1 V, about 0.1 us, and by the gate's return from VIN (failure 3.18).
 
 In the clean-clone run of commit 461db65 the trim bench took 157 of the 265 CPU minutes of the whole-circuit rows, half of them in range 1. The range 1 trim rows run at tt, ss_cold and ff_hot only, because that bench sets supply and temperature itself, so its ss_hot run repeats the ss_cold one to the digit (both ranges, every sample, in that run).
+
+4.10 Standing current of the ea under mismatch
+----------------------------------------------
+
+The cases bench prints the standing current of the two starved diodes and of the pull-up at 0.11 mA, with the divider alone and at 5 mA. The table below gives the 5 mA figures over 30 fixed-seed mismatch samples (``signoff sim signoff/maglo.toml cases --schematic --corner tt,ss_cold,ff_hot --samples 30``, schematic, 2026-12-25), for the ea with fixed load sources (commit 71990af) and for the ea with the servo (commit 22fec79). The no-load and 0.11 mA figures lie within 3 % of these.
+
++---------+---------------------+--------------------------+--------------------------+---------------------------+
+| corner  | ea                  | UP diode (uA)            | DOWN diode (uA)          | pull-up (uA)              |
++=========+=====================+==========================+==========================+===========================+
+| tt      | fixed load sources  | 0.026 to 0.81            | 0.020 to 0.72            | 0.017 to 0.51             |
+|         +---------------------+--------------------------+--------------------------+---------------------------+
+|         | servo               | 0.37 to 0.52             | 0.34 to 0.42             | 0.25 to 0.33              |
++---------+---------------------+--------------------------+--------------------------+---------------------------+
+| ss_cold | fixed load sources  | 0.0016 to 0.77           | 0.0014 to 0.78           | 0.0010 to 0.48            |
+|         +---------------------+--------------------------+--------------------------+---------------------------+
+|         | servo               | 0.37 to 0.55             | 0.40 to 0.51             | 0.26 to 0.35              |
++---------+---------------------+--------------------------+--------------------------+---------------------------+
+| ff_hot  | fixed load sources  | 0.27 to 0.86             | 0.14 to 0.64             | 0.17 to 0.55              |
+|         +---------------------+--------------------------+--------------------------+---------------------------+
+|         | servo               | 0.41 to 0.54             | 0.29 to 0.34             | 0.28 to 0.34              |
++---------+---------------------+--------------------------+--------------------------+---------------------------+
+
+Without mismatch the servo holds 0.44 and 0.38 uA at tt, and 0.43 and 0.37 uA at ff, -20 C, 1.32 V, where the fixed sources left 21 and 16 nA (section 1). Every sample stays within 0.81 to 1.21 times its corner's nominal. The ea's gain at the no-load gate voltage at ff_hot spreads from 44.6 to 45.6 dB over the 30 samples with the servo, against 41.8 to 45.7 dB with the fixed sources. The no_load_error row holds in every case that it runs.
+
+On the same schematic runs the PSRR at 10 kHz over 30 samples is 42.7 dB at worst (ss_hot), and the loop's phase margin at 0.1 mA over 10 samples 66.4 deg at worst (tt). The extracted figures of the rows psrr_mismatch, psrr_fast_cold, phase_margin_mismatch and servo_stability are those of the README's run.
 
 5. Open points
 ==============
