@@ -22,6 +22,10 @@ CONT       = 0.16
 CONT_PITCH = 0.34
 ENCLOSE    = 0.07    # poly and M1 around a gate contact
 OVERHANG   = 0.6     # bottom plate beyond the MIM (MIM.c)
+STRAP      = 2.0     # TopMetal1 and Metal5 straps to the servo capacitor
+EDGE_STRAP = 1.0     # Metal5 strap inside the left edge, clear of the risers
+PAD        = 0.5     # Metal4 pad of a lone via stack (M4.d)
+OUTSIDE    = 0.45    # Activ edge to a track carried past it
 
 
 # -----------------------------------------------------------------------------
@@ -74,22 +78,32 @@ def extend(wires, layer, net, level, x1, x2):
     wires[key] = (min(low, x1), max(high, x2))
 
 
+def levels(y, height, nets):
+    """{net: level} of M2 tracks centred over Activ from y up."""
+    return {net: y + height / 2 + (index - (len(nets) - 1) / 2) * PITCH for index, net in enumerate(nets)}
+
+
 def connect(d, wires, strips, gates, y, height, tracks, lanes, ties):
-    """Ties strips and gates of one row to rails, M2 tracks over Activ or M1 gate lanes."""
+    """Ties strips and gates of one row to rails, M2 tracks or M1 gate lanes."""
     for x, net in strips:
         if net in ties:
             edge = y if ties[net] < y else y + height
             d.box("Metal1", x - CONT / 2, edge, x + CONT / 2, ties[net])
-        else:
-            level = y + height / 2 + (tracks.index(net) - (len(tracks) - 1) / 2) * PITCH
-            d.via("Metal1", "Metal2", x, level)
-            extend(wires, "Metal2", net, level, x, x)
+            continue
+        level = tracks[net]
+        # a track outside the Activ is reached by a strip carried past it
+        if not y <= level <= y + height:
+            edge = y if level < y else y + height
+            d.box("Metal1", x - CONT / 2, edge, x + CONT / 2, level)
+        d.via("Metal1", "Metal2", x, level)
+        extend(wires, "Metal2", net, level, x, x)
 
     for box, net in gates:
         side, index = lanes[net]
         edge = y if side < 0 else y + height
         level = edge + side * (LANE + index * PITCH)
-        d.box("GatPoly", box.left, edge, box.right, level + side * WIRE / 2)
+        start = box.bottom if side < 0 else box.top
+        d.box("GatPoly", box.left, start, box.right, level + side * WIRE / 2)
         count = 2 if box.width() >= CONT_PITCH + CONT + 2 * ENCLOSE else 1
         centre = box.center().x
         for number in range(count):
@@ -151,22 +165,25 @@ def draw():
     dummy = (["XM1"], ["VSS", "VSS"], ["VSS"])
     low = [dummy, (["XM1", "XM2", "XM2", "XM1"], ["LOWP", "TAIL", "LOWN", "TAIL", "LOWP"]), dummy]
     high = [dummy, (["XM2", "XM1", "XM1", "XM2"], ["LOWN", "TAIL", "LOWP", "TAIL", "LOWN"]), dummy]
-    tracks = ["LOWP", "TAIL", "LOWN"]
     y_low = RAIL + CLEAR + LANE
     strips, gates, span_pair = row(d, parts, low, y_low)
-    connect(d, wires, strips, gates, y_low, pair, tracks,
+    connect(d, wires, strips, gates, y_low, pair, levels(y_low, pair, ["LOWP", "TAIL", "LOWN"]),
             {"FB": (-1, 0), "VREF": (1, 0), "VSS": (-1, 0)}, {"VSS": RAIL})
     y_high = y_low + pair + 2 * LANE
     middle = y_high + pair + LANE + CLEAR
     strips, gates, _ = row(d, parts, high, y_high)
-    connect(d, wires, strips, gates, y_high, pair, tracks,
+    connect(d, wires, strips, gates, y_high, pair, levels(y_high, pair, ["LOWP", "TAIL", "LOWN"]),
             {"FB": (1, 0), "VREF": (-1, 0), "VSS": (1, 0)}, {"VSS": middle})
 
-    # tail and output cascode
+    # servo reference sink, tail and output cascode
+    # The sink shares the tail's IBIAS lane, and its SRV track runs over its own short Activ.
     y_tail = middle + RAIL + LANE
-    strips, gates, span_tail = row(d, parts, [(["XMT", "XMT"], ["VSS", "TAIL", "VSS"]),
+    strips, gates, span_tail = row(d, parts, [(["XMRF"], ["SRV", "VSS"]),
+                                              (["XMT", "XMT"], ["VSS", "TAIL", "VSS"]),
                                               (["XMDC"], ["SINK", "GATE"])], y_tail)
-    connect(d, wires, strips, gates, y_tail, tail, ["TAIL", "SINK", "GATE"],
+    tracks = levels(y_tail, tail, ["TAIL", "SINK", "GATE"])
+    tracks["SRV"] = y_tail + width("XMRF") / 2
+    connect(d, wires, strips, gates, y_tail, tail, tracks,
             {"IBIAS": (1, 0), "NC": (1, 0)}, {"VSS": middle + RAIL})
 
     # pair cascodes, ABBA in pairs of fingers
@@ -174,70 +191,77 @@ def draw():
     first = (["XMK1", "XMK1"], ["UP", "LOWP", "UP"])
     second = (["XMK2", "XMK2"], ["DOWN", "LOWN", "DOWN"])
     strips, gates, span_cascode = row(d, parts, [first, second, second, first], y_cascode)
-    connect(d, wires, strips, gates, y_cascode, cascode, ["UP", "LOWP", "LOWN", "DOWN"],
-            {"BIASC": (1, 0)}, {})
+    connect(d, wires, strips, gates, y_cascode, cascode,
+            levels(y_cascode, cascode, ["UP", "LOWP", "LOWN", "DOWN"]), {"BIASC": (1, 0)}, {})
     lower = y_cascode + cascode + LANE + CLEAR
 
-    # NMOS mirror of the pull-down, its fingers interleaved
+    # NMOS mirror of the pull-down, its fingers interleaved, and the servo gain device
+    # SERVO_AMP shares the MIRROR track level, since the two leave on opposite sides.
     y_mirror = lower + RAIL + LANE
     nets = ["VSS", "SINK", "VSS", "MIRROR", "VSS", "MIRROR", "VSS", "SINK",
             "VSS", "MIRROR", "VSS", "MIRROR", "VSS", "SINK"]
     names = ["XMDN" if "SINK" in pair_nets else "XMN0" for pair_nets in zip(nets, nets[1:])]
-    strips, gates, span_mirror = row(d, parts, [(names, nets)], y_mirror)
-    connect(d, wires, strips, gates, y_mirror, small, ["MIRROR", "SINK"],
-            {"MIRROR": (1, 0)}, {"VSS": lower + RAIL})
+    strips, gates, span_mirror = row(d, parts, [(names, nets), (["XMA"], ["VSS", "SERVO_AMP"])], y_mirror)
+    tracks = levels(y_mirror, small, ["MIRROR", "SINK"])
+    tracks["SERVO_AMP"] = tracks["MIRROR"]
+    connect(d, wires, strips, gates, y_mirror, small, tracks,
+            {"MIRROR": (1, 0), "SRV": (1, 1)}, {"VSS": lower + RAIL})
 
     # cascode level diode
-    y_level = y_mirror + small + 2 * LANE
+    y_level = y_mirror + small + 2 * LANE + PITCH
     strips, gates, span_level = row(d, parts, [(["XMCB"], ["TAIL", "BIASC"])], y_level)
-    connect(d, wires, strips, gates, y_level, width("XMCB"), ["BIASC", "TAIL"],
-            {"BIASC": (1, 0)}, {})
+    connect(d, wires, strips, gates, y_level, width("XMCB"),
+            levels(y_level, width("XMCB"), ["BIASC", "TAIL"]), {"BIASC": (1, 0)}, {})
 
-    # pull-up and its diode, interleaved
+    # pull-up, its diode and the diode's servo copy, interleaved
+    # SRV leaves above the row, between the Activ and the rail, as it leaves below the next row.
     y_up = y_level + width("XMCB") + 2 * LANE + PITCH
     well = y_up - LANE
     inner = y_up + diode + LANE + CLEAR
-    drains = ["UP", "GATE", "UP", "UP", "GATE", "UP", "GATE"]
+    drains = ["UP", "GATE", "SRV", "UP", "UP", "SRV", "GATE", "UP", "GATE"]
     nets = [net for drain in drains for net in ("VIN", drain)]
-    names = ["XMU" if "GATE" in pair_nets else "XMD1" for pair_nets in zip(nets, nets[1:])]
+    owner = {"GATE": "XMU", "SRV": "XMC1"}
+    names = [next((owner[net] for net in pair_nets if net in owner), "XMD1") for pair_nets in zip(nets, nets[1:])]
     strips, gates, span_up = row(d, parts, [(names, nets)], y_up)
-    connect(d, wires, strips, gates, y_up, diode, ["UP", "GATE"], {"UP": (-1, 0)}, {"VIN": inner})
+    tracks = levels(y_up, diode, ["UP", "GATE"])
+    tracks["SRV"] = y_up + diode + OUTSIDE
+    connect(d, wires, strips, gates, y_up, diode, tracks, {"UP": (-1, 0)}, {"VIN": inner})
 
-    # pull-down drive and its diode, ABBA
-    y_down = inner + RAIL + LANE
-    drains = ["DOWN", "MIRROR", "MIRROR", "DOWN"] * 2
+    # pull-down drive, its diode and the diode's servo copy, mirrored about the rail
+    y_down = inner + RAIL + CLEAR + LANE
+    drains = ["DOWN", "MIRROR", "SRV", "MIRROR", "DOWN"] * 2
     nets = ["VIN"] + [net for drain in drains for net in (drain, "VIN")]
-    names = [{"DOWN": "XMD2", "MIRROR": "XMM"}[drain] for drain in drains for _ in range(2)]
+    names = [{"DOWN": "XMD2", "MIRROR": "XMM", "SRV": "XMC2"}[drain] for drain in drains for _ in range(2)]
     strips, gates, span_down = row(d, parts, [(names, nets)], y_down)
-    connect(d, wires, strips, gates, y_down, diode, ["DOWN", "MIRROR"], {"DOWN": (1, 0)},
-            {"VIN": inner + RAIL})
+    tracks = levels(y_down, diode, ["MIRROR", "DOWN"])
+    tracks["SRV"] = y_down - OUTSIDE
+    connect(d, wires, strips, gates, y_down, diode, tracks, {"DOWN": (1, 0)}, {"VIN": inner + RAIL})
 
-    # load sources, AABBBBAA twice on shared VIN sources, and the level source
-    y_source = y_down + diode + 2 * LANE + PITCH
+    # load sources AABBBBAA in two halves about the servo sources, the level source and the servo diode
+    y_source = y_down + diode + 2 * LANE + 2 * PITCH
     top = y_source + source + LANE + CLEAR
-    drains = ["UP", "DOWN", "DOWN", "UP"] * 2
+    drains = ["UP", "DOWN", "DOWN", "UP"]
     nets = ["VIN"] + [net for drain in drains for net in (drain, "VIN")]
     names = [{"UP": "XMS1", "DOWN": "XMS2"}[drain] for drain in drains for _ in range(2)]
-    strips, gates, span_source = row(d, parts, [(names, nets), (["XMPC"], ["VIN", "BIASC"])], y_source)
-    connect(d, wires, strips, gates, y_source, source, ["UP", "DOWN", "BIASC"], {"PB": (-1, 0)},
-            {"VIN": top})
+    half_sources = (names, nets)
+    servo = (["XMV1", "XMV2"], ["UP", "VIN", "DOWN"])
+    islands = [half_sources, servo, half_sources, (["XMPC"], ["VIN", "BIASC"]), (["XMB"], ["VIN", "SERVO_AMP"])]
+    strips, gates, span_source = row(d, parts, islands, y_source)
+    connect(d, wires, strips, gates, y_source, source,
+            levels(y_source, source, ["UP", "DOWN", "BIASC", "SERVO_AMP"]),
+            {"PB": (-1, 0), "SERVO_GATE": (-1, 1), "SERVO_AMP": (-1, 1)}, {"VIN": top})
 
     # risers
     spans = (span_pair, span_tail, span_cascode, span_mirror, span_level, span_up, span_down, span_source)
     half = max(max(-left, right) for left, right in spans)
-    left = ["LOWP", "DOWN", "TAIL", "MIRROR", "SINK", "FB", "VREF", "IBIAS"]
-    right = ["LOWN", "UP", "BIASC", "GATE", "NC", "PB", "PC"]
+    left = ["LOWP", "DOWN", "TAIL", "MIRROR", "SINK", "SRV", "SERVO_GATE", "FB", "VREF", "IBIAS"]
+    right = ["LOWN", "UP", "BIASC", "GATE", "NC", "PB", "PC", "SERVO_AMP"]
     risers = {net: -(half + MARGIN + index * STEP) for index, net in enumerate(left)}
     risers.update({net: half + MARGIN + index * STEP for index, net in enumerate(right)})
     reached = finish(d, wires, risers, ("LOWP", "LOWN"))
     edge_left = min(risers.values()) - MARGIN
     edge_right = max(risers.values()) + MARGIN
-    ports = ("FB", "VREF", "GATE", "IBIAS", "PB", "PC", "NC")
-    for net, x in risers.items():
-        low, high = (0.0, top + RAIL) if net in ports else (min(reached[net]) - WIRE / 2, max(reached[net]) + WIRE / 2)
-        d.box("Metal3", x - RISER / 2, low, x + RISER / 2, high)
-        if net in ports:
-            d.label("Metal3", net, x, (low + high) / 2)
+    ports = ("FB", "VREF", "GATE", "IBIAS", "PB", "PC", "NC", "SERVO_AMP", "SERVO_GATE")
 
     # rails, VSS joined on the left and VIN on the right
     for y in (0.0, middle, lower):
@@ -276,6 +300,31 @@ def draw():
     d.via("Metal1", "Metal5", high_head.center().x, plate_level, columns=2, rows=2)
     centre = d.shapes(capacitor, "TopMetal1")[0].center()
     d.label("TopMetal1", "VOUT", centre.x, centre.y)
+
+    # servo capacitor above the core beside the Miller capacitor, SRV on the top plate
+    size = parts["XCS"]
+    servo_cap = d.pcell("cmim", {"w": f"{size['w']}u", "l": f"{size['l']}u"},
+                        bottom_plate.left - MARGIN - OVERHANG - size["w"], top + RAIL + MARGIN + OVERHANG)
+    servo_plate = d.shapes(servo_cap, "Metal5")[0]
+    servo_top = d.shapes(servo_cap, "TopMetal1")[0]
+
+    # SRV riser up to a TopMetal1 strap onto the top plate
+    srv_level = servo_top.center().y
+    reached["SRV"].append(srv_level)
+    d.via("Metal3", "TopMetal1", risers["SRV"], srv_level)
+    d.box("Metal4", risers["SRV"] - PAD / 2, srv_level - PAD / 2, risers["SRV"] + PAD / 2, srv_level + PAD / 2)
+    d.box("TopMetal1", risers["SRV"] - STRAP / 2, srv_level - STRAP / 2, servo_top.left + STRAP, srv_level + STRAP / 2)
+
+    # bottom plate to the VSS bar on Metal5, up the left edge
+    d.via("Metal1", "Metal5", edge_left + EDGE_STRAP / 2, lower + RAIL / 2, columns=2, rows=2)
+    d.box("Metal5", edge_left, lower, edge_left + EDGE_STRAP, servo_plate.bottom + STRAP)
+    d.box("Metal5", edge_left, servo_plate.bottom, servo_plate.left + STRAP, servo_plate.bottom + STRAP)
+
+    for net, x in risers.items():
+        low, high = (0.0, top + RAIL) if net in ports else (min(reached[net]) - WIRE / 2, max(reached[net]) + WIRE / 2)
+        d.box("Metal3", x - RISER / 2, low, x + RISER / 2, high)
+        if net in ports:
+            d.label("Metal3", net, x, (low + high) / 2)
 
     d.top.transform(pya.DTrans(-d.top.dbbox().left, 0.0))
     return d
