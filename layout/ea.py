@@ -238,7 +238,8 @@ def draw():
     connect(d, wires, strips, gates, y_down, diode, tracks, {"DOWN": (1, 0)}, {"VIN": inner + RAIL})
 
     # load sources AABBBBAA in two halves about the servo sources, the level source and the servo diode
-    y_source = y_down + diode + 2 * LANE + 2 * PITCH
+    # One lane is left empty below the servo lanes, to keep SERVO_GATE off the DOWN lane.
+    y_source = y_down + diode + 2 * LANE + 3 * PITCH
     top = y_source + source + LANE + CLEAR
     drains = ["UP", "DOWN", "DOWN", "UP"]
     nets = ["VIN"] + [net for drain in drains for net in (drain, "VIN")]
