@@ -166,6 +166,8 @@ The sinks leaked 17 uA at ff_hot with their gates at 0 V, and the leakage of the
 - In the first ea the TAIL track ran beside FOLDP and coupled 6.1 fF to it against 0.8 fF to FOLDN. TAIL now runs between the two, which gives 5.5 and 5.1 fF.
 - A cell module whose function is named draw hides the shared module draw, so the cell scripts import its names directly.
 - A failed drawing left the previous GDS in place, and signoff passed it once. core.py deletes each GDS before drawing it.
+- With the servo lanes one pitch below the DOWN lane of the pull-down row, SERVO_GATE coupled 2.4 fF to DOWN against 0.45 fF to UP. An empty lane between them brings this to 1.0 fF. SRV couples 0.49 fF to UP and 0.41 fF to DOWN.
+- The extraction refuses to overwrite an ea.spice that signoff did not write, such as a copy of the schematic put in its place. Such a copy is deleted before make extract.
 
 3.9 Short bench edge
 --------------------
