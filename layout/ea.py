@@ -86,6 +86,8 @@ def levels(y, height, nets):
 def connect(d, wires, strips, gates, y, height, tracks, lanes, ties):
     """Ties strips and gates of one row to rails, M2 tracks or M1 gate lanes."""
     for x, net in strips:
+        if tracks.get(net, "") is None:
+            continue
         if net in ties:
             edge = y if ties[net] < y else y + height
             d.box("Metal1", x - CONT / 2, edge, x + CONT / 2, ties[net])
@@ -175,14 +177,16 @@ def draw():
     connect(d, wires, strips, gates, y_high, pair, levels(y_high, pair, ["LOWP", "TAIL", "LOWN"]),
             {"FB": (1, 0), "VREF": (-1, 0), "VSS": (1, 0)}, {"VSS": middle})
 
-    # servo reference sink, tail and output cascode
-    # The sink shares the tail's IBIAS lane, and its SRV track runs over its own short Activ.
+    # servo reference stack, tail and output cascode
+    # The stack shares the tail's IBIAS lane, and its SRV track runs over its own short Activ.
+    # Its inner nodes stay on the shared diffusion, unwired.
     y_tail = middle + RAIL + LANE
-    strips, gates, span_tail = row(d, parts, [(["XMRF"], ["SRV", "VSS"]),
+    stack = (["XMR1", "XMR2", "XMR3", "XMR4"], ["SRV", "REF1", "REF2", "REF3", "VSS"])
+    strips, gates, span_tail = row(d, parts, [stack,
                                               (["XMT", "XMT"], ["VSS", "TAIL", "VSS"]),
                                               (["XMDC"], ["SINK", "GATE"])], y_tail)
     tracks = levels(y_tail, tail, ["TAIL", "SINK", "GATE"])
-    tracks["SRV"] = y_tail + width("XMRF") / 2
+    tracks.update(SRV=y_tail + width("XMR1") / 2, REF1=None, REF2=None, REF3=None)
     connect(d, wires, strips, gates, y_tail, tail, tracks,
             {"IBIAS": (1, 0), "NC": (1, 0)}, {"VSS": middle + RAIL})
 
@@ -213,29 +217,42 @@ def draw():
     connect(d, wires, strips, gates, y_level, width("XMCB"),
             levels(y_level, width("XMCB"), ["BIASC", "TAIL"]), {"BIASC": (1, 0)}, {})
 
-    # pull-up, its diode and the diode's servo copy, interleaved
-    # SRV leaves above the row, between the Activ and the rail, as it leaves below the next row.
+    # pull-up, its diode and the diode's upper servo copy, interleaved
+    # MID leaves above the row, between the Activ and the rail, and crosses the rail to the lower copy.
     y_up = y_level + width("XMCB") + 2 * LANE + PITCH
     well = y_up - LANE
     inner = y_up + diode + LANE + CLEAR
-    drains = ["UP", "GATE", "SRV", "UP", "UP", "SRV", "GATE", "UP", "GATE"]
+    drains = ["UP", "GATE", "MID", "UP", "UP", "MID", "GATE", "UP", "GATE"]
     nets = [net for drain in drains for net in ("VIN", drain)]
-    owner = {"GATE": "XMU", "SRV": "XMC1"}
+    owner = {"GATE": "XMU", "MID": "XMC1"}
     names = [next((owner[net] for net in pair_nets if net in owner), "XMD1") for pair_nets in zip(nets, nets[1:])]
     strips, gates, span_up = row(d, parts, [(names, nets)], y_up)
+    mid_up = [x for x, net in strips if net == "MID"]
     tracks = levels(y_up, diode, ["UP", "GATE"])
-    tracks["SRV"] = y_up + diode + OUTSIDE
+    tracks["MID"] = y_up + diode + OUTSIDE
     connect(d, wires, strips, gates, y_up, diode, tracks, {"UP": (-1, 0)}, {"VIN": inner})
 
-    # pull-down drive, its diode and the diode's servo copy, mirrored about the rail
-    y_down = inner + RAIL + CLEAR + LANE
-    drains = ["DOWN", "MIRROR", "SRV", "MIRROR", "DOWN"] * 2
-    nets = ["VIN"] + [net for drain in drains for net in (drain, "VIN")]
-    names = [{"DOWN": "XMD2", "MIRROR": "XMM", "SRV": "XMC2"}[drain] for drain in drains for _ in range(2)]
-    strips, gates, span_down = row(d, parts, [(names, nets)], y_down)
+    # pull-down drive, its diode and the diode's lower servo copy, mirrored about the rail
+    # The lower copy sources from MID, so it sits on islands of its own between the diode and mirror
+    # fingers. One more pitch below the row holds MID under the SRV track.
+    y_down = inner + RAIL + CLEAR + LANE + PITCH
+    outer = ["VIN", "DOWN", "VIN", "MIRROR", "VIN"]
+    copy = (["XMC2", "XMC2"], ["SRV", "MID", "SRV"])
+    islands = []
+    for nets in (outer, outer[::-1] + outer[1:], outer[::-1]):
+        names = [{"DOWN": "XMD2", "MIRROR": "XMM"}[net] for net in nets if net != "VIN"]
+        islands += [([name for name in names for _ in range(2)], nets), copy]
+    strips, gates, span_down = row(d, parts, islands[:-1], y_down)
+    mid_down = [x for x, net in strips if net == "MID"]
     tracks = levels(y_down, diode, ["MIRROR", "DOWN"])
-    tracks["SRV"] = y_down - OUTSIDE
+    tracks.update(SRV=y_down - OUTSIDE, MID=y_down - OUTSIDE - PITCH)
     connect(d, wires, strips, gates, y_down, diode, tracks, {"DOWN": (1, 0)}, {"VIN": inner + RAIL})
+
+    # MID across the rail on Metal2, where the two copies overlap
+    jump = (max(min(mid_up), min(mid_down)) + min(max(mid_up), max(mid_down))) / 2
+    extend(wires, "Metal2", "MID", tracks["MID"], jump, jump)
+    extend(wires, "Metal2", "MID", y_up + diode + OUTSIDE, jump, jump)
+    d.box("Metal2", jump - WIRE / 2, y_up + diode + OUTSIDE, jump + WIRE / 2, tracks["MID"])
 
     # load sources AABBBBAA in two halves about the servo sources, the level source and the servo diode
     # One lane is left empty below the servo lanes, to keep SERVO_GATE off the DOWN lane.
