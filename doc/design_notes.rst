@@ -104,7 +104,9 @@ Both totals are under the 0.5 Ohm budget. At 10 mA they cost 2.5 to 3.4 mV of he
 | cell    | N+ to substrate tie (LU.b,    | smallest space beside a wide line (um)           |
 |         | at most 20 um)                |                                                  |
 +=========+===============================+==================================================+
-| ea      | 6.5 um                        | Metal1 0.25 (0.22), Metal3 0.60 (0.24)           |
+| ea      | 6.5 um                        | Metal1 0.25 (0.22), Metal3 0.60 (0.24),          |
+|         |                               | Metal5 1.48 (0.24), 1.50 beside the capacitor    |
+|         |                               | plates (0.6)                                     |
 +---------+-------------------------------+--------------------------------------------------+
 | pass    | no N+ outside the N-well      | Metal1 0.42 (0.22), Metal2 1.00 (0.24),          |
 |         |                               | Metal3 0.30 (0.24)                               |
@@ -112,7 +114,7 @@ Both totals are under the 0.5 Ohm budget. At 10 mA they cost 2.5 to 3.4 mV of he
 | divider | 3.0 um                        | Metal1 0.35 (0.22)                               |
 +---------+-------------------------------+--------------------------------------------------+
 
-No cell has a line wider than 10 um with a run above 10 um, and none uses TopMetal2.
+Only the capacitor plates of the ea are wider than 10 um over a run above 10 um, and no cell uses TopMetal2.
 
 3. Failures met
 ===============
@@ -168,6 +170,8 @@ The sinks leaked 17 uA at ff_hot with their gates at 0 V, and the leakage of the
 - A failed drawing left the previous GDS in place, and signoff passed it once. core.py deletes each GDS before drawing it.
 - With the servo lanes one pitch below the DOWN lane of the pull-down row, SERVO_GATE coupled 2.4 fF to DOWN against 0.45 fF to UP. An empty lane between them brings this to 1.0 fF. SRV couples 0.49 fF to UP and 0.41 fF to DOWN.
 - The extraction refuses to overwrite an ea.spice that signoff did not write, such as a copy of the schematic put in its place. Such a copy is deleted before make extract.
+- The four 1u/16u devices of the servo reference were first drawn as one diffusion of four fingers beside the tail. That row was 73.4 um wide against 30.7 um for the widest other row, so every track to a riser grew. Wiring went from 302 to 439 fF (UP 30 to 44 fF, DOWN 27 to 38 fF, TAIL 26 to 50 fF) and the ea grew to 165.8 by 81.5 um. The stack is now folded about the tail's IBIAS lane, with SRV, REF1 and REF2 below it in the tail row and REF2, REF3 and VSS above it beside the pair cascodes, the two REF2 strips joined on Metal3. The ea is 139.3 by 81.5 um with 356 fF of wiring, and the worst phase margin at tt and 0.1 mA is 62.9 deg against 61.5 deg.
+- The lower diode copy sources from MID, so it cannot share the VIN strips of the DOWN row. It sits on two islands of its own (SRV, MID, SRV) between the diode and mirror fingers, and MID crosses the VIN rail on Metal2 to the upper copy. The DOWN row moved up one pitch to hold the MID track under the SRV track. UP carries 32.4 fF and DOWN 34.8 fF, MID 4.9 fF.
 
 3.9 Short bench edge
 --------------------

@@ -48,8 +48,8 @@ def island(d, parts, names, strips, gates, x, y):
     return d.pcell("pmos" if "pmos" in model else "nmos", params, x, y)
 
 
-def row(d, parts, islands, y, centre=0):
-    """Places ISLANDS left to right from y up, centring those from index CENTRE on x = 0."""
+def row(d, parts, islands, y, centre=0, left=None):
+    """Places ISLANDS left to right from y up, centring those from index CENTRE on x = 0, or from x = LEFT."""
     placed, x = [], 0.0
     for names, strips, *gates in islands:
         gates = gates[0] if gates else None
@@ -57,6 +57,8 @@ def row(d, parts, islands, y, centre=0):
                        gates or [parts[name]["nodes"][1] for name in names]))
         x = d.shapes(placed[-1][0], "Activ")[0].right + ISLAND
     shift = -(d.shapes(placed[centre][0], "Activ")[0].left + x - ISLAND) / 2
+    if left is not None:
+        shift = left - d.shapes(placed[0][0], "Activ")[0].left
     for instance, _, _ in placed:
         instance.transform(pya.DTrans(shift, 0.0))
     strips = [(box.center().x, net) for instance, nets, _ in placed
@@ -177,27 +179,39 @@ def draw():
     connect(d, wires, strips, gates, y_high, pair, levels(y_high, pair, ["LOWP", "TAIL", "LOWN"]),
             {"FB": (1, 0), "VREF": (-1, 0), "VSS": (1, 0)}, {"VSS": middle})
 
-    # servo reference stack, tail and output cascode
-    # The stack shares the tail's IBIAS lane, and its SRV track runs over its own short Activ.
-    # Its inner nodes stay on the shared diffusion, unwired.
+    # pair cascodes, ABBA in pairs of fingers, beside the upper half of the servo reference stack
+    # The stack is folded about the tail's IBIAS lane, its upper half gated from below.
     y_tail = middle + RAIL + LANE
-    stack = (["XMR1", "XMR2", "XMR3", "XMR4"], ["SRV", "REF1", "REF2", "REF3", "VSS"])
-    strips, gates, span_tail = row(d, parts, [stack,
-                                              (["XMT", "XMT"], ["VSS", "TAIL", "VSS"]),
-                                              (["XMDC"], ["SINK", "GATE"])], y_tail)
-    tracks = levels(y_tail, tail, ["TAIL", "SINK", "GATE"])
-    tracks.update(SRV=y_tail + width("XMR1") / 2, REF1=None, REF2=None, REF3=None)
-    connect(d, wires, strips, gates, y_tail, tail, tracks,
-            {"IBIAS": (1, 0), "NC": (1, 0)}, {"VSS": middle + RAIL})
-
-    # pair cascodes, ABBA in pairs of fingers
     y_cascode = y_tail + tail + 2 * LANE
+    lower = y_cascode + cascode + LANE + CLEAR
+    upper_stack = (["XMR4", "XMR3"], ["VSS", "REF3", "REF2"])
     first = (["XMK1", "XMK1"], ["UP", "LOWP", "UP"])
     second = (["XMK2", "XMK2"], ["DOWN", "LOWN", "DOWN"])
-    strips, gates, span_cascode = row(d, parts, [first, second, second, first], y_cascode)
-    connect(d, wires, strips, gates, y_cascode, cascode,
-            levels(y_cascode, cascode, ["UP", "LOWP", "LOWN", "DOWN"]), {"BIASC": (1, 0)}, {})
-    lower = y_cascode + cascode + LANE + CLEAR
+    strips, gates, span_cascode = row(d, parts, [upper_stack, first, second, second, first], y_cascode)
+    stack_left, stack_top = strips[0][0], y_cascode + width("XMR4")
+    d.box("Metal1", stack_left - CONT / 2, stack_top, stack_left + CONT / 2, lower)
+    tracks = levels(y_cascode, cascode, ["UP", "LOWP", "LOWN", "DOWN"])
+    tracks.update(VSS=None, REF3=None, REF2=None)
+    connect(d, wires, strips, gates, y_cascode, cascode, tracks, {"BIASC": (1, 0), "IBIAS": (-1, 0)}, {})
+    upper_ref = strips[2][0]
+
+    # lower half of the stack, tail and output cascode
+    # The SRV track runs over the stack's own short Activ, and REF2 joins the halves on Metal3.
+    lower_stack = (["XMR1", "XMR2"], ["SRV", "REF1", "REF2"])
+    strips, gates, span_tail = row(d, parts, [lower_stack,
+                                              (["XMT", "XMT"], ["VSS", "TAIL", "VSS"]),
+                                              (["XMDC"], ["SINK", "GATE"])], y_tail, left=span_cascode[0])
+    tracks = levels(y_tail, tail, ["TAIL", "SINK", "GATE"])
+    tracks.update(SRV=y_tail + width("XMR1") / 2, REF1=None, REF2=None)
+    connect(d, wires, strips, gates, y_tail, tail, tracks,
+            {"IBIAS": (1, 0), "NC": (1, 0)}, {"VSS": middle + RAIL})
+    if abs(strips[2][0] - upper_ref) > 1e-3:
+        raise ValueError("the halves of the reference stack are not aligned")
+    for level in (y_tail + width("XMR1") / 2, y_cascode + width("XMR4") / 2):
+        d.via("Metal1", "Metal3", upper_ref, level)
+        d.box("Metal2", upper_ref - PAD / 2, level - PAD / 2, upper_ref + PAD / 2, level + PAD / 2)
+    d.box("Metal3", upper_ref - WIRE / 2, y_tail + width("XMR1") / 2 - PAD / 2,
+          upper_ref + WIRE / 2, y_cascode + width("XMR4") / 2 + PAD / 2)
 
     # NMOS mirror of the pull-down, its fingers interleaved, and the servo gain device
     # SERVO_AMP shares the MIRROR track level, since the two leave on opposite sides.
