@@ -46,14 +46,19 @@ Every case is met. The light-load ceiling at ff_hot was the one case the first c
 +---------+-----------------+-----------------------------+--------------------+------------------+
 | cell    | size (um)       | placement                   | extracted devices  | wiring (fF)      |
 +=========+=================+=============================+====================+==================+
-| ea      | 113.9 x 66.2    | pair ABBA over BAAB in two  | 83 MOS fingers,    | 228.7            |
-|         |                 | rows of 5 um fingers, end   | one rppd and one   |                  |
-|         |                 | dummies; pair cascodes      | cap_cmim, merged   |                  |
-|         |                 | ABBA; load sources AABBBBAA | by LVS into 18     |                  |
-|         |                 | twice; each starved diode   | devices            |                  |
-|         |                 | interleaved with its mirror |                    |                  |
-|         |                 | copy; Cc and its zero       |                    |                  |
-|         |                 | resistor beside             |                    |                  |
+| ea      | 139.3 x 81.5    | pair ABBA over BAAB in two  | 102 devices, merged| 356.0            |
+|         |                 | rows of 5 um fingers, end   | by LVS into 41     |                  |
+|         |                 | dummies; pair cascodes      |                    |                  |
+|         |                 | ABBA; load sources AABBBBAA |                    |                  |
+|         |                 | twice with the two servo    |                    |                  |
+|         |                 | sources between; each       |                    |                  |
+|         |                 | starved diode interleaved   |                    |                  |
+|         |                 | with its mirror copy and    |                    |                  |
+|         |                 | its servo copy; reference   |                    |                  |
+|         |                 | stack folded about the      |                    |                  |
+|         |                 | tail's IBIAS lane; Cc, its  |                    |                  |
+|         |                 | zero resistor and the servo |                    |                  |
+|         |                 | capacitor beside            |                    |                  |
 +---------+-----------------+-----------------------------+--------------------+------------------+
 | pass    | 44.1 x 38.8     | nine rows of 72 fingers,    | 643 fingers, three | 321.7            |
 |         |                 | replica at the centre of    | devices merged     |                  |
