@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import regulator  # noqa: E402
 from regulator import ModelError  # noqa: E402
 from spice_run import RunError, parse_values, simulate  # noqa: E402
-import trim  # noqa: E402
+import top_level  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -162,7 +162,7 @@ def divider_deck(header, netlist, supply, selected):
     def select(code):
         return [f"alter VT{bit} dc = {supply if (code >> bit) & 1 else 0:g}" for bit in range(3)]
 
-    target = trim.TARGETS[selected]
+    target = top_level.TARGETS[selected]
     lines = []
     for code in regulator.CODES:
         lines += select(code) + ["op", "let beta = v(fb) / v(vout)", f"echo \"beta_{code} = $&beta\""]
@@ -171,7 +171,7 @@ def divider_deck(header, netlist, supply, selected):
     return preamble(f"model divider run, every code of range {selected} at VOUT {target:g} V", header, netlist) + f"""VIN    VIN     0       {{vdd}}
 
 * trim code and range through 1 kOhm, the code set by the control block
-{trim.trim_sources(0, "{vdd}")}{trim.range_source(selected, "{vdd}")}XDEC   TRIM0 TRIM1 TRIM2 RANGE
+{top_level.trim_sources(0, "{vdd}")}{top_level.range_source(selected, "{vdd}")}XDEC   TRIM0 TRIM1 TRIM2 RANGE
 +      SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 +      SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15
 +      RSEL RSELN VIN 0                                         trim_decode
@@ -197,7 +197,7 @@ wrdata divider_noise.txt onoise_spectrum
 
 
 def loop_deck(header, netlist, selected):
-    return trim.circuit(header, netlist, "model closed loop at 5 mA, reset code", "{vdd}", CODE, selected) + f"""
+    return top_level.circuit(header, netlist, "model closed loop at 5 mA, reset code", "{vdd}", CODE, selected) + f"""
 .control
 op
 echo "loop_vout = $&v(vout)"
@@ -293,11 +293,11 @@ def main():
         return 2
     folder = Path(folder)
     try:
-        selected = trim.output_range(os.environ)
-    except trim.TrimError as error:
+        selected = top_level.output_range(os.environ)
+    except top_level.RangeError as error:
         print(f"bench.py: {error}", file=sys.stderr)
         return 2
-    target = trim.TARGETS[selected]
+    target = top_level.TARGETS[selected]
     load_resistance = target / regulator.NOMINAL_LOAD
     try:
         device = pass_run(folder, header, netlist, supply, target)

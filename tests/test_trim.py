@@ -1,12 +1,17 @@
 # =============================================================================
-# test_trim.py              trim search measurement tests
+# test_trim.py              trim bench measurement tests
 # =============================================================================
+import math
+import re
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import top_level  # noqa: E402
 import trim  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -16,6 +21,19 @@ NAMES = [f"code_{code}" for code in range(8)]
 def search(name):
     values = trim.parse_values((CASES / name).read_text(), NAMES)
     return {code: values[f"code_{code}"] for code in range(8)}
+
+
+def held_table(path, temperature, skip=(), extra=""):
+    """A wrdata file of the held sweep as ngspice writes it, 1.26 V included, VOUT 0.85 V plus a marker."""
+    rows = []
+    for index, load in enumerate(trim.LOADS):
+        for supply in (1.14, 1.2, 1.26, 1.32):
+            if (supply, load) in skip:
+                continue
+            volts = 0.85 + supply * 1e-3 + index * 1e-4 + temperature * 1e-6
+            rows.append(f" {supply:.10e}  {volts:.10e}  {index:.10e} ")
+    path.write_text("\n".join(rows) + "\n" + extra)
+    return path
 
 
 # known answers
@@ -55,7 +73,7 @@ def test_error_is_in_percent():
     assert where == "a"
 
 
-def test_hold_run_matches_its_search_point_to_print_resolution():
+def test_held_point_matches_its_search_point_to_print_resolution():
     assert trim.same_sample(0.846430, 0.846431)
     assert trim.same_sample(0.846431, 0.846430)
 
@@ -63,6 +81,61 @@ def test_hold_run_matches_its_search_point_to_print_resolution():
 def test_another_sample_is_told_apart():
     assert not trim.same_sample(0.846430, 0.846530)
     assert not trim.same_sample(0.846530, 0.846430)
+
+
+# the deck's choice against the printed codes
+
+def test_deck_choice_is_accepted():
+    assert trim.check_choice(search("search_tt.log"), 4) == 4
+
+
+def test_wrong_deck_choice_fails():
+    with pytest.raises(trim.TrimError, match="code 4"):
+        trim.check_choice(search("search_tt.log"), 3)
+
+
+def test_deck_choice_on_a_printed_tie_is_accepted():
+    volts = {code: 0.90 for code in range(8)} | {2: 0.8490000, 6: 0.8510004}
+    assert trim.check_choice(volts, 6) == 6
+
+
+def test_deck_choice_outside_the_range_fails():
+    with pytest.raises(trim.TrimError, match="code 8"):
+        trim.check_choice(search("search_tt.log"), 8)
+
+
+# held sweeps
+
+def test_held_sweep_keeps_the_wanted_points(tmp_path):
+    points = trim.read_held(held_table(tmp_path / "held.txt", 27.0), 27.0)
+    assert len(points) == 27 // 3
+    assert points[(1.2, 27.0, 5e-3)] == pytest.approx(0.85 + 1.2e-3 + 1e-4 + 27e-6)
+    assert points[(1.32, 27.0, 1e-2)] == pytest.approx(0.85 + 1.32e-3 + 2e-4 + 27e-6)
+    assert not [key for key in points if key[0] == 1.26]
+
+
+def test_held_sweep_missing_a_point_fails(tmp_path):
+    path = held_table(tmp_path / "held.txt", -20.0, skip={(1.32, 1e-4)})
+    with pytest.raises(trim.TrimError, match="1.32 V and 0.1 mA"):
+        trim.read_held(path, -20.0)
+
+
+@pytest.mark.parametrize("extra", [" 1.2e+00  nan  1e+00\n", " 1.2e+00  0.85\n", " 1.2e+00  0.85  abc\n",
+                                   " 1.2e+00  0.85  1.5e+00\n", " 1.2e+00  0.85  3e+00\n"])
+def test_garbled_held_sweep_fails(tmp_path, extra):
+    with pytest.raises(trim.TrimError):
+        trim.read_held(held_table(tmp_path / "held.txt", 105.0, extra=extra), 105.0)
+
+
+def test_held_point_twice_fails(tmp_path):
+    path = held_table(tmp_path / "held.txt", 105.0, extra=" 1.2e+00  0.85  1e+00\n")
+    with pytest.raises(trim.TrimError, match="twice"):
+        trim.read_held(path, 105.0)
+
+
+def test_unwritten_held_sweep_fails(tmp_path):
+    with pytest.raises(trim.TrimError, match="was not written"):
+        trim.read_held(tmp_path / "absent.txt", 27.0)
 
 
 # worst of unequal values, in both orders
@@ -112,21 +185,74 @@ def test_command_without_signoff_fails(monkeypatch):
     assert trim.main() != 0
 
 
+# deck
+
+def bit_levels(controls, code, supply=1.2):
+    """The trim bit voltages that the deck's decode sources give at one code."""
+    levels = []
+    for bit in range(3):
+        expression = re.search(rf"(?m)^BT{bit}\s+\S+\s+0\s+v = (.*)$", controls).group(1)
+        expression = expression.replace("v(vin)", repr(supply)).replace("v(code)", repr(float(code)))
+        levels.append(eval(expression.replace("floor(", "math.floor("), {"math": math}))
+    return levels
+
+
+@pytest.mark.parametrize("code", range(8))
+def test_code_source_decodes_into_its_bits(code):
+    levels = bit_levels(trim.controls(0), code, 1.32)
+    assert levels == [1.32 * ((code >> bit) & 1) for bit in range(3)]
+
+
+def test_range_follows_the_supply():
+    assert "BRNG   RANGES  0       v = v(vin) * 1\n" in trim.controls(1)
+    assert "BRNG   RANGES  0       v = v(vin) * 0\n" in trim.controls(0)
+
+
+@pytest.mark.parametrize("selected", [0, 1])
+def test_load_select_gives_each_current_at_the_target(selected):
+    line = trim.load(selected).splitlines()[1]
+    conductances = [float(value) for value in re.findall(r"\? (\S+) :", line) + re.findall(r": (\S+)\)$", line)]
+    target = top_level.TARGETS[selected]
+    assert [target * conductance for conductance in conductances] == pytest.approx(list(trim.LOADS))
+
+
+def test_supply_sweep_lands_on_every_supply(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    sweeps = re.findall(r"(?m)^dc vin (\S+) (\S+) (\S+) vload 0 2 1$", trim.deck("header.spice", "cells.spice"))
+    assert len(sweeps) == len(trim.TEMPERATURES)
+    start, stop, step = map(float, sweeps[0])
+    grid = [start + step * index for index in range(round((stop - start) / step) + 1)]
+    for supply in trim.SUPPLIES:
+        assert min(abs(supply - value) for value in grid) < 1e-12
+
+
+def test_deck_holds_the_chosen_code_at_each_temperature(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    control = trim.deck("header.spice", "cells.spice", 1).split(".control\n")[1]
+    assert "let distance = abs(v(vout) - 0.75)" in control
+    assert control.index("alter vcode dc = $&chosen") < control.index("option temp = -20.0")
+    assert re.findall(r"(?m)^option temp = (\S+)$", control) == ["27.0", "-20.0", "27.0", "105.0"]
+
+
+def test_held_files_name_their_temperatures():
+    assert [trim.held_file(value) for value in trim.TEMPERATURES] == ["held_m20c.txt", "held_27c.txt", "held_105c.txt"]
+
+
 # output range
 
 @pytest.mark.parametrize("text, expected", [("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])
 def test_range_is_read_from_signoff(text, expected):
-    assert trim.output_range({"SIGNOFF_RANGE": text}) == expected
+    assert top_level.output_range({"SIGNOFF_RANGE": text}) == expected
 
 
 def test_missing_range_means_range_0():
-    assert trim.output_range({}) == 0
+    assert top_level.output_range({}) == 0
 
 
 @pytest.mark.parametrize("text", ["2", "0.5", "-1", "one", "", "nan"])
 def test_garbled_range_fails(text):
-    with pytest.raises(trim.TrimError, match="SIGNOFF_RANGE"):
-        trim.output_range({"SIGNOFF_RANGE": text})
+    with pytest.raises(top_level.RangeError, match="SIGNOFF_RANGE"):
+        top_level.output_range({"SIGNOFF_RANGE": text})
 
 
 def test_command_with_garbled_range_fails(monkeypatch, tmp_path, capsys):
@@ -141,26 +267,17 @@ def test_command_with_garbled_range_fails(monkeypatch, tmp_path, capsys):
 
 def test_range_1_search_picks_the_code_nearest_0_75_v():
     volts = search("search_range1_tt.log")
-    assert trim.choose_code(volts, trim.TARGETS[1]) == 3
+    assert trim.choose_code(volts, top_level.TARGETS[1]) == 3
     assert trim.choose_code(volts) == 7
 
 
 def test_range_1_error_is_taken_from_0_75_v():
-    error, where = trim.worst_error({"low": 0.7425, "high": 0.7560}, trim.TARGETS[1])
+    error, where = trim.worst_error({"low": 0.7425, "high": 0.7560}, top_level.TARGETS[1])
     assert (where, error) == ("low", pytest.approx(1.0))
-    error, where = trim.worst_error({"high": 0.7590, "low": 0.7440}, trim.TARGETS[1])
+    error, where = trim.worst_error({"high": 0.7590, "low": 0.7440}, top_level.TARGETS[1])
     assert (where, error) == ("high", pytest.approx(1.2))
 
 
-def test_range_1_bench_drives_range_and_load_from_the_supply():
-    lines = trim.set_point(2, 1.32, 105.0, 5e-3, 1)
-    assert "alter vrng dc = 1.32" in lines
-    assert "alter rload = 150.0" in lines
-    assert trim.range_source(1, "1.2").startswith("VRNG   RANGES  0       1.2\n")
-
-
-def test_range_0_bench_ties_range_low():
-    lines = trim.set_point(2, 1.32, 105.0, 5e-3)
-    assert "alter vrng dc = 0.0" in lines
-    assert "alter rload = 170.0" in lines
-    assert trim.range_source(0, "1.2").startswith("VRNG   RANGES  0       0\n")
+def test_model_bench_ties_range_low_in_range_0():
+    assert top_level.range_source(1, "1.2").startswith("VRNG   RANGES  0       1.2\n")
+    assert top_level.range_source(0, "1.2").startswith("VRNG   RANGES  0       0\n")

@@ -12,11 +12,11 @@ import math
 import sys
 from pathlib import Path
 
-import trim
+from spice_run import RunError, parse_values
+from top_level import CODES
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
-CODES = trim.CODES
 
 
 class CurveError(Exception):
@@ -63,8 +63,8 @@ def read_codes(path):
     if not path.is_file():
         raise CurveError(f"{path} is missing")
     try:
-        values = trim.parse_values(path.read_text(), [f"code_{code}" for code in CODES])
-    except trim.RunError as error:
+        values = parse_values(path.read_text(), [f"code_{code}" for code in CODES])
+    except RunError as error:
         raise CurveError(f"{path}: {error}") from None
     return {code: values[f"code_{code}"] for code in CODES}
 
@@ -141,14 +141,14 @@ def plot_startup(run, path):
 
 
 def plot_trim(run, path):
-    volts = read_codes(run / "trim/tt/search.log")
+    volts = read_codes(run / "trim/tt/trim.log")
     plt, fig, (axis,) = figure()
     axis.plot(list(volts), list(volts.values()), marker="o", linewidth=0.8)
     axis.axhline(0.85, color="0.5", linewidth=0.5)
     axis.set_xlabel("trim code")
     axis.set_ylabel("VOUT (V)")
     axis.set_title("Output against trim code, 1.2 V, 27 C, 5 mA", fontsize=9)
-    finish(plt, fig, [axis], "tools/trim.py search, tt", path)
+    finish(plt, fig, [axis], "benches/trim.py search, tt", path)
 
 
 def plot_knee(run, path):
