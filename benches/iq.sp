@@ -14,7 +14,10 @@ VTLN1  TLN1    0       {vdd}
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 .control
-tran 10n 40u
+save v(vout) vin#branch
+
+* nothing moves in this run, so a 100 ns step is enough
+tran 100n 40u
 let iin = -i(vin)
 let iload = v(vout) / (target / 0.1m)
 meas tran input_a avg iin from=30u to=40u

@@ -35,6 +35,7 @@ XLOV   OVN     OV      VIN     0       sg13g2_inv_1
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 .control
+save v(vin) v(vout) vin#branch
 tran 5n 30u uic
 let iin = -i(vin)
 meas tran peak_iin max iin from=0 to=30u

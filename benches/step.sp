@@ -17,6 +17,7 @@ ISTEP  VOUT    0       pwl(0 0 10u 0 11u 9.9m 30u 9.9m 31u 0)
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
 .control
+save v(vout)
 tran 5n 40u
 meas tran vout_light avg v(vout) from=8u to=10u
 meas tran vout_low min v(vout) from=10u to=30u
