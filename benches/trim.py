@@ -2,15 +2,6 @@
 # =============================================================================
 # trim.py                   trim search and held code in one ngspice run
 # =============================================================================
-"""Command bench of the trim rows.
-
-A dc sweep of one code source reads VOUT at every code of the output range
-at 1.2 V, 27 C and 5 mA, and the control block keeps the code nearest the
-range's target. Nested dc sweeps of supply and load at each temperature then
-hold that code. Both parts run in one ngspice process, so on one mismatch
-sample, and the choice is checked here against the printed code voltages.
-"""
-
 import math
 import os
 import sys
@@ -31,7 +22,7 @@ SUPPLY_STEP = 0.06
 SWEEP_MATCH_V = 1e-6
 
 # The search prints six digits, 1 uV at 0.85 V, and the held sweep reaches
-# the search point from another code. Two mismatch samples differ by about
+# the search point along another path. Two mismatch samples differ by about
 # 1.5 mV.
 SAME_SAMPLE_V = 5e-6
 PRINT_V = 1e-6
@@ -195,12 +186,15 @@ def main():
     try:
         log = simulate(folder, "trim", deck(header, netlist, selected))
         volts = {code: value for code, value in zip(CODES, parse_values(log, [f"code_{code}" for code in CODES]).values())}
+
+        # the deck's choice, checked against the printed codes
         chosen = parse_values(log, ["chosen_code"])["chosen_code"]
         if chosen != round(chosen):
             raise TrimError(f"the deck chose code {chosen}, not a whole number")
         code = check_choice(volts, round(chosen), target)
         up, down = spans(volts)
 
+        # held code at every condition
         held = {}
         for temperature in TEMPERATURES:
             held |= read_held(folder / held_file(temperature), temperature)
