@@ -27,6 +27,7 @@ XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 * stopped one mismatch sample in thirty with 'timestep too small' at VREF.
 .option method=trap
 
+.save v(vout) v(uv) v(ov)
 .tran 20n 210u
 .meas tran trip_high_v find v(vout) when v(ov)={vdd / 2} rise=1
 .meas tran trip_low_v find v(vout) when v(uv)={vdd / 2} rise=1 td={10u + sweep_time}
