@@ -16,11 +16,10 @@ SUPPLIES = (1.14, 1.2, 1.32)
 TEMPERATURES = (-20.0, 27.0, 105.0)
 LOADS = (1e-4, 5e-3, 1e-2)
 
-# The held sweeps step one select source through every supply and load, with
-# temperature as the outer sweep where its step lands on the wanted values.
-HELD_SWEEPS = ((-20.0, 27.0), (105.0,))
-CONDITIONS = [(supply, load) for load in LOADS for supply in SUPPLIES]
-MATCH = 1e-6
+# A step of 60 mV lands on every supply wanted. Its extra point at 1.26 V is
+# read and dropped.
+SUPPLY_STEP = 0.06
+SWEEP_MATCH_V = 1e-6
 
 # The search prints six digits, 1 uV at 0.85 V, and the held sweep reaches
 # the search point along another path. Two mismatch samples differ by about
@@ -78,16 +77,8 @@ def worst_error(points, target=TARGETS[0]):
     return abs(points[where] / target - 1) * 100, where
 
 
-def match(value, wanted, what, where):
-    """The wanted value that a printed one stands for."""
-    found = [candidate for candidate in wanted if abs(value - candidate) <= MATCH]
-    if not found:
-        raise TrimError(f"{where} holds {what} {value}, not one of {list(wanted)}")
-    return found[0]
-
-
-def read_held(path):
-    """{(supply, temperature, load): volts} from a held sweep's wrdata file of select, VIN, VOUT and temperature."""
+def read_held(path, temperature):
+    """{(supply, temperature, load): volts} from one held sweep's wrdata file of VIN, VOUT and the load select."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -95,31 +86,26 @@ def read_held(path):
         raise TrimError(f"{path.name} was not written: {error.strerror}") from None
     points = {}
     for number, line in enumerate((line for line in text.splitlines() if line.strip()), 1):
-        where = f"row {number} of {path.name}"
         try:
-            select, supply, volts, temperature = (float(field) for field in line.split())
+            supply, volts, select = (float(field) for field in line.split())
         except ValueError:
-            raise TrimError(f"{where} is not four numbers: {line.strip()!r}") from None
-        if not all(map(math.isfinite, (select, supply, volts, temperature))):
-            raise TrimError(f"{where} is not finite: {line.strip()!r}")
-        index = match(select, range(len(CONDITIONS)), "select", where)
-        wanted_supply, load = CONDITIONS[index]
-        if abs(supply - wanted_supply) > MATCH:
-            raise TrimError(f"{where} holds VIN {supply} V at select {index}, which stands for {wanted_supply} V")
-        key = (wanted_supply, match(temperature, TEMPERATURES, "temperature", where), load)
+            raise TrimError(f"row {number} of {path.name} is not three numbers: {line.strip()!r}") from None
+        if not all(map(math.isfinite, (supply, volts, select))):
+            raise TrimError(f"row {number} of {path.name} is not finite: {line.strip()!r}")
+        index = round(select)
+        if index not in range(len(LOADS)) or abs(select - index) > SWEEP_MATCH_V:
+            raise TrimError(f"row {number} of {path.name} selects load {select}, not one of 0 to {len(LOADS) - 1}")
+        wanted = [value for value in SUPPLIES if abs(supply - value) <= SWEEP_MATCH_V]
+        if not wanted:
+            continue
+        key = (wanted[0], temperature, LOADS[index])
         if key in points:
-            raise TrimError(f"{path.name} holds {key[0]} V, {key[1]} C and {key[2] * 1e3:g} mA twice")
+            raise TrimError(f"{path.name} holds {wanted[0]} V at {LOADS[index] * 1e3:g} mA twice")
         points[key] = volts
-    return points
-
-
-def every_condition(points):
-    """The held points, once each of the 27 conditions is present."""
-    missing = [(supply, temperature, load) for supply in SUPPLIES for temperature in TEMPERATURES
-               for load in LOADS if (supply, temperature, load) not in points]
+    missing = [(supply, load) for supply in SUPPLIES for load in LOADS if (supply, temperature, load) not in points]
     if missing:
-        supply, temperature, load = missing[0]
-        raise TrimError(f"no held point at {supply} V, {temperature} C and {load * 1e3:g} mA")
+        supply, load = missing[0]
+        raise TrimError(f"{path.name} has no point at {supply} V and {load * 1e3:g} mA")
     return points
 
 
@@ -128,8 +114,8 @@ def every_condition(points):
 # -----------------------------------------------------------------------------
 
 
-def held_file(temperatures):
-    return "held_{}.txt".format("_".join(f"{value:.0f}c".replace("-", "m") for value in temperatures))
+def held_file(temperature):
+    return "held_{}c.txt".format(f"{temperature:.0f}".replace("-", "m"))
 
 
 def controls(selected):
@@ -146,23 +132,20 @@ def controls(selected):
     return "".join(lines)
 
 
-def conditions(selected):
-    """VIN and the resistive load of each held condition, picked by the select source (load * 3 + supply)."""
-    supply = "(v(sel) - 3 * floor(v(sel) / 3 + 0.1))"
-    load = "floor(v(sel) / 3 + 0.1)"
-    low, middle, high = SUPPLIES
-    light, nominal, heavy = (f"{current / TARGETS[selected]:.12g}" for current in LOADS)
-    return (f"VSEL   SEL     0       {CONDITIONS.index((SEARCH[0], SEARCH[2]))}\n"
-            f"BVIN   VIN     0       v = {supply} < 0.5 ? {low} : {supply} < 1.5 ? {middle} : {high}\n",
-            f"BLOAD  VOUT    0       i = v(vout) * ({load} < 0.5 ? {light} : {load} < 1.5 ? {nominal} : {heavy})\n"
-            "BTEMP  TEMPS   0       v = temper\n"
-            "RTEMP  TEMPS   0       1meg\n")
+def load(selected):
+    """The resistive load of each held current, picked by the select source (0, 1, 2)."""
+    low, middle, high = (f"{current / TARGETS[selected]:.12g}" for current in LOADS)
+    return ("VLOAD  LOADSEL 0       1\n"
+            f"BLOAD  VOUT    0       i = v(vout) * (v(loadsel) < 0.5 ? {low} : v(loadsel) < 1.5 ? {middle} : {high})\n")
 
 
 def deck(header, netlist, selected=0):
     target = TARGETS[selected]
-    temperature = SEARCH[1]
-    lines = [f"option temp = {temperature}", f"dc vcode {CODES[0]} {CODES[-1]} 1"]
+    supply, temperature, current = SEARCH
+    lines = [f"option temp = {temperature}",
+             f"alter vin dc = {supply}",
+             f"alter vload dc = {LOADS.index(current)}",
+             f"dc vcode {CODES[0]} {CODES[-1]} 1"]
 
     # every code, then the nearest
     for code in CODES:
@@ -172,18 +155,13 @@ def deck(header, netlist, selected=0):
         lines += [f"if distance[{code}] < nearest", f"let chosen = {code}", f"let nearest = distance[{code}]", "end"]
     lines += ["echo \"chosen_code = $&chosen\"", "alter vcode dc = $&chosen", "set wr_singlescale"]
 
-    # held code over supply, load and temperature
-    for temperatures in HELD_SWEEPS:
-        sweep = f"dc vsel 0 {len(CONDITIONS) - 1} 1"
-        if len(temperatures) > 1:
-            step = temperatures[1] - temperatures[0]
-            sweep += f" temp {temperatures[0]} {temperatures[-1]} {step}"
-        else:
-            lines.append(f"option temp = {temperatures[0]}")
-        lines += [sweep, f"wrdata {held_file(temperatures)} v(vin) v(vout) v(temps)"]
+    # held code over supply and load at each temperature
+    for temperature in TEMPERATURES:
+        lines += [f"option temp = {temperature}",
+                  f"dc vin {min(SUPPLIES)} {max(SUPPLIES)} {SUPPLY_STEP} vload 0 {len(LOADS) - 1} 1",
+                  f"wrdata {held_file(temperature)} v(vout) v(loadsel)"]
 
-    supply, load = conditions(selected)
-    top = fixture(header, netlist, "trim search and held code", supply, controls(selected), load)
+    top = fixture(header, netlist, "trim search and held code", supply, controls(selected), load(selected))
     return top + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
@@ -218,12 +196,8 @@ def main():
 
         # held code at every condition
         held = {}
-        for temperatures in HELD_SWEEPS:
-            for key, reading in read_held(folder / held_file(temperatures)).items():
-                if key in held:
-                    raise TrimError(f"two held sweeps hold {key}")
-                held[key] = reading
-        every_condition(held)
+        for temperature in TEMPERATURES:
+            held |= read_held(folder / held_file(temperature), temperature)
         if not same_sample(volts[code], held[SEARCH]):
             raise TrimError(f"the held sweep reads {held[SEARCH]} V at the search point, "
                             f"where the search read {volts[code]} V")

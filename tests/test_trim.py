@@ -23,15 +23,15 @@ def search(name):
     return {code: values[f"code_{code}"] for code in range(8)}
 
 
-def held_table(path, temperatures, skip=(), extra=""):
-    """A wrdata file of one held sweep as ngspice writes it, VOUT 0.85 V plus a marker of its condition."""
+def held_table(path, temperature, skip=(), extra=""):
+    """A wrdata file of the held sweep as ngspice writes it, 1.26 V included, VOUT 0.85 V plus a marker."""
     rows = []
-    for temperature in temperatures:
-        for select, (supply, load) in enumerate(trim.CONDITIONS):
-            if (supply, temperature, load) in skip:
+    for index, load in enumerate(trim.LOADS):
+        for supply in (1.14, 1.2, 1.26, 1.32):
+            if (supply, load) in skip:
                 continue
-            volts = 0.85 + supply * 1e-3 + trim.LOADS.index(load) * 1e-4 + temperature * 1e-6
-            rows.append(f" {select:.10e}  {supply:.10e}  {volts:.10e}  {temperature:.10e} ")
+            volts = 0.85 + supply * 1e-3 + index * 1e-4 + temperature * 1e-6
+            rows.append(f" {supply:.10e}  {volts:.10e}  {index:.10e} ")
     path.write_text("\n".join(rows) + "\n" + extra)
     return path
 
@@ -106,49 +106,36 @@ def test_deck_choice_outside_the_range_fails():
 
 # held sweeps
 
-def test_held_sweep_reads_every_condition(tmp_path):
-    points = trim.read_held(held_table(tmp_path / "held.txt", (-20.0, 27.0)))
-    assert len(points) == 18
+def test_held_sweep_keeps_the_wanted_points(tmp_path):
+    points = trim.read_held(held_table(tmp_path / "held.txt", 27.0), 27.0)
+    assert len(points) == 27 // 3
     assert points[(1.2, 27.0, 5e-3)] == pytest.approx(0.85 + 1.2e-3 + 1e-4 + 27e-6)
-    assert points[(1.32, -20.0, 1e-2)] == pytest.approx(0.85 + 1.32e-3 + 2e-4 - 20e-6)
+    assert points[(1.32, 27.0, 1e-2)] == pytest.approx(0.85 + 1.32e-3 + 2e-4 + 27e-6)
+    assert not [key for key in points if key[0] == 1.26]
 
 
-def test_held_sweeps_together_hold_all_27_conditions(tmp_path):
-    points = trim.read_held(held_table(tmp_path / "cold.txt", (-20.0, 27.0)))
-    points |= trim.read_held(held_table(tmp_path / "hot.txt", (105.0,)))
-    assert len(trim.every_condition(points)) == 27
+def test_held_sweep_missing_a_point_fails(tmp_path):
+    path = held_table(tmp_path / "held.txt", -20.0, skip={(1.32, 1e-4)})
+    with pytest.raises(trim.TrimError, match="1.32 V and 0.1 mA"):
+        trim.read_held(path, -20.0)
 
 
-def test_missing_condition_fails(tmp_path):
-    points = trim.read_held(held_table(tmp_path / "held.txt", (-20.0, 27.0, 105.0), skip={(1.32, 105.0, 1e-4)}))
-    with pytest.raises(trim.TrimError, match="1.32 V, 105.0 C and 0.1 mA"):
-        trim.every_condition(points)
-
-
-@pytest.mark.parametrize("extra", [" 4e+00  1.2e+00  nan  2.7e+01\n", " 4e+00  1.2e+00  0.85\n",
-                                   " 4e+00  1.2e+00  0.85  abc\n", " 4.5e+00  1.2e+00  0.85  2.7e+01\n",
-                                   " 9e+00  1.2e+00  0.85  2.7e+01\n", " 4e+00  1.2e+00  0.85  2.5e+01\n"])
+@pytest.mark.parametrize("extra", [" 1.2e+00  nan  1e+00\n", " 1.2e+00  0.85\n", " 1.2e+00  0.85  abc\n",
+                                   " 1.2e+00  0.85  1.5e+00\n", " 1.2e+00  0.85  3e+00\n"])
 def test_garbled_held_sweep_fails(tmp_path, extra):
     with pytest.raises(trim.TrimError):
-        trim.read_held(held_table(tmp_path / "held.txt", (105.0,), extra=extra))
-
-
-def test_supply_off_its_select_fails(tmp_path):
-    path = held_table(tmp_path / "held.txt", (105.0,), skip={(1.2, 105.0, 5e-3)},
-                      extra=" 4e+00  1.32e+00  0.85  1.05e+02\n")
-    with pytest.raises(trim.TrimError, match="stands for 1.2 V"):
-        trim.read_held(path)
+        trim.read_held(held_table(tmp_path / "held.txt", 105.0, extra=extra), 105.0)
 
 
 def test_held_point_twice_fails(tmp_path):
-    path = held_table(tmp_path / "held.txt", (105.0,), extra=" 4e+00  1.2e+00  0.85  1.05e+02\n")
+    path = held_table(tmp_path / "held.txt", 105.0, extra=" 1.2e+00  0.85  1e+00\n")
     with pytest.raises(trim.TrimError, match="twice"):
-        trim.read_held(path)
+        trim.read_held(path, 105.0)
 
 
 def test_unwritten_held_sweep_fails(tmp_path):
     with pytest.raises(trim.TrimError, match="was not written"):
-        trim.read_held(tmp_path / "absent.txt")
+        trim.read_held(tmp_path / "absent.txt", 27.0)
 
 
 # worst of unequal values, in both orders
@@ -221,67 +208,34 @@ def test_range_follows_the_supply():
     assert "BRNG   RANGES  0       v = v(vin) * 0\n" in trim.controls(0)
 
 
-def selection(line):
-    """(index expression, three values) of a B-source line that picks a value by the select source."""
-    body = line.split("= ", 1)[1]
-    if body.startswith("v(vout) * ("):
-        body = body[len("v(vout) * ("):-1]
-    found = re.fullmatch(r"(.+) < 0\.5 \? (\S+) : (.+) < 1\.5 \? (\S+) : (\S+)", body)
-    assert found and found.group(1) == found.group(3)
-    return found.group(1), [float(found.group(number)) for number in (2, 4, 5)]
-
-
-def pick(line, select):
-    expression, values = selection(line)
-    index = eval(expression.replace("v(sel)", repr(float(select))).replace("floor(", "math.floor("), {"math": math})
-    return values[0] if index < 0.5 else values[1] if index < 1.5 else values[2]
-
-
 @pytest.mark.parametrize("selected", [0, 1])
 def test_load_select_gives_each_current_at_the_target(selected):
-    line = trim.conditions(selected)[1].splitlines()[0]
+    line = trim.load(selected).splitlines()[1]
+    conductances = [float(value) for value in re.findall(r"\? (\S+) :", line) + re.findall(r": (\S+)\)$", line)]
     target = top_level.TARGETS[selected]
-    assert [target * conductance for conductance in selection(line)[1]] == pytest.approx(list(trim.LOADS))
+    assert [target * conductance for conductance in conductances] == pytest.approx(list(trim.LOADS))
 
 
-def test_supply_select_gives_each_supply():
-    assert selection(trim.conditions(0)[0].splitlines()[1])[1] == list(trim.SUPPLIES)
-
-
-@pytest.mark.parametrize("select", range(9))
-def test_select_source_picks_its_condition(select):
-    supply, load = trim.CONDITIONS[select]
-    supply_line = trim.conditions(0)[0].splitlines()[1]
-    load_line = trim.conditions(0)[1].splitlines()[0]
-    assert pick(supply_line, select) == supply
-    assert pick(load_line, select) * 0.85 == pytest.approx(load)
-
-
-def test_search_starts_at_1_2_v_and_5_ma():
-    assert trim.conditions(0)[0].startswith("VSEL   SEL     0       4\n")
-    assert trim.CONDITIONS[4] == (1.2, 5e-3)
-
-
-def test_held_sweeps_land_on_every_temperature(monkeypatch):
+def test_supply_sweep_lands_on_every_supply(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
-    control = trim.deck("header.spice", "cells.spice").split(".control\n")[1]
-    sweeps = re.findall(r"(?m)^dc vsel 0 8 1(?: temp (\S+) (\S+) (\S+))?$", control)
-    assert len(sweeps) == len(trim.HELD_SWEEPS)
+    sweeps = re.findall(r"(?m)^dc vin (\S+) (\S+) (\S+) vload 0 2 1$", trim.deck("header.spice", "cells.spice"))
+    assert len(sweeps) == len(trim.TEMPERATURES)
     start, stop, step = map(float, sweeps[0])
-    assert [start, start + step] == [-20.0, 27.0] and stop == 27.0
-    assert "option temp = 105.0\ndc vsel 0 8 1\n" in control
+    grid = [start + step * index for index in range(round((stop - start) / step) + 1)]
+    for supply in trim.SUPPLIES:
+        assert min(abs(supply - value) for value in grid) < 1e-12
 
 
-def test_deck_holds_the_chosen_code(monkeypatch):
+def test_deck_holds_the_chosen_code_at_each_temperature(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     control = trim.deck("header.spice", "cells.spice", 1).split(".control\n")[1]
     assert "let distance = abs(v(vout) - 0.75)" in control
-    assert control.index("alter vcode dc = $&chosen") < control.index("dc vsel")
-    assert control.startswith("option temp = 27.0\ndc vcode 0 7 1\n")
+    assert control.index("alter vcode dc = $&chosen") < control.index("option temp = -20.0")
+    assert re.findall(r"(?m)^option temp = (\S+)$", control) == ["27.0", "-20.0", "27.0", "105.0"]
 
 
 def test_held_files_name_their_temperatures():
-    assert [trim.held_file(sweep) for sweep in trim.HELD_SWEEPS] == ["held_m20c_27c.txt", "held_105c.txt"]
+    assert [trim.held_file(value) for value in trim.TEMPERATURES] == ["held_m20c.txt", "held_27c.txt", "held_105c.txt"]
 
 
 # output range
@@ -335,10 +289,10 @@ def fake_run(folder, target, chosen="4", skip=()):
     """A stand-in for ngspice: the search log and the held sweeps, VOUT off the target by a known amount."""
     def simulate(where, name, text):
         assert name == "trim" and ".control" in text
-        for temperatures in trim.HELD_SWEEPS:
+        for temperature in trim.TEMPERATURES:
             rows = []
-            for temperature in temperatures:
-                for select, (supply, load) in enumerate(trim.CONDITIONS):
+            for index, load in enumerate(trim.LOADS):
+                for supply in (1.14, 1.2, 1.26, 1.32):
                     if (supply, temperature, load) in skip:
                         continue
                     volts = target * 1.001
@@ -346,8 +300,8 @@ def fake_run(folder, target, chosen="4", skip=()):
                         volts = target * 0.99
                     if (supply, temperature, load) == trim.SEARCH:
                         volts = target * 1.0005
-                    rows.append(f" {select:e}  {supply:e}  {volts:.10e}  {temperature:e}")
-            (folder / trim.held_file(temperatures)).write_text("\n".join(rows) + "\n")
+                    rows.append(f" {supply:e}  {volts:.10e}  {index:e}")
+            (folder / trim.held_file(temperature)).write_text("\n".join(rows) + "\n")
         codes = "".join(f"code_{code} = {target * (1 + 0.01 * (code - 4)) + target * 0.0005:.6f}\n" for code in range(8))
         return codes + f"chosen_code = {chosen}\n"
     return simulate
@@ -388,4 +342,4 @@ def test_command_with_a_wrong_choice_fails(monkeypatch, tmp_path, capsys):
 def test_command_with_a_missing_held_point_fails(monkeypatch, tmp_path, capsys):
     status, _, error = run_main(monkeypatch, tmp_path, capsys, skip={(1.32, -20.0, 1e-2)})
     assert status == 1
-    assert "1.32 V, -20.0 C and 10 mA" in error
+    assert "1.32 V and 10 mA" in error

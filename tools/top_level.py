@@ -42,7 +42,7 @@ def range_source(selected, supply):
 
 
 def fixture(header, netlist, title, supply, controls, load):
-    """The top level with its references, test load off and flag loads. The supply, trim, range and load lines are given."""
+    """The top level with its references, test load off and flag loads, the trim, range and load lines given."""
     top = (ROOT / "ip/maglo.sp").read_text()
     kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return f"""{title}
@@ -50,7 +50,8 @@ def fixture(header, netlist, title, supply, controls, load):
 .include "{netlist}"
 .include "{kit}"
 {top}
-{supply}VREFS  VREFS   0       0.7
+VIN    VIN     0       {supply}   ac 1
+VREFS  VREFS   0       0.7
 RREF   VREFS   VREF    2k
 IBIAS  VIN     IBIAS   10u
 RBIAS  VIN     IBIAS   10meg
@@ -67,5 +68,4 @@ def circuit(header, netlist, title, supply="1.2", code=4, selected=0, load_resis
     if load_resistance is None:
         load_resistance = TARGETS[selected] / NOMINAL_LOAD
     controls = trim_sources(code, supply) + range_source(selected, supply)
-    return fixture(header, netlist, title, f"VIN    VIN     0       {supply}   ac 1\n", controls,
-                   f"RLOAD  VOUT    0       {load_resistance:g}\n")
+    return fixture(header, netlist, title, supply, controls, f"RLOAD  VOUT    0       {load_resistance:g}\n")
