@@ -230,6 +230,18 @@ The plan estimated the fall from 0.85 to 0.75 V at 0.1 mA as 90 us. 100 pF times
 
 The model bench biased its ea noise run from the coarse sweep of 50 uV steps. With about 80 dB of gain at ss_cold one step moves the gate by up to 0.5 V, so the noise run sat 58 mV from Vg0 and the bench stopped. The noise and gain run is now biased from the fine sweep of 1 uV steps.
 
+3.20 Trim code sweep
+--------------------
+
+The trim bench now reads the eight codes as one dc sweep of a code source, which behavioural sources decode into the three bits on VIN. A sweep point that follows the previous one costs about 20 Newton iterations when only the supply or the load moves, but each step of the code failed to converge within the 50 iterations of itl2, so ngspice fell back to a full operating point (about 700 iterations, against 1158 for the first point). Raising itl2 to 400 made the search three times slower, and a Gray-code order or a code ramped in quarter steps did not help, because the decode logic and the mux still switch between points. With noopiter and itl2 of 2 the run did not end within 10 minutes and was stopped. The search therefore still costs about eight operating points, and the saving comes from the held points (section 4.10).
+
+A version that drove VIN from the select source of the held points (a behavioural source), so that temperature could be the outer sweep at -20 and 27 C, was about 10 % faster. At tt, mismatch sample 3, its search stopped at code 6 with 'timestep too small' at node VIN after gmin and source stepping had failed, where the version with VIN as a voltage source converges. VIN stays a voltage source, swept directly at each temperature.
+
+3.21 Short bench time step
+--------------------------
+
+A maximum step of 10 ns outside the 20 ps breakpoint train of failure 3.9 cut the short bench from 148 to 17 CPU seconds a run at tt. The static current, the peak and the fall time printed the same digits, but the time above 30 mA moved from 79.94 to 80.54 ns in range 0 and from 77.01 to 73.39 ns in range 1. The full bench keeps its 1 ns step, because its printed recovery time must not move.
+
 4. Characterisation runs
 ========================
 
@@ -311,6 +323,8 @@ Every sample of both corners ran to the end, and every trip lies inside the stre
 ------------------
 
 The faults check of the clean-clone run of commit 461db65 (2026-12-25) reports every planted fault caught.
+
+Since that run the replica drain fault reruns short_circuit_static and the divider width fault startup_settling (section 4.10).
 
 +------------------------+-------------------------------------------+---------------------------------------------+
 | fault                  | slip                                      | caught by                                   |
@@ -414,6 +428,46 @@ The loop crosses over about 10 % higher in range 1, as beta rises from 0.82 to 0
 ``make range-step-light`` runs the range_step bench at 0.1 mA. Its run of 2026-12-25 (extracted core) gives a fall to within 1.5 % of 0.75 V in 0.26 to 0.32 us, a rise to within 1.5 % of 0.85 V in 0.21 to 0.27 us, a peak input current of 0.25 to 0.34 mA and no excursion beyond the band at any corner. The fall at 0.1 mA is set by the load and the divider discharging 100 pF by 0.1 V, about 0.1 us, and by the gate's return from VIN (failure 3.18).
 
 In the clean-clone run of commit 461db65 the trim bench took 157 of the 265 CPU minutes of the whole-circuit rows, half of them in range 1. The range 1 trim rows run at tt, ss_cold and ff_hot only, because that bench sets supply and temperature itself, so its ss_hot run repeats the ss_cold one to the digit (both ranges, every sample, in that run).
+
+4.10 CI time of the benches
+---------------------------
+
+The table below gives the CPU time of each bench and fault run that changed, measured on the extracted core at tt on 2026-12-25 with ``/usr/bin/time -v signoff sim signoff/maglo.toml BENCH --corner tt --out build/cpu/BENCH -j 1`` (user plus system time of the children), before at commit 71990af and after. The time a run is the command's time over its runs, and the CI figure multiplies it by the runs that CI makes (corners, samples, at-points and fault reruns). Other jobs shared the machine, so a figure can move by about 20 % between runs. The window bench, whose numerics did not change, read 61 and 74 s a run.
+
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+| bench or fault run             | runs in CI  | before (s a  | after (s a   | CI before   | CI after    |
+|                                |             | run)         | run)         | (min)       | (min)       |
++================================+=============+==============+==============+=============+=============+
+| trim                           | 77          | 58.3         | 27.1         | 74.8        | 34.8        |
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+| short, 1 ns short              | 8           | 148.7        | 127.1        | 19.8        | 16.9        |
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+| short, static (new row)        | 4           |              | 2.6          |             | 0.2         |
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+| fault_replica_drain            | 4           | 130.5        | 2.0          | 8.7         | 0.1         |
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+| fault_divider_width            | 120, then 4 | 2.3          | 27.5         | 4.6         | 1.8         |
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+| system                         | 4           | 470.2        | 354.6        | 31.3        | 23.6        |
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+| step                           | 12          | 44.9         | 39.5         | 9.0         | 7.9         |
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+| startup                        | 8           | 35.6         | 28.1         | 4.7         | 3.8         |
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+| iq                             | 2           | 19.6         | 5.7          | 0.7         | 0.2         |
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+| total of these runs            |             |              |              | 153.6       | 89.3        |
++--------------------------------+-------------+--------------+--------------+-------------+-------------+
+
+The trim figures come from three mismatch samples in each range (``--samples 3``). The search and hold of the old bench and the single run of the new one gave the same code, trimmed output and spans to the printed digit in all six runs, and error figures within 0.0001 %. Without samples (``--samples 0``) both print code 3, 0.845359 V, spans of 4.0950 and 4.0948 % and an error of 0.5735 % at 1.32 V, -20 C and 10 mA in range 0, at 60.2 s against 36.7 s, and code 3, 0.745918 V, 4.0950 and 4.0977 % and 0.5732 against 0.5731 % in range 1, at 58.3 s against 33.7 s.
+
+The replica drain fault reran the whole short bench at every corner, and under the fault the 1 ns short runs with no limit. Here each faulted corner took 121 to 142 s, so the 12 minutes of wall time in the clean-clone run came from the load of that run. It now reruns short_circuit_static, an operating point with the short closed from the start, which reads 81.9, 64.1, 57.1 and 115.6 mA at tt, ss_cold, ss_hot and ff_hot under the fault, the same as the faulted 1 ns bench. Without the fault the operating point gives the 1 ns bench's current to the printed digit (21.936 mA at tt and 21.6 mA at ff_hot in range 0, 21.933 mA at tt in range 1).
+
+The divider width fault reran untrimmed_error, 30 samples at four corners. It now reruns startup_settling, one transient a corner, which reads 4.07 to 4.26 % under the fault against the 1.5 % limit. function_tt would catch it too, but one system run at tt takes 355 to 470 s against 110 s for the four start-up runs.
+
+The short, step, startup, iq and window benches now save only the nodes that they measure or write. The iq bench, which has no edge, runs with a 100 ns step, and the system bench with a 20 ns step, the clock edges and bridge events keeping their own breakpoints. Every printed figure of these benches is unchanged at tt except the system bench's worst dip, which moved by 8 uV at tt and 11 uV at ss_hot.
+
+On this machine the runs in the table fall from 154 to 89 CPU minutes. The clean-clone run of commit 461db65 spent 157 CPU minutes on the trim rows, 2.1 times this machine's 74.8, and at that ratio the whole of CI would fall from 292 to about 157 CPU minutes. Only the next clean-clone run can give the figure.
 
 5. Open points
 ==============
