@@ -9,7 +9,7 @@ Maglo, capacitor-less 0.85 V LDO with replica limit
 1. Description
 ==============
 
-Maglo is a low-dropout regulator on IHP SG13G2 that turns the 1.2 V core supply into a quiet 0.85 V rail of up to 10 mA for the clock-recovery and driver blocks of an optical-link transceiver. A static input RANGE selects a 0.75 V rail instead for the transceiver's low-rate mode. Its only output capacitance is 100 pF of cap_cmim on chip. A PMOS common-source pass device of 640 fingers is driven by an NMOS-input error amplifier whose push-pull output keeps its gain with the pass gate close to VIN, so the output holds its level from no load to 10 mA. The Miller capacitor carries a series resistor whose zero sets the loop's phase margin. One finger of the pass array is a replica whose drain is held at the potential of VOUT, so it carries a fixed fraction of the load current in saturation and in triode alike. Above about 22 mA a clamp pulls the pass gate toward VIN, so a short, an overload or a heavy load at start-up cannot drag down the shared core grid.
+Maglo is a low-dropout regulator on IHP SG13G2 that turns the 1.2 V core supply into a quiet 0.85 V rail of up to 10 mA for the clock-recovery and driver blocks of an optical-link transceiver. A static input RANGE selects a 0.75 V rail instead for the transceiver's low-rate mode. Its only output capacitance is 100 pF of cap_cmim on chip. A PMOS common-source pass device of 640 fingers is driven by an NMOS-input error amplifier whose push-pull output keeps its gain with the pass gate close to VIN, so the output holds its level from no load to 10 mA. A servo inside the amplifier holds the standing current of the nodes that drive that output, so its bandwidth and supply rejection do not rest on the matching of its load sources. The Miller capacitor carries a series resistor whose zero sets the loop's phase margin. One finger of the pass array is a replica whose drain is held at the potential of VOUT, so it carries a fixed fraction of the load current in saturation and in triode alike. Above about 22 mA a clamp pulls the pass gate toward VIN, so a short, an overload or a heavy load at start-up cannot drag down the shared core grid.
 
 A 3-bit trim of eight codes, 1.17 % apart, sets the output after a single measurement in production, and each range has its own eight taps. Two continuous-time comparators flag VOUT below 0.97 times its target (UV, 0.825 or 0.7275 V) and above 1.03 times it (OV, 0.875 or 0.7725 V). A switched test load sinks 0.1, 5 or 10 mA, and a test-mode sequencer on sg13g2_stdcell steps it, samples the flags and shifts out one pass bit for each step.
 

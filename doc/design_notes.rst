@@ -291,45 +291,49 @@ The knee bench (``make knee``) holds 5 mA and then ramps the load to 30 mA at 0.
 4.3 Crossings
 -------------
 
-``make crossings`` runs the shortest bench of each block once at the crossings that the specification's ranges allow, on the extracted core, through benches/crossings.toml. The figures below come from that run of 2026-12-25 (``signoff sim``, 14 min on 8 cores). The corners are sf and fs at 1.14 V and -20 or 105 C, ff at 1.14 V and -20 C (ff_cold), ss at 1.32 V and 105 C (ss_hot_hi), ss at 1.14 V and 105 C with bcs resistors and capacitors (ss_fastRC), and ff at 1.32 V and 105 C with wcs resistors and capacitors (ff_slowRC).
+``make crossings`` runs the shortest bench of each block once at the crossings that the specification's ranges allow, on the extracted core, through benches/crossings.toml. All nine crossings run in one command, so they share the cores. The figures below come from that run of 2026-12-25 (``signoff sim``, 24 min of wall time and 107 CPU minutes for the benches on 5 cores, and one more minute for the three loops), with the ea of failure 3.21 extracted. The corners are sf and fs at 1.14 V and -20 or 105 C, ff at -20 C and 1.14 V (ff_cold) or 1.32 V (ff_cold_hi), ss at 1.32 V and 105 C (ss_hot_hi), ss at 1.14 V and 105 C with bcs resistors and capacitors (ss_fastRC), and ff at 1.32 V and 105 C with wcs resistors and capacitors (ff_slowRC).
 
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| figure                             | row            | sf_cold   | sf_hot    | fs_cold   | fs_hot    | ff_cold   | ss_hot_hi | ss_fastRC | ff_slowRC |
-+====================================+================+===========+===========+===========+===========+===========+===========+===========+===========+
-| untrimmed error, no mismatch (%)   | within 3       | 0.62      | 0.67      | 0.61      | 0.69      | 0.63      | 0.67      | 0.65      | 0.79      |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| trim span, up and down alike (%)   | 4 or more      | 4.09      | 4.09      | 4.09      | 4.09      | 4.09      | 4.09      | 4.09      | 4.09      |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| phase margin 0.1 / 10 mA (deg)     | 45 or more     | 56.5/84   | 60.2/86   | 56.4/84   | 59.6/86   | 55.3/84   | 59.9/85   | 60.7/86   | 59.5/85   |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| undershoot (mV)                    | 150 or less    | 58.3      | 91.6      | 56.5      | 89.2      | 55.7      | 90.4      | 86.3      | 93.6      |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| PSRR at 10 kHz (dB)                | 40 or more     | 47.8      | 44.3      | 48.0      | 44.4      | 48.9      | 44.3      | 44.3      | 44.7      |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| short-circuit current (mA)         | 15 to 30       | 22.4      | 22.3      | 22.6      | 22.4      | 22.3      | 22.2      | 22.5      | 22.0      |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| 1 ns short: peak (mA)              | printed        | 137       | 113       | 132       | 108       | 139       | 108       | 105       | 119       |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| 1 ns short: above 30 mA (ns)       | aim 50         | 67        | 88        | 60        | 80        | 50        | 79        | 89        | 58        |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| limit loop margin (deg)            | 45 or more     | 74.6      | 71.8      | 75.6      | 72.3      | 73.5      | 73.7      | 68.6      | 74.5      |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| equaliser margin 0.1 / 10 mA (deg) | 45 or more     | 59.2/80   | 58.9/80   | 57.3/79   | 57.2/79   | 55.8/77   | 60.0/81   | 58.0/80   | 58.3/79   |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| start-up peak current (mA)         | 30 or less     | 10.3      | 10.4      | 10.3      | 10.4      | 10.3      | 10.4      | 10.3      | 10.4      |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| start-up error at 20 us (%)        | 1.5 or less    | 0.60      | 0.64      | 0.60      | 0.66      | 0.62      | 0.65      | 0.61      | 0.76      |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| UV trip (V)                        | 0.817 to 0.833 | 0.8252    | 0.8253    | 0.8251    | 0.8252    | 0.8252    | 0.8252    | 0.8252    | 0.8251    |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| OV trip (V)                        | 0.867 to 0.883 | 0.8748    | 0.8747    | 0.8749    | 0.8748    | 0.8749    | 0.8747    | 0.8747    | 0.8748    |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
-| system error at the samples (%)    | 3 or less      | 0.66      | 0.90      | 0.65      | 0.80      | 0.68      | 0.76      | 0.77      | 1.22      |
-+------------------------------------+----------------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+-----------+
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| figure                               | row              | sf_cold     | sf_hot      | fs_cold     | fs_hot      | ff_cold     | ff_cold_hi  | ss_hot_hi   | ss_fastRC   | ff_slowRC   |
++======================================+==================+=============+=============+=============+=============+=============+=============+=============+=============+=============+
+| untrimmed error, no mismatch (%)     | within 3         | 0.60        | 0.68        | 0.61        | 0.71        | 0.63        | 0.63        | 0.67        | 0.65        | 0.80        |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| trim span, up and down alike (%)     | 4 or more        | 4.09        | 4.09        | 4.09        | 4.09        | 4.10        | 4.10        | 4.09        | 4.09        | 4.09        |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| phase margin 0.1 / 10 mA (deg)       | 45 or more       | 64.8/90     | 64.8/88     | 63.4/90     | 62.6/88     | 59.6/87     | 59.4/87     | 65.3/90     | 61.8/86     | 68.2/91     |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| servo margin (deg)                   | 45 or more       | 89.3        | 89.4        | 89.1        | 89.3        | 89.1        | 89.5        | 89.5        | 89.1        | 89.7        |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| undershoot (mV)                      | 150 or less      | 68.8        | 105.4       | 65.3        | 101.1       | 64.2        | 61.7        | 104.3       | 102.8       | 101.0       |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| PSRR at 10 kHz (dB)                  | 40 or more       | 47.6        | 43.7        | 48.2        | 44.5        | 49.1        | 49.6        | 44.2        | 45.0        | 42.9        |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| short-circuit current (mA)           | 15 to 30         | 22.0        | 21.9        | 22.3        | 22.1        | 22.0        | 21.8        | 21.9        | 22.2        | 21.7        |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| 1 ns short: peak (mA)                | printed          | 103         | 94          | 97          | 89          | 104         | 83          | 76          | 90          | 73          |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| 1 ns short: above 30 mA (ns)         | aim 50           | 86          | 97          | 79          | 90          | 65          | 58          | 95          | 98          | 75          |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| limit loop margin (deg)              | 45 or more       | 117.8       | 100.5       | 121.0       | 102.4       | 112.1       | 113.5       | 109.9       | 89.3        | 116.2       |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| equaliser margin 0.1 / 10 mA (deg)   | 45 or more       | 59.2/80     | 58.9/80     | 57.3/79     | 57.2/79     | 55.8/77     | 56.2/77     | 60.0/81     | 58.0/80     | 58.3/79     |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| start-up peak current (mA)           | 30 or less       | 10.3        | 10.4        | 10.3        | 10.4        | 10.3        | 10.3        | 10.4        | 10.4        | 10.5        |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| start-up error at 20 us (%)          | 1.5 or less      | 0.60        | 0.67        | 0.61        | 0.71        | 0.62        | 0.63        | 0.67        | 0.65        | 0.79        |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| output from 5 mA to no load (%)      | 0.5 or less      | 0.014       | 0.033       | 0.012       | 0.022       | 0.013       | 0.012       | 0.020       | 0.021       | 0.057       |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| UV trip (V)                          | 0.817 to 0.833   | 0.8251      | 0.8251      | 0.8250      | 0.8251      | 0.8251      | 0.8251      | 0.8250      | 0.8252      | 0.8250      |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| OV trip (V)                          | 0.867 to 0.883   | 0.8749      | 0.8747      | 0.8750      | 0.8747      | 0.8750      | 0.8750      | 0.8747      | 0.8748      | 0.8748      |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
+| system error at the samples (%)      | 3 or less        | 0.61        | 0.70        | 0.62        | 0.72        | 0.64        | 0.64        | 0.68        | 0.67        | 0.82        |
++--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
 
-Every row holds at every crossing, and no block stopped working. These runs came before the window's input pairs were enlarged (failure 3.14), so the trips above are those of the 8u/1u pairs. The time above 30 mA after a short misses the 50 ns aim here as at the signed-off corners (section 4.1), except at ff_cold, where it is 49.6 ns. The largest dip of the system run is 88 mV at ff_slowRC, against 41 to 70 mV elsewhere.
+Every row holds at every crossing, and no block stopped working. No sequence bit disagreed with the output. The short bench of this run still placed its 1 ns short at 5 us (section 4.11). The time above 30 mA after a short misses the 50 ns aim here as at the signed-off corners (section 4.1), by 8 to 48 ns.
 
-The table above comes from the folded-cascode ea and the eight-tap divider. With the ea of failure 3.15 and the sixteen-tap divider, ``make crossings`` was started again on 2026-12-25 and stopped after its first corner, sf_cold, because each corner now takes about 12 minutes of wall time on 8 cores. At sf_cold every block held its row: untrimmed error 0.60 %, span 4.095 % up and 4.095 % down, phase margin 61.3 and 83.2 deg at 0.1 and 10 mA, undershoot 71.5 mV, PSRR 45.5 dB, short-circuit current 22.0 mA (1 ns short: 104 mA peak, 86 ns above 30 mA), limit loop 116.2 deg, equaliser 59.2 and 79.9 deg, start-up 10.3 mA and 0.60 %, trips 0.8252 and 0.8749 V, and the whole circuit 0.60 % with no bit error. The other seven crossings were not rerun and stand in signoff/pending as crossings_rerun.
+The cases bench ran at the same crossings on the schematic. The diodes of the ea stand at 0.30 to 0.48 uA at 5 mA at every crossing (0.43 and 0.37 uA at ff_cold_hi, where the ea with fixed load sources left 21 and 16 nA). The ea's gain at the no-load gate voltage is 53.0 dB or more at every crossing but ff_slowRC, where it is 42.9 dB (45.3 dB at ff_hot). The output there still moves by only 0.057 % from 5 mA to no load.
 
 4.4 Window trips under mismatch
 -------------------------------

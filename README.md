@@ -24,7 +24,7 @@ The following table lists the cells.
 | cell | file | function | drawn |
 |---|---|---|---|
 | bias | ip/bias.sp | NMOS and PMOS bias lines, cascode levels, window and test-load currents from IBIAS | no |
-| ea | ip/ea.sp | NMOS-input pair with starved loads and a driven push-pull output, 6.3 pF Miller capacitor with a 4 kOhm zero resistor | yes |
+| ea | ip/ea.sp | NMOS-input pair with starved loads and a driven push-pull output, a servo that holds the starved diodes' standing current, 6.3 pF Miller capacitor with a 4 kOhm zero resistor | yes |
 | pass | ip/pass.sp | 640 fingers of 1 um by 0.2 um, and one replica finger | yes |
 | limit_sense | ip/limit_sense.sp | replica drain equaliser amplifier, 32.8 uA reference sink, comparator | no |
 | limit_clamp | ip/limit_clamp.sp | replica series device and pass gate clamp | no |
@@ -35,7 +35,7 @@ The following table lists the cells.
 | cout | ip/cout.sp | 100 pF cap_cmim array | no |
 | maglo_seq | rtl/maglo_seq.sv | test-mode sequencer in SystemVerilog on sg13g2_stdcell | placed and routed by the stock flow |
 
-`ip/maglo.sp` holds `maglo_open`, in which the three loops are split at cell ports (FB, CLAMP and EQ), and `maglo`, which joins them. The junction areas and perimeters of every MOS were filled in from its w and ng by `tools/junctions.py` (`make junctions`). The rest of each netlist is hand-written. The drawn cells carry no wire-load capacitors, because their extraction supplies those loads. `model/` holds the Python model of the output and its noise (numpy and scipy), whose parameters come from block runs at each corner.
+`ip/maglo.sp` holds `maglo_open`, in which the four loops are split at cell ports (FB, CLAMP, EQ and the ea's servo line SERVO), and `maglo`, which joins them. The junction areas and perimeters of every MOS were filled in from its w and ng by `tools/junctions.py` (`make junctions`). The rest of each netlist is hand-written. The drawn cells carry no wire-load capacitors, because their extraction supplies those loads. `model/` holds the Python model of the output and its noise (numpy and scipy), whose parameters come from block runs at each corner.
 
 ## 2. Ports
 
