@@ -338,19 +338,19 @@ The cases bench ran at the same crossings on the schematic. The diodes of the ea
 4.4 Window trips under mismatch
 -------------------------------
 
-``make window-mismatch`` runs the window bench under 30 fixed-seed mismatch samples at tt and ss_cold, on the extracted core. The figures below come from that run of 2026-12-25, with the 16u/2u input pairs and trapezoidal integration in the window bench (failure 3.14), before the ea of failure 3.15 and the range-selected window taps. It was not rerun, and not run in range 1.
+``make window-mismatch`` runs the window bench under 30 fixed-seed mismatch samples at tt and ss_cold, on the extracted core. The figures below come from that run of 2026-12-25, with the ea of failure 3.21 and the 16u/2u input pairs, in range 0. Range 1 was not run under mismatch.
 
 +---------+-----------------------------+-----------------------------+----------------------------------+
-| corner  | UV trip, mean and sigma     | OV trip, mean and sigma     | range of the 30 samples          |
+| corner  | UV trip, mean and sigma     | OV trip, mean and sigma     | range of the samples             |
 +=========+=============================+=============================+==================================+
-| tt      | 0.8245 V, 1.46 mV           | 0.8748 V, 1.34 mV           | UV 0.8218 to 0.8278 V,           |
-|         |                             |                             | OV 0.8701 to 0.8771 V            |
+| tt      | 0.8249 V, 1.57 mV           | 0.8755 V, 1.40 mV           | UV 0.8216 to 0.8285 V,           |
+|         |                             |                             | OV 0.8725 to 0.8781 V, 30 of 30  |
 +---------+-----------------------------+-----------------------------+----------------------------------+
-| ss_cold | 0.8245 V, 1.44 mV           | 0.8748 V, 1.32 mV           | UV 0.8219 to 0.8278 V,           |
-|         |                             |                             | OV 0.8701 to 0.8770 V            |
+| ss_cold | 0.8249 V, 1.58 mV           | 0.8755 V, 1.42 mV           | UV 0.8217 to 0.8285 V,           |
+|         |                             |                             | OV 0.8725 to 0.8781 V, 29 of 30  |
 +---------+-----------------------------+-----------------------------+----------------------------------+
 
-Every sample of both corners ran to the end, and every trip lies inside the stretch limit of ±8 mV, with 3.1 mV to spare at the worst sample. The first pairs (8u/1u) gave sigmas of 2.3 to 2.6 mV, and one sample tripped OV at 0.8663 V.
+Every trip that was measured lies inside the stretch limit of ±8 mV, with 3.3 mV to spare at the worst sample. One sample at ss_cold (sample 7) did not run: its initial operating point, with VOUT forced to 0.80 V and the regulator in its limit, failed with 'timestep too small' at VREF, and more gmin and source steps did not help. A copy of its deck with 1 TOhm on every node (rshunt) or a nodeset on the servo node converged and tripped at 0.8242 and 0.8759 V, but the same rshunt in the bench stopped another sample (28) at a hysteresis edge at 33.5 us, again at VREF. The bench was left as it was, and the stop stands in signoff/pending as window_mismatch_stop. With the folded-cascode ea every sample ran (failure 3.14), so the servo's ea has moved the numerics at VREF, which feeds the ea and both comparators. The first pairs (8u/1u) gave sigmas of 2.3 to 2.6 mV, and one sample tripped OV at 0.8663 V.
 
 4.5 Planted faults
 ------------------
@@ -401,7 +401,7 @@ The model and the loop agree within 0.06 mV in both ranges, far inside the 3 mV 
 
 Under fault_divider_width, on a copy built with ``make layout extract`` with the folded-cascode ea and the eight-tap divider, beta at code 4 fell from 0.818743 to 0.791370, and at tt the model predicted 0.885004 V where the loop gave 0.884996 V (0.0082 mV apart). The model's output moves with the transistors', because its divider run reads the drawn divider. In the faults check of the run above, fault_feedback_tap moves the loop 29.97 to 30.08 mV away from the model.
 
-``make trim-yield`` runs the model bench under 30 fixed-seed mismatch samples at tt and draws 100,000 parts at a fixed seed from the sigmas of the ea offset (1.81 mV) and of the divider ratio (196 ppm at code 4). Its run of 2026-12-25 predicts an untrimmed error of 0.70 % with a sigma of 0.26 % at 1.2 V (3-sigma range -0.08 to 1.48 %), and every part within 1.5 % after trim (worst 0.64 % over 0.1 to 10 mA). Two thirds of the parts take a code other than 4. The untrimmed bench on the transistors at tt and 1.14 V gave -0.04 to 1.31 % under its own 30 samples. Under mismatch each block run draws its own sample, so the per-sample difference between the model and the loop (up to 9.2 mV) is no agreement figure, and the row model_agreement is run without mismatch.
+``make trim-yield`` runs the model bench under 30 fixed-seed mismatch samples at tt and draws 100,000 parts at a fixed seed from the sigmas of the ea offset and of the divider ratio at code 4. Its run of 2026-12-25 (model, extracted core with the ea of failure 3.21, tt, range 0) reads an offset sigma of 1.13 mV and a ratio sigma of 131 ppm, and predicts an untrimmed error of 0.60 % with a sigma of 0.16 % at 1.2 V (3-sigma range 0.12 to 1.09 %) and every part within 1.5 % after trim (worst 0.60 % over 0.1 to 10 mA). 54 % of the parts take a code other than 4. With the folded-cascode ea (offset sigma 1.81 mV, ratio sigma 196 ppm) the same run had predicted 0.70 % with a sigma of 0.26 %. Under mismatch each block run draws its own sample, so the per-sample difference between the model and the loop is no agreement figure, and the row model_agreement is run without mismatch. The yield is predicted for range 0 only.
 
 4.7 Sequencer and whole circuit
 -------------------------------
