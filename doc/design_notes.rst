@@ -350,7 +350,7 @@ The cases bench ran at the same crossings on the schematic. The diodes of the ea
 |         |                             |                             | OV 0.8725 to 0.8781 V, 29 of 30  |
 +---------+-----------------------------+-----------------------------+----------------------------------+
 
-Every trip that was measured lies inside the stretch limit of ±8 mV, with 3.3 mV to spare at the worst sample. One sample at ss_cold (sample 7) did not run: its initial operating point, with VOUT forced to 0.80 V and the regulator in its limit, failed with 'timestep too small' at VREF, and more gmin and source steps did not help. A copy of its deck with 1 TOhm on every node (rshunt) or a nodeset on the servo node converged and tripped at 0.8242 and 0.8759 V, but the same rshunt in the bench stopped another sample (28) at a hysteresis edge at 33.5 us, again at VREF. The bench was left as it was, and the stop stands in signoff/pending as window_mismatch_stop. With the folded-cascode ea every sample ran (failure 3.14), so the servo's ea has moved the numerics at VREF, which feeds the ea and both comparators. The first pairs (8u/1u) gave sigmas of 2.3 to 2.6 mV, and one sample tripped OV at 0.8663 V.
+Every trip that was measured lies inside the stretch limit of ±8 mV, with 4.5 mV to spare at the worst sample. One sample at ss_cold (sample 7) did not run: its initial operating point, with VOUT forced to 0.80 V and the regulator in its limit, failed with 'timestep too small' at VREF, and more gmin and source steps did not help. A copy of its deck with 1 TOhm on every node (rshunt) or a nodeset on the servo node converged and tripped at 0.8242 and 0.8759 V, but the same rshunt in the bench stopped another sample (28) at a hysteresis edge at 33.5 us, again at VREF. The bench was left as it was, and the stop stands in signoff/pending as window_mismatch_stop. With the folded-cascode ea every sample ran (failure 3.14), so the servo's ea has moved the numerics at VREF, which feeds the ea and both comparators. The first pairs (8u/1u) gave sigmas of 2.3 to 2.6 mV, and one sample tripped OV at 0.8663 V.
 
 4.5 Planted faults
 ------------------
