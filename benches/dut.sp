@@ -4,6 +4,10 @@
 * Undrawn cells come from ip/ and drawn ones from their extraction. signoff
 * replaces every cell that a configuration lists with its own netlist, so
 * one deck serves the whole-circuit and the drawn-cell configurations.
+* One thread an ngspice run: ngspice takes two by default, and signoff
+* already runs the benches side by side on every core.
+.option num_threads=1
+
 .include sg13g2_stdcell.spice
 .include ../ip/maglo.sp
 

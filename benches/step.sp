@@ -16,6 +16,11 @@ ISTEP  VOUT    0       pwl(0 0 10u 0 11u 9.9m 30u 9.9m 31u 0)
 
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
 
+* Trapezoidal steps: with signoff's gear steps the run at ff_hot, range 1
+* stopped at 30.3 us with 'timestep too small' as OV tripped on the release
+* overshoot (design notes, failure 3.24).
+.option method=trap
+
 .control
 save v(vout)
 tran 5n 40u

@@ -21,6 +21,21 @@ LOADS = (1e-4, 5e-3, 1e-2)
 SUPPLY_STEP = 0.06
 SWEEP_MATCH_V = 1e-6
 
+# The load select moves in tenths between the held currents, so each outer
+# step of the held sweep starts near the last point. With whole steps, the
+# return from 1.32 V and 0.1 mA to 1.14 V and 5 mA did not converge at
+# ss_cold in one mismatch sample. The points between are read and dropped.
+LOAD_STEP = 0.1
+
+# 1 TOhm from every node to ground. Without it, at ss and 27 C each code
+# point of the search failed Newton, gmin and source stepping and was reached
+# only by ngspice's transient operating point, about 9 s a point, and in two
+# mismatch samples at ss_cold a point stopped with 'timestep too small' even
+# there. With it every point converges without that fallback, and the
+# readings move by 1 uV or less. The shunt passes 1 pA a volt, against 78 nA
+# in the ea's servo sink.
+SHUNT = ".option rshunt=1e12\n"
+
 # The search prints six digits, 1 uV at 0.85 V, and the held sweep reaches
 # the search point along another path. Two mismatch samples differ by about
 # 1.5 mV.
@@ -93,10 +108,10 @@ def read_held(path, temperature):
         if not all(map(math.isfinite, (supply, volts, select))):
             raise TrimError(f"row {number} of {path.name} is not finite: {line.strip()!r}")
         index = round(select)
-        if index not in range(len(LOADS)) or abs(select - index) > SWEEP_MATCH_V:
-            raise TrimError(f"row {number} of {path.name} selects load {select}, not one of 0 to {len(LOADS) - 1}")
+        if not -SWEEP_MATCH_V <= select <= len(LOADS) - 1 + SWEEP_MATCH_V:
+            raise TrimError(f"row {number} of {path.name} selects load {select}, outside 0 to {len(LOADS) - 1}")
         wanted = [value for value in SUPPLIES if abs(supply - value) <= SWEEP_MATCH_V]
-        if not wanted:
+        if not wanted or abs(select - index) > SWEEP_MATCH_V:
             continue
         key = (wanted[0], temperature, LOADS[index])
         if key in points:
@@ -133,10 +148,11 @@ def controls(selected):
 
 
 def load(selected):
-    """The resistive load of each held current, picked by the select source (0, 1, 2)."""
+    """The resistive load of each held current at the select source's whole values (0, 1, 2), straight lines between."""
     low, middle, high = (f"{current / TARGETS[selected]:.12g}" for current in LOADS)
     return ("VLOAD  LOADSEL 0       1\n"
-            f"BLOAD  VOUT    0       i = v(vout) * (v(loadsel) < 0.5 ? {low} : v(loadsel) < 1.5 ? {middle} : {high})\n")
+            f"BLOAD  VOUT    0       i = v(vout) * ({low} + ({middle} - {low}) * min(v(loadsel), 1)"
+            f" + ({high} - {middle}) * max(v(loadsel) - 1, 0))\n")
 
 
 def deck(header, netlist, selected=0):
@@ -158,11 +174,11 @@ def deck(header, netlist, selected=0):
     # held code over supply and load at each temperature
     for temperature in TEMPERATURES:
         lines += [f"option temp = {temperature}",
-                  f"dc vin {min(SUPPLIES)} {max(SUPPLIES)} {SUPPLY_STEP} vload 0 {len(LOADS) - 1} 1",
+                  f"dc vin {min(SUPPLIES)} {max(SUPPLIES)} {SUPPLY_STEP} vload 0 {len(LOADS) - 1} {LOAD_STEP}",
                   f"wrdata {held_file(temperature)} v(vout) v(loadsel)"]
 
     top = fixture(header, netlist, "trim search and held code", supply, controls(selected), load(selected))
-    return top + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    return top + SHUNT + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
 # -----------------------------------------------------------------------------

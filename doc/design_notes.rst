@@ -271,6 +271,17 @@ A version that drove VIN from the select source of the held points (a behavioura
 
 A maximum step of 10 ns outside the 20 ps breakpoint train of failure 3.9 cut the short bench from 148 to 17 CPU seconds a run at tt. The static current, the peak and the fall time printed the same digits, but the time above 30 mA moved from 79.94 to 80.54 ns in range 0 and from 77.01 to 73.39 ns in range 1. The full bench keeps its 1 ns step, because its printed recovery time must not move.
 
+3.24 Numerical stops in the clean-clone run
+-------------------------------------------
+
+The first clean-clone run with the servo ea (commit 22bcb37, 2026-12-25) ended SIGNOFF FAIL with two runs that gave no value, and took 202 CPU minutes.
+
+The step bench at ff_hot in range 1 stopped at 30.30 us with 'timestep too small', as the release overshoot tripped OV: the comparator's output rose in about 1 ns while signoff's gear steps were 5 ns long. A copy of the deck with trapezoidal steps ran through, and so did one with a 1 ns largest step at twice the time, or with 1 pF on VREF, which the specification does not give the reference. The step bench now sets trapezoidal steps. At the other seven corner and range runs its undershoot moved by 0.04 mV or less and its overshoot by 0.15 mV or less against the gear run (``signoff sim`` of the step bench, 2026-12-25).
+
+The trim bench at ss_cold, mismatch sample 5, stopped in its held sweep at 1.14 V and 5 mA, the point after 1.32 V and 0.1 mA. On the rerun with the load moved in tenths, range 1 sample 3 stopped in its search at code 6 instead, a sample that had run in CI. At ss and 27 C, the search's own temperature, every search point and most held points failed Newton, gmin stepping and source stepping, and ngspice reached them only by its transient operating point: 291 of those in the trim runs of the clean-clone run and none in any other bench. Each costs about 9 s, so an ss trim run took 126 CPU seconds against 21 at tt. The same operating point converged directly without the test load, whose off segments leave several nodes joined by leakage alone. Weak keepers on the two sink sources did not help. A shunt of 1 TOhm from every node to ground (``.option rshunt``) makes every point converge without the fallback, and the 20 ss_cold trim runs of both ranges then took 392 CPU seconds instead of 2512, with the same code in each of the 19 samples that ran both ways, the span up within 0.0001 % and the held error within 0.0002 %. The trim bench carries that shunt and moves the held sweep's load select in tenths. The shunt was tried in the window bench (section 4.4) and stopped another sample there, so only the trim bench, a DC bench, carries it.
+
+ngspice also takes two OpenMP threads a run unless told otherwise, whatever OMP_NUM_THREADS says. The step deck at ff_hot took 46 CPU seconds on two threads (24 s of wall time) and 37 on one. Every deck now sets one thread, since signoff already runs the benches side by side on every core.
+
 4. Characterisation runs
 ========================
 

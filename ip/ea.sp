@@ -51,8 +51,13 @@ XMR1   SRV     IBIAS   REF1    VSS   sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.
 XMR2   REF1    IBIAS   REF2    VSS   sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR3   REF2    IBIAS   REF3    VSS   sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR4   REF3    IBIAS   VSS     VSS   sg13_lv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+*   The gain device is long, so its small gm and the 1 pF at SRV put the
+*   servo's crossover near 0.2 MHz, an eighth of the regulation loop's.
+*   Its PMOS diode is one finger of the servo sources' size, so SERVO_GATE
+*   copies its current one to one into each servo source.
 XMA    SERVO_AMP SRV   VSS     VSS   sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMB    SERVO_AMP SERVO_AMP VIN VIN   sg13_lv_pmos w=2.97u l=1u ng=1 as=1.01p ad=1.01p ps=6.62u pd=6.62u
+*   26 um square of cap_cmim, about 1 pF: the servo's dominant pole
 XCS    SRV     VSS     cap_cmim w=26u l=26u
 
 * push-pull output, 5/8 of the diode current

@@ -24,14 +24,19 @@ def search(name):
 
 
 def held_table(path, temperature, skip=(), extra=""):
-    """A wrdata file of the held sweep as ngspice writes it, 1.26 V included, VOUT 0.85 V plus a marker."""
+    """A wrdata file of the held sweep as ngspice writes it, 1.26 V and the load tenths between the held
+    currents included, VOUT 0.85 V plus a marker at the held currents and 0.95 V between them."""
     rows = []
-    for index, load in enumerate(trim.LOADS):
+    for tenth in range(10 * (len(trim.LOADS) - 1) + 1):
+        select = tenth / 10
         for supply in (1.14, 1.2, 1.26, 1.32):
-            if (supply, load) in skip:
+            if tenth % 10:
+                volts = 0.95
+            elif (supply, trim.LOADS[tenth // 10]) in skip:
                 continue
-            volts = 0.85 + supply * 1e-3 + index * 1e-4 + temperature * 1e-6
-            rows.append(f" {supply:.10e}  {volts:.10e}  {index:.10e} ")
+            else:
+                volts = 0.85 + supply * 1e-3 + tenth // 10 * 1e-4 + temperature * 1e-6
+            rows.append(f" {supply:.10e}  {volts:.10e}  {select:.10e} ")
     path.write_text("\n".join(rows) + "\n" + extra)
     return path
 
@@ -121,10 +126,16 @@ def test_held_sweep_missing_a_point_fails(tmp_path):
 
 
 @pytest.mark.parametrize("extra", [" 1.2e+00  nan  1e+00\n", " 1.2e+00  0.85\n", " 1.2e+00  0.85  abc\n",
-                                   " 1.2e+00  0.85  1.5e+00\n", " 1.2e+00  0.85  3e+00\n"])
+                                   " 1.2e+00  0.85  3e+00\n", " 1.2e+00  0.85  -1e+00\n"])
 def test_garbled_held_sweep_fails(tmp_path, extra):
     with pytest.raises(trim.TrimError):
         trim.read_held(held_table(tmp_path / "held.txt", 105.0, extra=extra), 105.0)
+
+
+def test_held_sweep_drops_the_load_tenths_between(tmp_path):
+    points = trim.read_held(held_table(tmp_path / "held.txt", 27.0), 27.0)
+    assert sorted({key[2] for key in points}) == sorted(trim.LOADS)
+    assert max(points.values()) < 0.9
 
 
 def test_held_point_twice_fails(tmp_path):
@@ -208,22 +219,37 @@ def test_range_follows_the_supply():
     assert "BRNG   RANGES  0       v = v(vin) * 0\n" in trim.controls(0)
 
 
+def load_current(line, select, volts):
+    """The current that the deck's load source draws at one select value and output voltage."""
+    expression = re.search(r"i = (.*)$", line).group(1)
+    expression = expression.replace("v(loadsel)", repr(float(select))).replace("v(vout)", repr(volts))
+    return eval(expression, {"min": min, "max": max})
+
+
 @pytest.mark.parametrize("selected", [0, 1])
 def test_load_select_gives_each_current_at_the_target(selected):
     line = trim.load(selected).splitlines()[1]
-    conductances = [float(value) for value in re.findall(r"\? (\S+) :", line) + re.findall(r": (\S+)\)$", line)]
     target = top_level.TARGETS[selected]
-    assert [target * conductance for conductance in conductances] == pytest.approx(list(trim.LOADS))
+    assert [load_current(line, index, target) for index in range(3)] == pytest.approx(list(trim.LOADS))
+
+
+def test_load_select_moves_straight_between_the_currents():
+    line = trim.load(0).splitlines()[1]
+    assert load_current(line, 0.5, 0.85) == pytest.approx((1e-4 + 5e-3) / 2)
+    assert load_current(line, 1.5, 0.85) == pytest.approx((5e-3 + 1e-2) / 2)
 
 
 def test_supply_sweep_lands_on_every_supply(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
-    sweeps = re.findall(r"(?m)^dc vin (\S+) (\S+) (\S+) vload 0 2 1$", trim.deck("header.spice", "cells.spice"))
+    sweeps = re.findall(r"(?m)^dc vin (\S+) (\S+) (\S+) vload 0 2 (\S+)$", trim.deck("header.spice", "cells.spice"))
     assert len(sweeps) == len(trim.TEMPERATURES)
-    start, stop, step = map(float, sweeps[0])
+    start, stop, step, load_step = map(float, sweeps[0])
     grid = [start + step * index for index in range(round((stop - start) / step) + 1)]
     for supply in trim.SUPPLIES:
         assert min(abs(supply - value) for value in grid) < 1e-12
+    selects = [load_step * index for index in range(round(2 / load_step) + 1)]
+    for index in range(len(trim.LOADS)):
+        assert min(abs(index - value) for value in selects) < 1e-12
 
 
 def test_deck_holds_the_chosen_code_at_each_temperature(monkeypatch):
@@ -343,3 +369,10 @@ def test_command_with_a_missing_held_point_fails(monkeypatch, tmp_path, capsys):
     status, _, error = run_main(monkeypatch, tmp_path, capsys, skip={(1.32, -20.0, 1e-2)})
     assert status == 1
     assert "1.32 V and 10 mA" in error
+
+
+def test_deck_shunts_every_node_before_the_analyses(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    text = trim.deck("header.spice", "cells.spice")
+    assert text.index(".option rshunt=1e12\n") < text.index(".control\n")
+

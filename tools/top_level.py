@@ -45,7 +45,10 @@ def fixture(header, netlist, title, supply, controls, load):
     """The top level with its references, test load off and flag loads, the trim, range and load lines given."""
     top = (ROOT / "ip/maglo.sp").read_text()
     kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    # One thread an ngspice run: ngspice takes two by default, and signoff
+    # already runs the benches side by side on every core.
     return f"""{title}
+.option num_threads=1
 .include "{header}"
 .include "{netlist}"
 .include "{kit}"
