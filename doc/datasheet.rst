@@ -122,61 +122,76 @@ The figures of section 5 are taken at the following corners.
 5. Electrical characteristics
 =============================
 
-The following table gives every row of the specification with its limit and its worst figure in each output range over the four corners of section 4, and over the mismatch samples where the row has them. The range 1 rows and the no-load row are held with the specification's limits. The figures come from the clean-clone run of ``.ci/run`` (``make test``) of commit 461db65 on 2026-12-25. "Extracted core" means the ea, the pass and the divider simulated from their extracted layout with bias, limit_sense, limit_clamp, trim_decode, window, testload and cout as schematics. Because those seven cells are schematics, signoff reports these rows as "met on the schematic". The output noise is an estimate by .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The following table gives every row of the specification with its limit and its worst figure in each output range over the four corners of section 4, and over the mismatch samples where the row has them. The range 1 rows and the no-load row are held with the specification's limits, and the rows under mismatch, at the fast, cold, high-supply crossing and of the servo with the plan's. The figures come from the clean-clone run of ``.ci/run`` (``make test``) of commit 63d9b7c on 2026-12-25. "Extracted core" means the ea, the pass and the divider simulated from their extracted layout with bias, limit_sense, limit_clamp, trim_decode, window, testload and cout as schematics. Because those seven cells are schematics, signoff reports these rows as "met on the schematic". The output noise is an estimate by .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | parameter                  | conditions                     | limit          | range 0, worst     | range 1, worst     | source         |
 +============================+================================+================+====================+====================+================+
-| Untrimmed output error, 3  | reset code, 1.14 V, 5 mA, 30   | -3 to 3 %      | 0.04 to 1.46 %     | 0.04 to 1.47 %     | extracted core |
-| sigma                      | mismatch samples               |                | (ff_hot)           | (ff_hot)           |                |
+| Untrimmed output error,    | reset code, 1.14 V, 5 mA, 30   | -3 to 3 %      | 0.16 to 1.34 %     | 0.17 to 1.33 %     | extracted core |
+| mean and 3 sigma           | mismatch samples               |                | (ff_hot)           | (ff_hot)           |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Trim span up               | mean of codes 3 and 4 to code  | 4 % or more    | 4.086 % (ss_cold)  | 4.089 % (ss_cold)  | extracted core |
+| Trim span up               | mean of codes 3 and 4 to code  | 4 % or more    | 4.0865 % (ss_cold) | 4.0873 % (ss_cold) | extracted core |
 |                            | 7, 1.2 V, 27 C, 5 mA, 10       |                |                    |                    |                |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Trim span down             | mean of codes 3 and 4 to code  | 4 % or more    | 4.085 % (ss_cold)  | 4.088 % (ss_cold)  | extracted core |
+| Trim span down             | mean of codes 3 and 4 to code  | 4 % or more    | 4.0860 % (ss_cold) | 4.0901 % (ss_cold) | extracted core |
 |                            | 0, as above                    |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Output error after trim    | code held, 0.1 to 10 mA, 1.14  | 1.5 % or less  | 0.68 % (tt)        | 0.79 % (ss_cold)   | extracted core |
+| Output error after trim    | code held, 0.1 to 10 mA, 1.14  | 1.5 % or less  | 0.74 % (ff_hot)    | 0.75 % (ff_hot)    | extracted core |
 |                            | to 1.32 V, -20 to 105 C, 10    |                |                    |                    |                |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Output change to no load   | reset code, 5 mA to the        | 0.5 % or less  | 0.048 % (ff_hot)   | 0.054 % (ff_hot)   | extracted core |
+| Output change to no load   | reset code, 5 mA to the        | 0.5 % or less  | 0.049 % (ff_hot)   | 0.054 % (ff_hot)   | extracted core |
 |                            | divider alone                  |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Phase margin               | 0.1, 1 and 10 mA               | 45 deg or more | 62.7 deg (tt, 0.1  | 63.3 deg (tt, 0.1  | extracted core |
+| Phase margin               | 0.1, 1 and 10 mA               | 45 deg or more | 62.9 deg (tt, 0.1  | 63.9 deg (tt, 0.1  | extracted core |
 |                            |                                |                | mA)                | mA)                |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Undershoot                 | 0.1 to 10 mA in 1 us, 1.14 V   | 150 mV or less | 106.0 mV (ss_hot)  | 98.9 mV (ss_hot)   | extracted core |
+| Phase margin under         | 0.1 mA, 10 mismatch samples    | 45 deg or more | 61.8 deg (tt)      |                    | extracted core |
+| mismatch                   |                                |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| PSRR                       | 10 kHz, 5 mA                   | 40 dB or more  | 43.8 dB (ss_hot)   | 45.1 dB (ss_hot)   | extracted core |
+| Undershoot                 | 0.1 to 10 mA in 1 us, 1.14 V   | 150 mV or less | 107.3 mV (ss_hot)  | 100.2 mV (ss_hot)  | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Short-circuit current      | VOUT held at 0 V               | 15 to 30 mA    | 21.60 to 22.30 mA  | 21.60 to 22.30 mA  | extracted core |
+| PSRR                       | 10 kHz, 5 mA                   | 40 dB or more  | 43.5 dB (ss_hot)   | 44.9 dB (ss_hot)   | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Limit loop phase margin    | output shorted                 | 45 deg or more | 94.9 deg (ff_hot)  |                    | extracted core |
+| PSRR under mismatch        | 10 kHz, 5 mA, 30 mismatch      | 40 dB or more  | 42.8 dB (ss_hot)   |                    | extracted core |
+|                            | samples                        |                |                    |                    |                |
++----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
+| PSRR, fast and cold        | 10 kHz, 5 mA, ff devices and   | 40 dB or more  | 49.6 dB            | 50.6 dB            | extracted core |
+|                            | passives, -20 C, 1.32 V        |                |                    |                    |                |
++----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
+| Servo phase margin         | standing current servo of the  | 45 deg or more | 89.2 deg (tt, 10   |                    | extracted core |
+|                            | ea, 0.1 and 10 mA              |                | mA)                |                    |                |
++----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
+| Short-circuit current      | VOUT held at 0 V               | 15 to 30 mA    | 21.66 to 22.35 mA  | 21.65 to 22.34 mA  | extracted core |
++----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
+| Short-circuit current,     | VOUT shorted from the start    | 15 to 30 mA    | 21.66 to 22.35 mA  |                    | extracted core |
+| operating point            |                                |                |                    |                    |                |
++----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
+| Limit loop phase margin    | output shorted                 | 45 deg or more | 96.3 deg (ff_hot)  |                    | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Equaliser loop phase       | 0.1 and 10 mA                  | 45 deg or more | 56.5 deg (ff_hot,  |                    | extracted core |
 | margin                     |                                |                | 0.1 mA)            |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Start-up peak input        | VIN 0 to 1.2 V in 10 us, 10 mA | 30 mA or less  | 10.45 mA (ss_hot)  | 10.35 mA (ss_hot)  | extracted core |
+| Start-up peak input        | VIN 0 to 1.2 V in 10 us, 10 mA | 30 mA or less  | 10.44 mA (ff_hot)  | 10.35 mA (ff_hot)  | extracted core |
 | current                    | load                           |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Start-up error at 20 us    | as above                       | 1.5 % or less  | 0.77 % (ff_hot)    | 0.77 % (ff_hot)    | extracted core |
+| Start-up error at 20 us    | as above                       | 1.5 % or less  | 0.77 % (ff_hot)    | 0.78 % (ff_hot)    | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Quiescent current          | 0.1 mA, test load off, tt      | 200 uA or less | 81.7 uA            | 80.5 uA            | extracted core |
+| Quiescent current          | 0.1 mA, test load off, tt      | 200 uA or less | 82.8 uA            | 81.6 uA            | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Whole-circuit error at the | sequencer in the run, tt and   | 3 % or less    | 0.63 % (tt), 0.81  |                    | extracted core |
+| Whole-circuit error at the | sequencer in the run, tt and   | 3 % or less    | 0.64 % (tt), 0.81  |                    | extracted core |
 | test-load steps            | every corner                   |                | % (ff_hot)         |                    | and RTL        |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Shifted bits against VOUT  | same run                       | 0              | 0                  |                    | extracted core |
 |                            |                                |                |                    |                    | and RTL        |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Model against transistors  | reset code, 5 mA               | 3 mV or less   | 0.057 mV (ff_hot)  | 0.049 mV (ff_hot)  | model and      |
+| Model against transistors  | reset code, 5 mA               | 3 mV or less   | 0.055 mV (ff_hot)  | 0.048 mV (ff_hot)  | model and      |
 |                            |                                |                |                    |                    | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Output noise (stretch)     | 10 Hz to 10 MHz, 5 mA, .noise  | 150 uV or less | 71.3 uV (ss_hot)   |                    | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| UV trip, falling (stretch) | VOUT forced and swept          | within 8 mV of | 0.8251 V           | 0.7275 to 0.7277 V | extracted core |
+| UV trip, falling (stretch) | VOUT forced and swept          | within 8 mV of | 0.8250 to 0.8251 V | 0.7275 to 0.7277 V | extracted core |
 |                            |                                | 0.825 or       |                    |                    |                |
 |                            |                                | 0.7275 V       |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
@@ -185,7 +200,7 @@ The following table gives every row of the specification with its limit and its 
 |                            |                                | 0.7725 V       |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 
-The drawn cells also hold their own rows in configurations of their own, in the same run, and signoff reports those as "met": the regulation loop's phase margin with the ea extracted is 62.7 deg (tt, 0.1 mA), the undershoot with the pass extracted 105.9 mV (ss_hot), and the trim span with the divider extracted 4.093 % (ss_hot) in range 0 and 4.090 % (ss_hot) in range 1.
+The drawn cells also hold their own rows in configurations of their own, in the same run, and signoff reports those as "met": the regulation loop's phase margin with the ea extracted is 62.9 deg (tt, 0.1 mA), the undershoot with the pass extracted 107.3 mV (ss_hot), and the trim span with the divider extracted 4.093 % in range 0 and 4.090 % (ss_hot) in range 1.
 
 RANGE may change while the output is loaded. The range_step bench moves it from 0 to 1 and back, and the following table gives its figures in the same run, and at 0.1 mA from ``make range-step-light`` of 2026-12-25 (extracted core). UV and OV read the new range's taps at once, so they flag while the output moves, and the test-mode sequence is not run across a range change.
 
@@ -205,25 +220,25 @@ RANGE may change while the output is loaded. The range_step bench moves it from 
 | RANGE 0 to 1 and back, settling          | 0.1 mA, make range-step-light  | 20 us or less  | 0.32 us and 0.27 us (ss_hot)   |
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
 
-Under 30 fixed-seed mismatch samples at tt and ss_cold (``make window-mismatch``, 2026-12-25, extracted core, before the ea and divider of this release) the UV trip lay between 0.8218 and 0.8278 V and the OV trip between 0.8701 and 0.8771 V, with sigmas of 1.3 to 1.5 mV. It was not rerun in range 1.
+Under 30 fixed-seed mismatch samples at tt and ss_cold (``make window-mismatch``, 2026-12-25, extracted core with the servo ea, range 0) the UV trip lay between 0.8216 and 0.8285 V and the OV trip between 0.8725 and 0.8781 V, with sigmas of 1.4 to 1.6 mV. One ss_cold sample did not run, because its first operating point stopped (design notes, section 4.4). Range 1 was not run under mismatch.
 
 6. Current limit
 ================
 
-The limit holds the input current near 22 mA into an overload or a short (21.60 mA at ff_hot to 22.30 mA at ss_cold in both ranges, extracted core, same run as section 5). The output stays within 1 % of its 5 mA level up to a load of 19.63 mA at ff_hot and 19.94 mA at tt, and has sagged 1.8 % at 20 mA at tt (``make knee``, 2026-12-25, extracted core, range 0). The knee curve of section 7 shows the hand-over from regulation to the limit.
+The limit holds the input current near 22 mA into an overload or a short (21.65 mA at ff_hot to 22.35 mA at ss_cold in both ranges, extracted core, same run as section 5). The output stays within 1 % of its 5 mA level up to a load of 19.63 mA at ff_hot and 19.94 mA at tt, and has sagged 1.8 % at 20 mA at tt (``make knee``, 2026-12-25, extracted core with the ea before its servo, range 0). With the servo ea the knee at tt lies at 19.97 mA, and the output has sagged 1.30 % at 20 mA (knee bench of ``make curves`` at commit 63d9b7c, 2026-12-25, extracted core). The knee curve of section 7 shows the hand-over from regulation to the limit.
 
 A short that arrives in 1 ns from a 10 mA load briefly draws more, because Cc pulls the gate down with VOUT before the clamp can lift it. The short bench gave the figures below in the same run as section 5.
 
 +---------+--------------------+----------------------+--------------------+----------------------+
 | corner  | peak, range 0 (mA) | above 30 mA, range 0 | peak, range 1 (mA) | above 30 mA, range 1 |
 +=========+====================+======================+====================+======================+
-| tt      | 92                 | 80 ns                | 74                 | 77 ns                |
+| tt      | 91                 | 80 ns                | 73                 | 77 ns                |
 +---------+--------------------+----------------------+--------------------+----------------------+
-| ss_cold | 96                 | 103 ns               | 78                 | 99 ns                |
+| ss_cold | 96                 | 103 ns               | 77                 | 99 ns                |
 +---------+--------------------+----------------------+--------------------+----------------------+
-| ss_hot  | 87                 | 117 ns               | 73                 | 110 ns               |
+| ss_hot  | 87                 | 117 ns               | 72                 | 110 ns               |
 +---------+--------------------+----------------------+--------------------+----------------------+
-| ff_hot  | 81                 | 63 ns                | 69                 | 61 ns                |
+| ff_hot  | 80                 | 63 ns                | 68                 | 60 ns                |
 +---------+--------------------+----------------------+--------------------+----------------------+
 
 The design aims at 50 ns or less above 30 mA, which is not met at any corner. The shared core grid must carry about 100 mA for about 0.12 us when the rail is shorted in operation.
@@ -231,7 +246,7 @@ The design aims at 50 ns or less above 30 mA, which is not met at any corner. Th
 7. Typical curves
 =================
 
-The curves below are drawn by ``tools/curves.py`` (``make curves``) from the data files that the benches themselves write, in ``signoff sim`` runs at tt on the extracted core on 2026-12-25. Each plot names its bench.
+The curves below are drawn by ``tools/curves.py`` (``make curves``) from the data files that the benches themselves write, in ``signoff sim`` runs at tt on the extracted core with the servo ea, at commit 63d9b7c on 2026-12-25. Each plot names its bench.
 
 .. figure:: curves/step.png
 
@@ -265,9 +280,9 @@ The ea, the pass array with its replica and the divider are drawn from the kit's
 +---------+-----------------+------------+------------+----------------------------------------------+
 | cell    | size (um)       | DRC        | LVS        | row on the extracted cell                    |
 +=========+=================+============+============+==============================================+
-| ea      | 113.9 x 66.2    | no error   | match      | phase margin 62.7 deg (tt, 0.1 mA)           |
+| ea      | 139.3 x 81.5    | no error   | match      | phase margin 62.9 deg (tt, 0.1 mA)           |
 +---------+-----------------+------------+------------+----------------------------------------------+
-| pass    | 44.1 x 38.8     | no error   | match      | undershoot 105.9 mV (ss_hot)                 |
+| pass    | 44.1 x 38.8     | no error   | match      | undershoot 107.3 mV (ss_hot)                 |
 +---------+-----------------+------------+------------+----------------------------------------------+
 | divider | 243.7 x 34.7    | no error   | match      | trim span 4.093 % (range 0) and 4.090 %      |
 |         |                 |            |            | (range 1), ss_hot                            |
@@ -284,7 +299,7 @@ The VIN and VOUT straps of the pass add 0.25 Ohm (0.34 Ohm at the high corner), 
 
 The sequencer maglo_seq runs one self-test of the regulator through its own test load. Reset is asserted at once by RST_N low and released on the second rising edge of CLK after RST_N rises. While idle, TL is 00, SDO is low and DONE keeps its last level.
 
-A sequence starts when START has been high through its two-stage synchroniser. TL then takes the codes 01, 10 and 11 in turn for 128 cycles each (12.8 us at 10 MHz). Each step is judged in its last cycle from the synchronised flags, as pass = not UV and not OV, so the flags are read about 12.6 us after the load change. The 0.1 to 5 mA step dips VOUT below the UV trip (to 0.790 V at tt in the system run of section 5, and UV was high for about 0.3 us in a waveform of the earlier ea), and the wait lets it recover before the flags are read. After the third step TL returns to 00 and SDO carries the three pass bits, one a cycle, the 0.1 mA step first. DONE rises in the cycle after the third bit and stays high until the next START. A new sequence needs START low once after DONE. When the test load turns off after the third step, VOUT overshoots (0.892 V at tt in the waveform of the earlier ea) and OV is high for about 0.6 us while the bits are shifted out. The flags are not judged then.
+A sequence starts when START has been high through its two-stage synchroniser. TL then takes the codes 01, 10 and 11 in turn for 128 cycles each (12.8 us at 10 MHz). Each step is judged in its last cycle from the synchronised flags, as pass = not UV and not OV, so the flags are read about 12.6 us after the load change. The 0.1 to 5 mA step dips VOUT below the UV trip (to 0.792 V at tt in the system run of section 5, and UV was high for about 0.3 us in a waveform of an earlier ea), and the wait lets it recover before the flags are read. After the third step TL returns to 00 and SDO carries the three pass bits, one a cycle, the 0.1 mA step first. DONE rises in the cycle after the third bit and stays high until the next START. A new sequence needs START low once after DONE. When the test load turns off after the third step, VOUT overshoots (0.892 V at tt in the waveform of an earlier ea) and OV is high for about 0.6 us while the bits are shifted out. The flags are not judged then.
 
 The following table gives the timing from the rising edge of START, at 10 MHz.
 
@@ -327,7 +342,7 @@ With the code held, the tester raises START and waits for DONE (39.1 us at 10 MH
 10.4 Quiescent current
 ----------------------
 
-With TL at 00 and a 0.1 mA load on VOUT, the input current less the load current must be below 200 uA at 1.2 V and 27 C (82.4 uA in the iq bench at tt). The current is averaged over 10 us once VOUT has settled, as in the iq bench (30 to 40 us after its start).
+With TL at 00 and a 0.1 mA load on VOUT, the input current less the load current must be below 200 uA at 1.2 V and 27 C (82.8 uA in the iq bench at tt, section 5). The current is averaged over 10 us once VOUT has settled, as in the iq bench (30 to 40 us after its start).
 
 10.5 Short-circuit current
 --------------------------
@@ -355,41 +370,41 @@ The following table gives the model bench at each corner and range in the run of
 +---------+-------+----------------+----------------+-----------------+------------------------------+
 | corner  | range | model VOUT (V) | loop VOUT (V)  | difference (mV) | noise, model and .noise (uV) |
 +=========+=======+================+================+=================+==============================+
-| tt      | 0     | 0.855313       | 0.855308       | 0.0054          | 64.6 and 63.7                |
+| tt      | 0     | 0.855384       | 0.855379       | 0.0050          | 66.4 and 65.3                |
 +---------+-------+----------------+----------------+-----------------+------------------------------+
-| tt      | 1     | 0.754706       | 0.754701       | 0.0045          | 55.8 and 54.2                |
+| tt      | 1     | 0.754768       | 0.754764       | 0.0042          | 57.2 and 55.2                |
 +---------+-------+----------------+----------------+-----------------+------------------------------+
-| ss_cold | 0     | 0.855024       | 0.855022       | 0.0019          | 60.7 and 60.0                |
+| ss_cold | 0     | 0.854977       | 0.854975       | 0.0017          | 63.6 and 61.5                |
 +---------+-------+----------------+----------------+-----------------+------------------------------+
-| ss_cold | 1     | 0.754459       | 0.754458       | 0.0012          | 52.2 and 50.9                |
+| ss_cold | 1     | 0.754419       | 0.754417       | 0.0015          | 54.4 and 51.6                |
 +---------+-------+----------------+----------------+-----------------+------------------------------+
-| ss_hot  | 0     | 0.855676       | 0.855669       | 0.0065          | 74.3 and 71.3                |
+| ss_hot  | 0     | 0.855612       | 0.855606       | 0.0058          | 73.6 and 71.3                |
 +---------+-------+----------------+----------------+-----------------+------------------------------+
-| ss_hot  | 1     | 0.755072       | 0.755067       | 0.0050          | 64.7 and 62.0                |
+| ss_hot  | 1     | 0.755015       | 0.755010       | 0.0052          | 64.3 and 62.3                |
 +---------+-------+----------------+----------------+-----------------+------------------------------+
-| ff_hot  | 0     | 0.856764       | 0.856707       | 0.0569          | 68.8 and 66.7                |
+| ff_hot  | 0     | 0.856753       | 0.856698       | 0.0554          | 69.4 and 67.6                |
 +---------+-------+----------------+----------------+-----------------+------------------------------+
-| ff_hot  | 1     | 0.755996       | 0.755947       | 0.0487          | 60.4 and 57.6                |
+| ff_hot  | 1     | 0.755986       | 0.755939       | 0.0475          | 60.9 and 58.5                |
 +---------+-------+----------------+----------------+-----------------+------------------------------+
 
-The model also predicts the trim yield, which is too long a record for the transistors. ``make trim-yield`` runs the model bench under 30 fixed-seed mismatch samples at tt, takes the sigmas of the ea offset and of the divider ratio from them and draws 100,000 parts at a fixed seed. The following table gives its run of 2026-12-25 (model, extracted core, tt, 1.2 V, 27 C).
+The model also predicts the trim yield, which is too long a record for the transistors. ``make trim-yield`` runs the model bench under 30 fixed-seed mismatch samples at tt, takes the sigmas of the ea offset and of the divider ratio from them and draws 100,000 parts at a fixed seed. The following table gives its run of 2026-12-25 at commit 63d9b7c (model, extracted core with the servo ea, tt, 1.2 V, 27 C).
 
 +----------------------------------------------+--------------------------+
 | figure                                       | value                    |
 +==============================================+==========================+
-| ea offset, mean and sigma                    | 0.78 mV and 1.81 mV      |
+| ea offset, mean and sigma                    | 0.13 mV and 1.13 mV      |
 +----------------------------------------------+--------------------------+
-| divider ratio sigma at code 4                | 196 ppm                  |
+| divider ratio sigma at code 4                | 131 ppm                  |
 +----------------------------------------------+--------------------------+
-| untrimmed error, mean and sigma              | 0.70 % and 0.26 %        |
+| untrimmed error, mean and sigma              | 0.60 % and 0.16 %        |
 +----------------------------------------------+--------------------------+
-| untrimmed error, 3-sigma range               | -0.08 to 1.48 %          |
+| untrimmed error, 3-sigma range               | 0.12 to 1.09 %           |
 +----------------------------------------------+--------------------------+
-| worst error after trim, 0.1 to 10 mA         | 0.64 %                   |
+| worst error after trim, 0.1 to 10 mA         | 0.60 %                   |
 +----------------------------------------------+--------------------------+
 | parts within 1.5 % after trim                | 100 %                    |
 +----------------------------------------------+--------------------------+
-| parts trimmed away from code 4               | 66.7 %                   |
+| parts trimmed away from code 4               | 54.3 %                   |
 +----------------------------------------------+--------------------------+
 
-The prediction covers the trim residual and the load at 1.2 V and 27 C, not supply or temperature, which the trim bench covers on the transistors. The untrimmed bench on the transistors at tt and 1.14 V gave a 3-sigma range of -0.04 to 1.31 % under its own 30 samples in the run of section 5.
+The prediction covers the trim residual and the load at 1.2 V and 27 C, not supply or temperature, which the trim bench covers on the transistors. The untrimmed bench on the transistors at tt and 1.14 V gave a 3-sigma range of 0.01 to 1.18 % under its own 30 samples in the run of section 5.

@@ -288,16 +288,16 @@ ngspice also takes two OpenMP threads a run unless told otherwise, whatever OMP_
 4.1 Short from 10 mA
 --------------------
 
-The short bench prints the peak input current and the time above 30 mA after a 1 ns short from 10 mA (R8 and R11 of the design review). On the extracted core (clean-clone ``.ci/run`` of commit 461db65, 2026-12-25) the peak is 92 mA at tt and 81 to 96 mA over the four corners in range 0 (69 to 78 mA in range 1), and the current stays above 30 mA for 63 to 117 ns (61 to 110 ns in range 1), longest at ss_hot. The static short current is 21.6 to 22.3 mA in both ranges. The 50 ns aim is not met at any corner. The clamp mirror gain of 2, chosen for the stability of the limit loop, sets the recovery time. With the folded-cascode ea the peak was 108 to 132 mA and the time above 30 mA 51 to 102 ns. The zero resistor of failure 3.16 lowers the peak, because Cc no longer pulls the gate to the floor within the short's edge, but the gate then recovers later. The case stays open in signoff/pending as short_recovery.
+The short bench prints the peak input current and the time above 30 mA after a 1 ns short from 10 mA (R8 and R11 of the design review). On the extracted core with the servo ea (clean-clone ``.ci/run`` of commit 63d9b7c, 2026-12-25) the peak is 91 mA at tt and 80 to 96 mA over the four corners in range 0 (68 to 77 mA in range 1), and the current stays above 30 mA for 63 to 117 ns (60 to 110 ns in range 1), longest at ss_hot. The static short current is 21.65 to 22.35 mA in both ranges. The 50 ns aim is not met at any corner. The clamp mirror gain of 2, chosen for the stability of the limit loop, sets the recovery time. With the folded-cascode ea the peak was 108 to 132 mA and the time above 30 mA 51 to 102 ns. The zero resistor of failure 3.16 lowers the peak, because Cc no longer pulls the gate to the floor within the short's edge, but the gate then recovers later. The case stays open in signoff/pending as short_recovery.
 
-The undershoot of the load step (72 to 106 mV in range 0 and 66 to 99 mV in range 1 on the extracted core, worst at ss_hot) is about twice the plan's estimate of 45 mV. The step starts from 0.1 mA, where the loop crosses over at 1.46 MHz at ss_hot, and the gate must travel 0.39 V there.
+The undershoot of the load step (70 to 107 mV in range 0 and 64 to 100 mV in range 1 on the extracted core in the same run, worst at ss_hot) is about twice the plan's estimate of 45 mV. The step starts from 0.1 mA, where the loop crosses over at 1.46 MHz at ss_hot, and the gate must travel 0.39 V there.
 
-When the 10 mA load is released the output overshoots by 91 to 136 mV in range 0 (82 to 124 mV in range 1, worst at ss_hot) and returns within about 0.5 us, as the typical step curve of the datasheet shows. No row bounds the overshoot, and its cause was not traced further.
+When the 10 mA load is released the output overshoots by 83 to 132 mV in range 0 (75 to 120 mV in range 1, worst at ss_hot) and returns within about 0.5 us, as the typical step curve of the datasheet shows. No row bounds the overshoot, and its cause was not traced further.
 
 4.2 Limit knee
 --------------
 
-The knee bench (``make knee``) holds 5 mA and then ramps the load to 30 mA at 0.125 mA/us, and prints the load current at which VOUT has fallen 1 % below its 5 mA value. On the extracted core (``signoff sim`` of the knee bench, 2026-12-25, with the ea of failure 3.15) the knee lies at 19.94 mA at tt, 19.94 mA at ss_cold, 19.97 mA at ss_hot and 19.63 mA at ff_hot. At 20 mA the output has sagged by 1.8, 1.9, 1.3 and 3.7 %, against 1.2, 1.1, 1.3 and 2.3 % with the folded-cascode ea. Regulation therefore holds to about twice the rated 10 mA before the limit takes over near 22 mA.
+The knee bench (``make knee``) holds 5 mA and then ramps the load to 30 mA at 0.125 mA/us, and prints the load current at which VOUT has fallen 1 % below its 5 mA value. On the extracted core (``signoff sim`` of the knee bench, 2026-12-25, with the ea of failure 3.15) the knee lies at 19.94 mA at tt, 19.94 mA at ss_cold, 19.97 mA at ss_hot and 19.63 mA at ff_hot. At 20 mA the output has sagged by 1.8, 1.9, 1.3 and 3.7 %, against 1.2, 1.1, 1.3 and 2.3 % with the folded-cascode ea. Regulation therefore holds to about twice the rated 10 mA before the limit takes over near 22 mA. With the servo ea the knee at tt lies at 19.97 mA and the output has sagged 1.30 % at 20 mA (knee bench of ``make curves`` at commit 63d9b7c, 2026-12-25); the other corners were not rerun.
 
 4.3 Crossings
 -------------
@@ -342,7 +342,7 @@ The knee bench (``make knee``) holds 5 mA and then ramps the load to 30 mA at 0.
 | system error at the samples (%)      | 3 or less        | 0.61        | 0.70        | 0.62        | 0.72        | 0.64        | 0.64        | 0.68        | 0.67        | 0.82        |
 +--------------------------------------+------------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+-------------+
 
-Every row holds at every crossing, and no block stopped working. No sequence bit disagreed with the output. The short bench of this run still placed its 1 ns short at 5 us (section 4.11). The time above 30 mA after a short misses the 50 ns aim here as at the signed-off corners (section 4.1), by 8 to 48 ns.
+Every row holds at every crossing, and no block stopped working. No sequence bit disagreed with the output. The short bench of this run still placed its 1 ns short at 5 us (failure 3.23), and the step bench still took gear steps (failure 3.24). The time above 30 mA after a short misses the 50 ns aim here as at the signed-off corners (section 4.1), by 8 to 48 ns.
 
 The cases bench ran at the same crossings on the schematic. The diodes of the ea stand at 0.30 to 0.48 uA at 5 mA at every crossing (0.43 and 0.37 uA at ff_cold_hi, where the ea with fixed load sources left 21 and 16 nA). The ea's gain at the no-load gate voltage is 53.0 dB or more at every crossing but ff_slowRC, where it is 42.9 dB (45.3 dB at ff_hot). The output there still moves by only 0.057 % from 5 mA to no load.
 
@@ -366,17 +366,15 @@ Every trip that was measured lies inside the stretch limit of ±8 mV, with 4.5 m
 4.5 Planted faults
 ------------------
 
-The faults check of the clean-clone run of commit 461db65 (2026-12-25) reports every planted fault caught.
-
-Since that run the replica drain fault reruns short_circuit_static and the divider width fault startup_settling (section 4.11).
+The faults check of the clean-clone run of commit 63d9b7c (2026-12-25) reports every planted fault caught. The replica drain fault reruns short_circuit_static and the divider width fault startup_settling (section 4.11).
 
 +------------------------+-------------------------------------------+---------------------------------------------+
 | fault                  | slip                                      | caught by                                   |
 +========================+===========================================+=============================================+
-| fault_replica_drain    | pass replica drain joined to VOUT in      | short_circuit: 57 to 116 mA                 |
+| fault_replica_drain    | pass replica drain joined to VOUT in      | short_circuit_static: 57 to 116 mA          |
 |                        | ip/maglo.sp                               |                                             |
 +------------------------+-------------------------------------------+---------------------------------------------+
-| fault_divider_width    | lower string 2.4 um wide in ip/divider.sp | untrimmed_error: 4.98 % (3 sigma, ff_hot)   |
+| fault_divider_width    | lower string 2.4 um wide in ip/divider.sp | startup_settling: 4.06 to 4.26 %            |
 +------------------------+-------------------------------------------+---------------------------------------------+
 | fault_feedback_tap     | ea FB input on the window tap WLO in      | model_agreement: 29.97 to 30.08 mV          |
 |                        | ip/maglo.sp                               |                                             |
@@ -394,21 +392,21 @@ Since that run the replica drain fault reruns short_circuit_static and the divid
 4.6 Model
 ---------
 
-The model bench (``model/bench.py``) prints the model's output beside the transistors' at the reset code and 5 mA, in the output range that signoff names. The figures below come from the clean-clone run of commit 461db65 (2026-12-25) at each corner, with the ea of failure 3.15 (model and closed loop on the extracted core). Vos, A and f_u are those of range 0. Range 1 reads the same ea within 3 uV and 0.02 dB.
+The model bench (``model/bench.py``) prints the model's output beside the transistors' at the reset code and 5 mA, in the output range that signoff names. The figures below come from the clean-clone run of commit 63d9b7c (2026-12-25) at each corner, with the ea of failure 3.21 (model and closed loop on the extracted core). Vos, A and the loop's unity-gain frequency f_u are those of range 0. Range 1 reads the same ea within 3 uV and 0.02 dB.
 
 +---------+-----------+---------+-----------+---------------------+---------------------+
 | corner  | Vos (uV)  | A (dB)  | f_u (MHz) | error, range 0 (mV) | error, range 1 (mV) |
 +=========+===========+=========+===========+=====================+=====================+
-| tt      | 291.5     | 75.78   | 2.34      | 0.0054              | 0.0045              |
+| tt      | 349.3     | 71.75   | 2.57      | 0.0050              | 0.0042              |
 +---------+-----------+---------+-----------+---------------------+---------------------+
-| ss_cold | 69.7      | 78.20   | 2.38      | 0.0019              | 0.0012              |
+| ss_cold | 31.2      | 70.97   | 2.76      | 0.0017              | 0.0015              |
 +---------+-----------+---------+-----------+---------------------+---------------------+
-| ss_hot  | 667.8     | 67.70   | 1.84      | 0.0065              | 0.0050              |
+| ss_hot  | 615.5     | 69.60   | 1.77      | 0.0058              | 0.0052              |
 +---------+-----------+---------+-----------+---------------------+---------------------+
-| ff_hot  | 1499.8    | 69.27   | 1.78      | 0.0569              | 0.0487              |
+| ff_hot  | 1491.3    | 69.28   | 1.80      | 0.0554              | 0.0475              |
 +---------+-----------+---------+-----------+---------------------+---------------------+
 
-The model and the loop agree within 0.06 mV in both ranges, far inside the 3 mV of the row, because the block runs simulate the same devices at the loop's own operating point and the offset term carries nearly all of the error. The single-pole noise model reads 1 to 5 % above .noise. The ea's gain at Vg0 is now 68 to 78 dB, so one 50 uV step of the coarse sweep moves its gate by up to 0.5 V, and the noise run is biased from the fine sweep (failure 3.19).
+The model and the loop agree within 0.06 mV in both ranges, far inside the 3 mV of the row, because the block runs simulate the same devices at the loop's own operating point and the offset term carries nearly all of the error. The single-pole noise model reads 1 to 5 % above .noise. The ea's gain at Vg0 is now 70 to 72 dB, so one 50 uV step of the coarse sweep moves its gate by up to 0.2 V, and the noise run is biased from the fine sweep (failure 3.19).
 
 Under fault_divider_width, on a copy built with ``make layout extract`` with the folded-cascode ea and the eight-tap divider, beta at code 4 fell from 0.818743 to 0.791370, and at tt the model predicted 0.885004 V where the loop gave 0.884996 V (0.0082 mV apart). The model's output moves with the transistors', because its divider run reads the drawn divider. In the faults check of the run above, fault_feedback_tap moves the loop 29.97 to 30.08 mV away from the model.
 
@@ -419,22 +417,22 @@ Under fault_divider_width, on a copy built with ``make layout extract`` with the
 
 ``rtl/logic.sh`` runs two Icarus benches. The self-checking bench runs twelve sequences back to back around a model of the analog side that holds UV high for 100 cycles after every change of TL and holds UV or OV through a failing step. They cover all eight pass and fail patterns, a step failing on both flags, START held past DONE, a START pulse inside a sequence and a reset inside a sequence. Five variants of the RTL that were built outside the project (reversed bit order, a 127-cycle step, DONE cleared while idle, OV ignored, a restart while START is held) gave 5, 23, 347, 5 and 35 failures. The reset test starts every input at X, asserts RST_N at power-up and again inside a step, and counts every X or Z output bit over 429 checks. An SDO without reset gave 412 unknown bits and a synchronous reset 4.
 
-The system bench runs the whole circuit with the RTL in Icarus through d_cosim. The figures below come from the clean-clone run of commit 461db65 (2026-12-25) at each corner, on the extracted core with the ea of failure 3.15.
+The system bench runs the whole circuit with the RTL in Icarus through d_cosim. The figures below come from the clean-clone run of commit 63d9b7c (2026-12-25) at each corner, on the extracted core with the ea of failure 3.21.
 
 +---------+-------------+-------------+-------------+------------+-----------------------------+
 | corner  | error (%)   | dip (mV)    | bit errors  | bits       | VOUT at the three samples   |
 |         |             |             |             |            | (V)                         |
 +=========+=============+=============+=============+============+=============================+
-| tt      | 0.631       | 65.8        | 0           | 1 1 1      | 0.85536, 0.85530, 0.85528   |
+| tt      | 0.643       | 63.7        | 0           | 1 1 1      | 0.85546, 0.85537, 0.85534   |
 +---------+-------------+-------------+-------------+------------+-----------------------------+
-| ss_cold | 0.595       | 62.0        | 0           | 1 1 1      | 0.85506, 0.85502, 0.85501   |
+| ss_cold | 0.595       | 58.9        | 0           | 1 1 1      | 0.85506, 0.85497, 0.85494   |
 +---------+-------------+-------------+-------------+------------+-----------------------------+
-| ss_hot  | 0.685       | 74.9        | 0           | 1 1 1      | 0.85582, 0.85567, 0.85560   |
+| ss_hot  | 0.674       | 76.0        | 0           | 1 1 1      | 0.85573, 0.85560, 0.85555   |
 +---------+-------------+-------------+-------------+------------+-----------------------------+
-| ff_hot  | 0.808       | 71.4        | 0           | 1 1 1      | 0.85687, 0.85669, 0.85662   |
+| ff_hot  | 0.807       | 71.1        | 0           | 1 1 1      | 0.85686, 0.85668, 0.85661   |
 +---------+-------------+-------------+-------------+------------+-----------------------------+
 
-Each run took 8 to 9 min of wall time in that run, with the other benches on the same 8 cores, and about 5 CPU minutes alone before this release. The plan's estimate was 2. The same deck with VOUT held by a source took 15 to 19 s, so the regulator's transistors set the time, not the clock or the bridges. The dip is taken from the level before the first step. With the folded-cascode ea that level sat at 0.880 V at ff_hot with only the 0.1 uA keeper as load, and the dip read 76 mV there. Now the output holds its level without load, so the three samples of each corner lie within 0.25 mV of each other. A run at tt of the earlier design with the waveform written out (a copy of the deck with one wrdata line, 2026-12-25) showed the expected sequence: UV pulsed for about 0.3 us as the 5 mA step dipped VOUT to 0.808 V, the bits left SDO in the three cycles before DONE, and when the 10 mA load was removed VOUT overshot to 0.892 V and OV was high from 43.66 to 44.24 us, after the last sample. That waveform was not written out again for this release.
+Each run took about 6 CPU minutes on two ngspice threads before failure 3.24 (section 4.11), against the plan's estimate of 2. The same deck with VOUT held by a source took 15 to 19 s, so the regulator's transistors set the time, not the clock or the bridges. The dip is taken from the level before the first step. With the folded-cascode ea that level sat at 0.880 V at ff_hot with only the 0.1 uA keeper as load, and the dip read 76 mV there. Now the output holds its level without load, so the three samples of each corner lie within 0.25 mV of each other. A run at tt of the earlier design with the waveform written out (a copy of the deck with one wrdata line, 2026-12-25) showed the expected sequence: UV pulsed for about 0.3 us as the 5 mA step dipped VOUT to 0.808 V, the bits left SDO in the three cycles before DONE, and when the 10 mA load was removed VOUT overshot to 0.892 V and OV was high from 43.66 to 44.24 us, after the last sample. That waveform was not written out again for this release.
 
 Under fault_sequencer_settle the logic bench reports 11 failures. The system bench at tt on the same patch still reads the bits 1 1 1 with no bit error, as finding R13 of the design review predicts. The patched sampler judges each step 0.3 us after the load change, before the test load's 1 us ramp has moved VOUT, so the flags are still low and the bits match those of a correct sampler. Only the logic bench catches that fault.
 
@@ -465,7 +463,7 @@ The routing DRC count is the detailed router's own check, not the kit's KLayout 
 4.9 Second output range
 -----------------------
 
-Range 1 uses taps T8 to T15 in the upper string and its own window taps, so the string's total and the range 0 ratios are unchanged (failure 3.17). Every range 1 row is met at every corner in the clean-clone run of commit 461db65 (README, section 3). The range 1 figures lie within a few tenths of a percent or a few mV of range 0's, except where a figure scales with the output: the 1 ns short peaks 15 to 20 % lower and the PSRR reads 1 to 1.4 dB higher, because beta is 13 % higher.
+Range 1 uses taps T8 to T15 in the upper string and its own window taps, so the string's total and the range 0 ratios are unchanged (failure 3.17). Every range 1 row is met at every corner in the clean-clone run of commit 63d9b7c (README, section 3). The range 1 figures lie within a few tenths of a percent or a few mV of range 0's, except where a figure scales with the output: the 1 ns short peaks 15 to 20 % lower and the PSRR reads 1 to 1.4 dB higher, because beta is 13 % higher.
 
 The loop crosses over about 10 % higher in range 1, as beta rises from 0.82 to 0.93, but its margin at 0.1 mA is 0 to 1.2 deg higher than range 0's, not 2 to 3 deg lower as the plan estimated, because the zero of failure 3.16 sits above the crossover. Sixteen switches on FB in place of eight cost about 0.5 deg at 0.1 mA. With the folded-cascode ea and the schematic divider, the worst margin at 0.1 mA moved from 55.9 to 55.4 deg (ss_cold, ``signoff sim`` of the loop bench, 2026-12-25).
 
@@ -496,7 +494,7 @@ The cases bench prints the standing current of the two starved diodes and of the
 
 Without mismatch the servo holds 0.44 and 0.38 uA at tt, and 0.43 and 0.37 uA at ff, -20 C, 1.32 V, where the fixed sources left 21 and 16 nA (section 1). Every sample stays within 0.81 to 1.21 times its corner's nominal. The ea's gain at the no-load gate voltage at ff_hot spreads from 44.6 to 45.6 dB over the 30 samples with the servo, against 41.8 to 45.7 dB with the fixed sources. The no_load_error row holds in every case that it runs.
 
-On the same schematic runs the PSRR at 10 kHz over 30 samples is 42.7 dB at worst (ss_hot), and the loop's phase margin at 0.1 mA over 10 samples 66.4 deg at worst (tt). The extracted figures of the rows psrr_mismatch, psrr_fast_cold, phase_margin_mismatch and servo_stability are those of the README's run.
+On the same schematic runs the PSRR at 10 kHz over 30 samples is 42.7 dB at worst (ss_hot), and the loop's phase margin at 0.1 mA over 10 samples 66.4 deg at worst (tt). On the extracted core, in the clean-clone run of commit 63d9b7c, psrr_mismatch reads 45.8 to 47.7 dB at tt, 45.4 to 47.8 dB at ss_cold, 42.8 to 44.2 dB at ss_hot and 43.7 to 45.1 dB at ff_hot over its 30 samples, against 26.8 dB at ss_cold with the fixed load sources; psrr_fast_cold 49.6 dB in range 0 and 50.6 dB in range 1, against 36.1 and 37.3 dB; phase_margin_mismatch 61.8 deg at worst (tt, sample 8); and servo_stability 89.2 to 89.6 deg at 0.1 and 10 mA.
 
 4.11 CI time of the benches
 ---------------------------
@@ -536,13 +534,15 @@ The divider width fault reran untrimmed_error, 30 samples at four corners. It no
 
 The short, step, startup, iq and window benches now save only the nodes that they measure or write. The iq bench, which has no edge, runs with a 100 ns step, and the system bench with a 20 ns step, the clock edges and bridge events keeping their own breakpoints. Every printed figure of these benches is unchanged at tt except the system bench's worst dip, which moved by 8 uV at tt and 11 uV at ss_hot.
 
-On this machine the runs in the table fall from 154 to 89 CPU minutes. The clean-clone run of commit 461db65 spent 157 CPU minutes on the trim rows, 2.1 times this machine's 74.8, and at that ratio the whole of CI would fall from 292 to about 157 CPU minutes. Only the next clean-clone run can give the figure.
+On this machine the runs in the table fall from 154 to 89 CPU minutes. The clean-clone run of commit 461db65 spent 157 CPU minutes on the trim rows, 2.1 times this machine's 74.8, and at that ratio the whole of CI would fall from 292 to about 157 CPU minutes.
+
+The clean-clone run of commit 22bcb37 (2026-12-25, all these changes in) took 28 min 3 s of wall time and 202 CPU minutes, and ended SIGNOFF FAIL on two numerical stops (failure 3.24). At ss the trim runs had fallen back to ngspice's transient operating point 291 times, which the estimate above, taken at tt, did not see, and every ngspice run had taken two threads. With the fixes of failure 3.24 the clean-clone run of commit 63d9b7c took 17 min 58 s of wall time and 120 CPU minutes (user and system time of /usr/bin/time over .ci/run), and every configuration ended SIGNOFF PASS. That run was not broken down by bench; the 20 ss_cold trim runs alone fell from 2512 to 392 CPU seconds (failure 3.24).
 
 5. Open points
 ==============
 
 - While VIN is below about 0.5 V during start-up, both window outputs follow VIN weakly, so OV reads high. Taking OV from the second inverter would put the hysteresis on the OV trip edge.
-- After a 1 ns short from 10 mA the input current stays above 30 mA for 61 to 117 ns against the 50 ns aim (section 4.1).
+- After a 1 ns short from 10 mA the input current stays above 30 mA for 60 to 117 ns against the 50 ns aim (section 4.1).
 - ``make trim-yield`` (model/trim_yield.py) predicts the trim yield of range 0 only.
 - The model's divider run in range 1 prints ngspice's singular-matrix and pivot warnings during its operating point at some codes, which the range 0 run does not. Its ratios agree with the span bench and the model with the loop (section 4.6), so the warnings were not traced further.
 - Mismatch of the test load and of the divider ratio has been run only inside the untrimmed and trim rows and the model's block runs, not block by block on the transistors.

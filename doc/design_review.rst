@@ -9,7 +9,7 @@ Maglo design review
 1. Findings
 ===========
 
-Each finding below is a failing case found in the plan before design work, with its severity, the fix taken into the first-cut circuit (or the reason for none) and the test or run that covers it. The figures come from the clean-clone run of .ci/run (make test) of commit 461db65 on 2026-12-25, on the extracted ea, pass and divider with the other cells as schematics, at the corners tt, ss_cold, ss_hot and ff_hot, unless the row names another run.
+Each finding below is a failing case found in the plan before design work, with its severity, the fix taken into the first-cut circuit (or the reason for none) and the test or run that covers it. The figures come from the clean-clone run of .ci/run (make test) of commit 63d9b7c on 2026-12-25, on the extracted ea, pass and divider with the other cells as schematics, at the corners tt, ss_cold, ss_hot and ff_hot, unless the row names another run.
 
 The following table lists the findings.
 
@@ -17,8 +17,8 @@ The following table lists the findings.
 | id  | failing case                | severity          | fix or reason for none                      | covered by                                 |
 +=====+=============================+===================+=============================================+============================================+
 | R1  | Equal unit segments reach   | breaks            | The divider segments are graded so the      | trim bench, rows trim_span_up and          |
-|     | only -3.87 % at code 0.     | trim_span_down    | eight codes sit 1.17 % apart in VOUT. Span  | trim_span_down: 4.085 % or more at every   |
-|     |                             |                   | -4.10 % to +4.10 % about codes 3 and 4.     | corner and sample, and 4.088 % or more in  |
+|     | only -3.87 % at code 0.     | trim_span_down    | eight codes sit 1.17 % apart in VOUT. Span  | trim_span_down: 4.086 % or more at every   |
+|     |                             |                   | -4.10 % to +4.10 % about codes 3 and 4.     | corner and sample, and 4.087 % or more in  |
 |     |                             |                   |                                             | range 1.                                   |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R2  | FB on the inverting input   | breaks every row  | FB drives the non-inverting input (XM1 of   | every DC bench regulates at the target.    |
@@ -26,10 +26,10 @@ The following table lists the findings.
 |     |                             |                   | fault is recast as FB on the 0.825 V tap.   | caught by model_agreement: 29.97 to 30.08  |
 |     |                             |                   |                                             | mV.                                        |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R3  | PSRR at ss_hot near 41.6 dB | risk to psrr      | The tail current is fixed (20 uA since the  | psrr row at four corners: 43.8 dB worst    |
-|     | with a fixed tail current.  |                   | ea of design notes 3.15). The loop crosses  | (ss_hot, extracted core), 45.1 dB in range |
-|     |                             |                   | over at 1.46 MHz at ss_hot and 0.1 mA. A    | 1; 44.3 dB or more at the eight crossings  |
-|     |                             |                   | tail rising with temperature is the next    | of the earlier ea (design notes, 4.3).     |
+| R3  | PSRR at ss_hot near 41.6 dB | risk to psrr      | The tail current is fixed (20 uA since the  | psrr row at four corners: 43.5 dB worst    |
+|     | with a fixed tail current.  |                   | ea of design notes 3.15). The loop crosses  | (ss_hot, extracted core), 44.9 dB in range |
+|     |                             |                   | over at 1.46 MHz at ss_hot and 0.1 mA. A    | 1; 42.9 dB or more at the nine crossings   |
+|     |                             |                   | tail rising with temperature is the next    | (design notes, 4.3).                       |
 |     |                             |                   | lever if margin is needed.                  |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R4  | ea gain collapses at        | risk to           | Pass of 640 um at L = 0.2 um leaks 1.09 uA  | trimmed_output at ff_hot (met, extracted   |
@@ -39,22 +39,23 @@ The following table lists the findings.
 |     |                             |                   | 60.3 dB at 0.11 mA and 45.3 dB with no load |                                            |
 |     |                             |                   | at ff_hot (design notes, 3.15).             |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R5  | Kit-inverter load edges dip | risk to function  | Each testload segment gate ramps over about | system bench, rows function_tt (0.63 %)    |
+| R5  | Kit-inverter load edges dip | risk to function  | Each testload segment gate ramps over about | system bench, rows function_tt (0.64 %)    |
 |     | VOUT by 0.3 V.              |                   | 1 us. system.error_pct is taken at the      | and function (0.81 % worst, ff_hot),       |
-|     |                             |                   | sample instant, and the worst dip printed.  | extracted core. Worst dip 66 mV at tt and  |
-|     |                             |                   |                                             | 75 mV at ss_hot, with the sequencer in the |
+|     |                             |                   | sample instant, and the worst dip printed.  | extracted core. Worst dip 64 mV at tt and  |
+|     |                             |                   |                                             | 76 mV at ss_hot, with the sequencer in the |
 |     |                             |                   |                                             | run.                                       |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R6  | Equaliser loop stability    | breaks            | The equaliser amplifier is in limit_sense   | equaliser bench, row equaliser_stability:  |
 |     | never shown.                | verification      | and its series device in limit_clamp, so    | 56.5 deg worst (ff_hot, 0.1 mA, extracted  |
-|     |                             |                   | the loop crosses the EQ port.               | core), 59.2 deg at the sf_cold crossing.   |
+|     |                             |                   | the loop crosses the EQ port.               | core), 55.8 deg or more at the nine        |
+|     |                             |                   |                                             | crossings.                                 |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R7  | Limit loop probe inside a   | breaks            | maglo_open splits FB, CLAMP and EQ at cell  | loop, limit and equaliser benches probe    |
 |     | cell that will be drawn.    | verification      | ports. The benches inject at those ports.   | the split ports on the extracted core:     |
-|     |                             |                   |                                             | 62.7, 94.9 and 56.5 deg worst.             |
+|     |                             |                   |                                             | 62.9, 96.3 and 56.5 deg worst.             |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R8  | A 1 ns short from 10 mA     | risk to the       | Not met. The clamp mirror gain is 2 to keep | short bench prints peak_iin_ma and         |
-|     | conducts 55 to 60 mA.       | purpose of the    | the limit loop stable, so the gate recovers | above_30ma_ns: 81 to 96 mA peak, 63 to 117 |
+|     | conducts 55 to 60 mA.       | purpose of the    | the limit loop stable, so the gate recovers | above_30ma_ns: 80 to 96 mA peak, 63 to 117 |
 |     |                             | limit             | in 61 to 117 ns against the 50 ns aim.      | ns above 30 mA on the extracted core in    |
 |     |                             |                   |                                             | range 0 (short_recovery in                 |
 |     |                             |                   |                                             | signoff/pending).                          |
@@ -65,21 +66,22 @@ The following table lists the findings.
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R10 | CI time on an extracted     | risk to the 30    | Magic extracts every finger of the pass,    | The pass fingers are merged after          |
 |     | pass of single fingers.     | minute aim        | 643 devices, which tripled the run time of  | extraction (design notes, 2.1). .ci/run,   |
-|     |                             |                   | every whole-circuit bench. The project      | which calls make test, took 47 min 41 s on |
-|     |                             |                   | merges parallel fingers into multi-finger   | 8 cores (292 CPU min, commit 461db65,      |
-|     |                             |                   | devices, and signoff checks that netlist    | 2026-12-25) with the second output range.  |
-|     |                             |                   | against the schematic.                      |                                            |
+|     |                             |                   | every whole-circuit bench. The project      | which calls make test, took 17 min 58 s on |
+|     |                             |                   | merges parallel fingers into multi-finger   | 8 cores and 120 CPU minutes (commit        |
+|     |                             |                   | devices, and signoff checks that netlist    | 63d9b7c, 2026-12-25), 47 min 41 s and 292  |
+|     |                             |                   | against the schematic.                      | CPU minutes at the release of the second   |
+|     |                             |                   |                                             | range (M8).                                |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| R11 | The 1 ns short, sampled at  | misleading figure | The short is a conductance ramped to 10 S   | short bench: 81 to 96 mA peak, 63 to 117   |
+| R11 | The 1 ns short, sampled at  | misleading figure | The short is a conductance ramped to 10 S   | short bench: 80 to 96 mA peak, 63 to 117   |
 |     | a 1 ns step, printed a 1015 |                   | over 1 ns, with a breakpoint every 20 ps    | ns above 30 mA in range 0 (short_recovery  |
 |     | mA peak at ff_hot.          |                   | for 200 ns (design notes, 3.9). The ideal   | in signoff/pending).                       |
 |     |                             |                   | switch of the first bench had closed at one |                                            |
 |     |                             |                   | instant.                                    |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R12 | Circuit faults inside a     | breaks the faults | fault_replica_drain is written in           | faults check of signoff/maglo.toml:        |
-|     | drawn cell never reach a    | check             | ip/maglo.sp and fault_divider_width in      | short_circuit 57 to 116 mA and             |
-|     | row.                        |                   | ip/divider.sp, which the layout script      | untrimmed_error 4.98 % under the faults.   |
-|     |                             |                   | reads (build make layout).                  | fault_feedback_tap is caught by            |
+|     | drawn cell never reach a    | check             | ip/maglo.sp and fault_divider_width in      | short_circuit_static 57 to 116 mA and      |
+|     | row.                        |                   | ip/divider.sp, which the layout script      | startup_settling 4.06 to 4.26 % under the  |
+|     |                             |                   | reads (build make layout).                  | faults. fault_feedback_tap is caught by    |
 |     |                             |                   |                                             | model_agreement.                           |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | R13 | A sampler without its       | breaks the logic  | Taken into the plan of the sequencer bench, | logic bench: 11 failures under             |
@@ -140,8 +142,9 @@ The plan for the second output range, the retention mode and the drawing of ever
 | M5  | Range 1 reruns, separate    | breaks the 30     | Retention rows from one chained run a       | With the second output range .ci/run took  |
 |     | retention runs and          | minute aim        | corner plus a short one, range_step at 0.1  | 47 min 41 s and 292 CPU minutes on 8 cores |
 |     | range_step would take about |                   | mA and mismatch as make targets. The range  | (commit 461db65), over the aim and inside  |
-|     | 400 CPU minutes of CI.      |                   | 1 trim rows skip ss_hot, which repeats      | the 120 minute limit. The retention runs   |
-|     |                             |                   | ss_cold in that bench.                      | are not built yet.                         |
+|     | 400 CPU minutes of CI.      |                   | 1 trim rows skip ss_hot, which repeats      | the 120 minute limit; 120 CPU minutes and  |
+|     |                             |                   | ss_cold in that bench.                      | 17 min 58 s at commit 63d9b7c (M8). The    |
+|     |                             |                   |                                             | retention runs are not built yet.          |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | M6  | With no load VOUT rose to   | breaks ret_enter  | The ea drives both output devices from      | Row no_load_error in both ranges: 0.054 %  |
 |     | 0.880 V (+3.5 %) at ff_hot, | at ff_hot         | starved-diode nodes, so the pull-up keeps   | worst (ff_hot, range 1). The cases bench   |
@@ -149,4 +152,60 @@ The plan for the second output range, the retention mode and the drawing of ever
 |     | cascode's output branch     |                   | 3.15).                                      | and 60.3 dB or more at 0.11 mA (design     |
 |     | left saturation near VIN    |                   |                                             | notes, section 1).                         |
 |     | (26 dB).                    |                   |                                             |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+
+3. Findings on the second range
+===============================
+
+The release of the second range was read as netlists and logs, and its rows were rerun under mismatch where the ea's design depends on matching (M7 and M8). A second reading of the resulting plan against the budgets and the retention plan, by hand calculation, gave M9 and M10, and M11 to M13, which concern the retention mode and stand with it in signoff/pending. The figures come from the clean-clone run of commit 63d9b7c unless the row names another run. No requirement was eased.
+
+The following table lists the findings on the ea's standing current and on CI's budget.
+
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| id  | failing case                | severity          | fix or reason for none                      | covered by                                 |
++=====+=============================+===================+=============================================+============================================+
+| M7  | The ea's starved diodes,    | breaks psrr under | A servo in the ea sets one finger of each   | rows psrr_mismatch: 42.8 dB worst (ss_hot, |
+|     | and the push-pull output    | mismatch and at a | load source from a series copy of the two   | 30 samples a corner), psrr_fast_cold: 49.6 |
+|     | that copies them, ran on    | crossing          | diodes against a sink from IBIAS (design    | dB (range 0) and 50.6 dB (range 1),        |
+|     | the difference between each |                   | notes, 3.20 and 3.21). The diodes stand at  | phase_margin_mismatch: 61.8 deg (tt, 10    |
+|     | 9.5 uA half of the tail and |                   | 0.29 to 0.55 uA over 30 samples at tt,      | samples a corner), extracted core; make    |
+|     | a mirrored 9 uA load        |                   | ss_cold and ff_hot, 0.81 to 1.21 times      | crossings: 42.9 dB or more at nine         |
+|     | source: 0.019 to 0.81 uA    |                   | nominal, and at 0.43 and 0.37 uA at ff, -20 | crossings (design notes, 4.3).             |
+|     | over 30 samples at tt, 1.3  |                   | C, 1.32 V (cases bench, schematic, design   |                                            |
+|     | nA to 0.78 uA at ss_cold,   |                   | notes 4.10).                                |                                            |
+|     | 16 nA at ff, -20 C, 1.32 V  |                   |                                             |                                            |
+|     | without mismatch. PSRR on   |                   |                                             |                                            |
+|     | the extracted core fell to  |                   |                                             |                                            |
+|     | 26.8 dB (ss_cold sample),   |                   |                                             |                                            |
+|     | and to 36.1 dB at that      |                   |                                             |                                            |
+|     | crossing.                   |                   |                                             |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M8  | CI took 292 CPU minutes (47 | breaks the 30     | The trim bench in one ngspice run, its code | .ci/run on a clean clone of commit         |
+|     | min 41 s on 8 cores), 157   | minute aim        | a dc sweep decoded by behavioural sources   | 63d9b7c: 17 min 58 s and 120 CPU minutes   |
+|     | of them in the trim bench   |                   | and its held points dc sweeps (design       | on 8 cores, against 150 (README, section   |
+|     | of 35 separate operating    |                   | notes, 3.22); fault_replica_drain on an     | 3; design notes, 4.11).                    |
+|     | points a run. The modes and |                   | operating point and fault_divider_width on  |                                            |
+|     | every cell extracted would  |                   | startup_settling; only the measured nodes   |                                            |
+|     | take it past its budget.    |                   | saved; one ngspice thread a run, and a 1    |                                            |
+|     |                             |                   | TOhm shunt in the trim bench, whose ss runs |                                            |
+|     |                             |                   | had fallen back to the transient operating  |                                            |
+|     |                             |                   | point at every point (design notes, 3.24).  |                                            |
+|     |                             |                   | No row, corner, sample or limit was         |                                            |
+|     |                             |                   | dropped.                                    |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M9  | A standing current set by   | breaks            | The standing current is held by the servo,  | row no_load_error: 0.054 % worst (ff_hot,  |
+|     | one ratio of every current  | no_load_error and | not by a ratio, so the diodes keep a small  | range 1, extracted core). The gain of 42.9 |
+|     | would scale the diode       | ret_enter         | part of the pair current (about 0.4 of 9.5  | dB at the ff_slowRC crossing stays open as |
+|     | current with the pair's,    |                   | uA). The ea keeps 45.3 dB at the no-load    | ea_no_load_gain in signoff/pending.        |
+|     | and the gain near VIN would |                   | gate voltage at ff_hot and 44.6 to 45.6 dB  |                                            |
+|     | fall to that of the pull-up |                   | over 30 samples there (cases bench,         |                                            |
+|     | alone, about 25 dB, so the  |                   | schematic). The first servo sources, in     |                                            |
+|     | no-load error at ff_hot     |                   | triode, gave 43.1 dB (design notes, 3.20).  |                                            |
+|     | grows toward 0.8 %.         |                   |                                             |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M10 | A local loop inside the     | breaks            | The servo's line leaves the ea on SERVO_AMP | row servo_stability: 89.2 to 89.6 deg at   |
+|     | drawn ea would have no port | verification      | and returns on SERVO_GATE. maglo_open       | 0.1 and 10 mA at the four corners          |
+|     | at which a bench can open   |                   | splits it as it splits FB, CLAMP and EQ,    | (extracted core); 89.1 deg or more at the  |
+|     | it, so its stability could  |                   | and maglo joins it; the servo bench injects | nine crossings (design notes, 4.3).        |
+|     | not be shown.               |                   | at that split.                              |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
