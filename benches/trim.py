@@ -2,6 +2,17 @@
 # =============================================================================
 # trim.py                   trim search and held code in one ngspice run
 # =============================================================================
+"""Command bench of the trim rows.
+
+A dc sweep of one code source reads VOUT at every code of the output range
+at 1.2 V, 27 C and 5 mA, and the control block keeps the code nearest the
+range's target. Nested dc sweeps of supply and of the load select, in tenths
+between the held currents, then hold that code at each temperature. Both
+parts run in one ngspice process, so on one mismatch sample, with a 1 TOhm
+shunt on every node, and the choice is checked here against the printed
+code voltages.
+"""
+
 import math
 import os
 import sys

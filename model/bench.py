@@ -58,11 +58,8 @@ def read_table(path, columns):
 
 
 def preamble(title, header, netlist):
-    # One thread an ngspice run: ngspice takes two by default, and signoff
-    # already runs the benches side by side on every core.
     return f"""{title}
-.option num_threads=1
-.include "{header}"
+{top_level.ONE_THREAD}.include "{header}"
 .include "{netlist}"
 """
 

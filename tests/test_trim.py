@@ -375,4 +375,3 @@ def test_deck_shunts_every_node_before_the_analyses(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     text = trim.deck("header.spice", "cells.spice")
     assert text.index(".option rshunt=1e12\n") < text.index(".control\n")
-

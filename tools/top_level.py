@@ -10,6 +10,10 @@ TARGETS = {0: 0.85, 1: 0.75}
 CODES = range(8)
 NOMINAL_LOAD = 5e-3
 
+# One thread an ngspice run: ngspice takes two by default, and signoff
+# already runs the benches side by side on every core.
+ONE_THREAD = ".option num_threads=1\n"
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -45,11 +49,8 @@ def fixture(header, netlist, title, supply, controls, load):
     """The top level with its references, test load off and flag loads, the trim, range and load lines given."""
     top = (ROOT / "ip/maglo.sp").read_text()
     kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    # One thread an ngspice run: ngspice takes two by default, and signoff
-    # already runs the benches side by side on every core.
     return f"""{title}
-.option num_threads=1
-.include "{header}"
+{ONE_THREAD}.include "{header}"
 .include "{netlist}"
 .include "{kit}"
 {top}
