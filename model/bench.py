@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import regulator  # noqa: E402
+import retention  # noqa: E402
 from regulator import ModelError  # noqa: E402
 from spice_run import RunError, parse_values, simulate  # noqa: E402
 import top_level  # noqa: E402
@@ -22,6 +23,14 @@ VREF = 0.7
 CODE = 4
 LOADS = (1e-4, regulator.NOMINAL_LOAD, 1e-2)
 NOISE_SWEEP = "dec 20 10 10meg"
+
+# retention runs, as the retention bench takes them
+RETENTION_MARGIN = 0.015
+RETENTION_LIGHT = 10e-6
+RETENTION_HEAVY = 0.5e-3
+HOLD_PERIODS = 100
+RAMP_PERIODS = 500
+ENTER_PERIODS = 2000
 
 # ea sweeps of FB - VREF
 COARSE_SPAN_V = 0.03
@@ -210,6 +219,38 @@ echo "loop_noise = $&loop_noise"
 """
 
 
+def ret_pass_deck(header, netlist, supply):
+    lines = []
+    for name, code in (("unit", 1), ("full", retention.CODE_MAX)):
+        lines += [f"alter VRC{bit} dc = {0 if (code >> bit) & 1 else supply:g}" for bit in range(8)]
+        lines += ["dc VOS 0.6 1.0 1m", f"wrdata ret_{name}.txt i(VOS)"]
+    control = "\n".join(lines)
+    sources = "".join(f"VRC{bit}   RC{bit}     0       {supply:g}\n" for bit in range(8))
+    return preamble("model ret_pass run, one unit and the full code against VOUT", header, netlist) + f"""VIN    VIN     0       {supply:g}
+{sources}VOS    VOUT    0       0.85
+XRET   RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 VIN VOUT                       ret_pass
+
+.control
+set wr_singlescale
+{control}
+.endc
+.end
+"""
+
+
+def cout_deck(header, netlist):
+    return preamble("model cout run, capacitance at 1 MHz", header, netlist) + """VOS    VOUT    0       0.85    ac 1
+XCOUT  VOUT    0       cout
+
+.control
+ac lin 1 1meg 1meg
+let farad = -imag(i(VOS)) / (2 * pi * 1meg)
+echo "cout_farad = $&farad"
+.endc
+.end
+"""
+
+
 # -----------------------------------------------------------------------------
 # Block parameters
 # -----------------------------------------------------------------------------
@@ -265,6 +306,64 @@ def divider_run(folder, header, netlist, supply, selected):
     return string, read_table(folder / "divider_noise.txt", 2)
 
 
+def ret_pass_run(folder, header, netlist, supply):
+    """(one unit, full code) as arrays of VOUT and the current into it."""
+    simulate(folder, "ret_pass", ret_pass_deck(header, netlist, supply))
+    return read_table(folder / "ret_unit.txt", 2), read_table(folder / "ret_full.txt", 2)
+
+
+def cout_run(folder, header, netlist):
+    log = simulate(folder, "cout", cout_deck(header, netlist))
+    farad = parse_values(log, ["cout_farad"])["cout_farad"]
+    if not 50e-12 < farad < 200e-12:
+        raise ModelError(f"cout reads {farad * 1e12:.4g} pF, far from its 100 pF")
+    return farad
+
+
+def unit_at(sweep, voltage):
+    """(current, slope) of a ret_pass sweep at the voltage."""
+    vout, current = sweep[:, 0], sweep[:, 1]
+    if not (np.diff(vout) > 0).all() or not vout[0] < voltage < vout[-1]:
+        raise ModelError(f"the ret_pass sweep does not step VOUT upward through {voltage:.4f} V")
+    if not (current > 0).all():
+        raise ModelError("ret_pass carries no current into VOUT somewhere in its sweep")
+    slope = np.gradient(current, vout)
+    return float(np.interp(voltage, vout, current)), float(np.interp(voltage, vout, slope))
+
+
+def retention_figures(rail, target, analog_target):
+    """Ripple and band of the light run and the chained run's ramp and hold."""
+    law = retention.Law()
+
+    def light(index):
+        return RETENTION_LIGHT
+
+    def chained(index):
+        ramp = min(max(index - ENTER_PERIODS - HOLD_PERIODS, 0), RAMP_PERIODS) / RAMP_PERIODS
+        return RETENTION_LIGHT + ramp * (RETENTION_HEAVY - RETENTION_LIGHT)
+
+    figures = {}
+    trace = retention.run(rail, law, light, ENTER_PERIODS + HOLD_PERIODS, analog_target, analog_target=analog_target)
+    first = retention.retained(trace)
+    if first is None:
+        raise ModelError(f"the model's ENTER does not end within {ENTER_PERIODS} periods at 0.01 mA")
+    low, high = trace.window(ENTER_PERIODS, ENTER_PERIODS + HOLD_PERIODS)
+    figures["ret_enter_periods"] = f"{first}"
+    figures["ret_light_pp_mv"] = f"{(high - low) * 1e3:.2f}"
+    figures["ret_light_low_pct"] = f"{(low / target - 1) * 100:.3f}"
+    figures["ret_light_high_pct"] = f"{(high / target - 1) * 100:.3f}"
+
+    end = ENTER_PERIODS + 2 * HOLD_PERIODS + RAMP_PERIODS
+    trace = retention.run(rail, law, chained, end, analog_target, analog_target=analog_target)
+    ramp_low, _ = trace.window(ENTER_PERIODS + HOLD_PERIODS, end - HOLD_PERIODS)
+    low, high = trace.window(end - HOLD_PERIODS, end)
+    figures["ret_ramp_low_pct"] = f"{(ramp_low / target - 1) * 100:.3f}"
+    figures["ret_heavy_pp_mv"] = f"{(high - low) * 1e3:.2f}"
+    figures["ret_heavy_low_pct"] = f"{(low / target - 1) * 100:.3f}"
+    figures["ret_heavy_high_pct"] = f"{(high / target - 1) * 100:.3f}"
+    return figures
+
+
 def dc_error_mv(model, transistors):
     """(magnitude, signed difference) of the model's output from the transistors', in mV."""
     signed = (model - transistors) * 1e3
@@ -281,23 +380,68 @@ def same_frequencies(first, second):
 # -----------------------------------------------------------------------------
 
 
-def main():
+def settings():
+    """(header, netlist, folder, supply, range) from signoff, or None after saying what is missing."""
     try:
         header, netlist, folder, supply = (os.environ[name] for name in
                                            ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
         supply = float(supply)
+        selected = top_level.output_range(os.environ)
     except KeyError as missing:
         print(f"bench.py needs {missing} from signoff", file=sys.stderr)
-        return 2
+        return None
     except ValueError:
         print(f"bench.py: SIGNOFF_VDD is {supply!r}, not a number", file=sys.stderr)
-        return 2
-    folder = Path(folder)
-    try:
-        selected = top_level.output_range(os.environ)
+        return None
     except top_level.RangeError as error:
         print(f"bench.py: {error}", file=sys.stderr)
+        return None
+    return header, netlist, Path(folder), supply, selected
+
+
+def retention_main():
+    """The retention loop stepped on the ret_pass, divider and cout runs of the corner."""
+    found = settings()
+    if found is None:
         return 2
+    header, netlist, folder, supply, selected = found
+    target = top_level.TARGETS[selected]
+    try:
+        string, _ = divider_run(folder, header, netlist, supply, selected)
+        unit_sweep, full_sweep = ret_pass_run(folder, header, netlist, supply)
+
+        # The analog target leaves out the ea's offset, a few tenths of a mV.
+        analog_target = VREF / string.beta[CODE]
+        threshold = analog_target * (1 + RETENTION_MARGIN)
+        unit, unit_slope = unit_at(unit_sweep, threshold)
+        full, _ = unit_at(full_sweep, threshold)
+        rail = retention.Rail(capacitance=cout_run(folder, header, netlist), conductance=1 / string.resistance,
+                              unit=unit, unit_slope=unit_slope, threshold=threshold)
+        held = retention_figures(rail, target, analog_target)
+    except (ModelError, RunError, retention.RetentionError) as error:
+        print(f"bench.py: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "output_range": f"{selected}",
+        "ret_threshold_v": f"{threshold:.5f}",
+        "ret_unit_ua": f"{unit * 1e6:.3f}",
+        "ret_unit_slope_us": f"{unit_slope * 1e6:.3f}",
+        "ret_full_ma": f"{full * 1e3:.4f}",
+        "cout_pf": f"{rail.capacitance * 1e12:.2f}",
+        "string_kohm": f"{string.resistance * 1e-3:.3f}",
+        **held,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+def main():
+    found = settings()
+    if found is None:
+        return 2
+    header, netlist, folder, supply, selected = found
     target = top_level.TARGETS[selected]
     load_resistance = target / regulator.NOMINAL_LOAD
     try:
@@ -315,6 +459,7 @@ def main():
 
         vout, gate = regulator.regulated_output(VREF, ea, string, device, CODE, load_resistance)
         same_frequencies(ea_noise, divider_noise)
+
 
         # loop unity gain, beta gm1 / (2 pi Cc)
         beta = string.beta[CODE]
@@ -351,4 +496,9 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["retention"]:
+        sys.exit(retention_main())
+    if sys.argv[1:]:
+        print(f"bench.py: unknown arguments {sys.argv[1:]}", file=sys.stderr)
+        sys.exit(2)
     sys.exit(main())
