@@ -12,7 +12,7 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 all: test
 
 # every bench at the typical corner, on the drawn core as signed off
-tt: extract build/rtl/maglo_seq.vvp
+tt: extract build/rtl/maglo_seq.vvp build/rtl/maglo_ctrl.vvp
 	signoff sim signoff/maglo.toml $(BENCHES) --corner tt
 
 # design cases of the first cut, every corner
@@ -27,7 +27,7 @@ knee: extract
 # shortest benches at the crossings of the ranges, outside CI
 # Every crossing runs in one command, so the corners share the cores.
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_cold_low,ff_cold_high,ss_hot_high,ss_fast_passives,ff_slow_passives
-crossings: extract build/rtl/maglo_seq.vvp
+crossings: extract build/rtl/maglo_seq.vvp build/rtl/maglo_ctrl.vvp
 	signoff sim benches/crossings.toml untrimmed span step psrr short limit startup window no_load system --corner $(CROSSINGS) --out build/crossings/benches
 	signoff sim benches/crossings.toml loop equaliser servo --corner $(CROSSINGS) --at iload=1e-4,1e-2 --out build/crossings/loops
 	signoff sim benches/crossings.toml cases --schematic --corner $(CROSSINGS) --out build/crossings/cases
@@ -65,8 +65,13 @@ build/rtl/maglo_seq.vvp: rtl/maglo_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/maglo_seq.sv
 
+# compiled logic top that the retention benches run through d_cosim
+build/rtl/maglo_ctrl.vvp: rtl/maglo_seq.sv rtl/maglo_ret.sv rtl/maglo_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/maglo_seq.sv rtl/maglo_ret.sv rtl/maglo_ctrl.sv
+
 # unit tests, then the whole sign-off of every configuration
-test: unit extract rules build/rtl/maglo_seq.vvp signoff
+test: unit extract rules build/rtl/maglo_seq.vvp build/rtl/maglo_ctrl.vvp signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

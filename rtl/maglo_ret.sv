@@ -1,0 +1,241 @@
+// =============================================================================
+// maglo_ret.sv              Maglo retention controller
+// =============================================================================
+`timescale 1ns / 1ps
+
+module maglo_ret (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       RET,
+    input  logic       CMP,
+    input  logic       BUSY,
+    output logic       ACTIVE_MODE,
+    output logic       EN,
+    output logic       HOLD,
+    output logic [7:0] RC,
+    output logic       RET_ACK
+);
+
+    // code law
+    localparam int FIRST = 3;
+    localparam int NEXT  = 3;
+
+    // modes
+    localparam int RESET_WAIT = 200;
+    localparam int REVERSALS  = 8;
+    localparam int WAKE_TIME  = 200;
+    localparam int SLOW_CODE  = 16;
+    localparam int SLOW_STEP  = 16;
+
+    localparam int RUN_MAX    = (FIRST > NEXT) ? FIRST : NEXT;
+    localparam int RUN_WIDTH  = $clog2(RUN_MAX + 1);
+    localparam int TURN_WIDTH = $clog2(REVERSALS + 1);
+
+    typedef enum logic [2:0] {
+        ACTIVE,
+        ENTER,
+        RETAIN,
+        WAKE,
+        LEAVE
+    } state_t;
+
+    // reset, asserted at once and released on the clock
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // RET synchroniser, and RET seen high twice in a row
+    logic [1:0] ret_sync;
+    logic       ret_high;
+    logic [7:0] since_reset;
+    logic       ret_low;
+    logic       ret_seen;
+    logic       ready;
+
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            ret_sync    <= 2'b00;
+            ret_high    <= 1'b0;
+            since_reset <= '0;
+        end else begin
+            ret_sync <= {ret_sync[0], RET};
+            ret_high <= ret_sync[1];
+            if (since_reset != RESET_WAIT) since_reset <= since_reset + 1'b1;
+        end
+    end
+
+    assign ret_low  = !ret_sync[1];
+    assign ret_seen = ret_sync[1] & ret_high;
+    assign ready    = (since_reset == RESET_WAIT);
+
+    // -------------------------------------------------------------------------
+    // Mode and code
+    // -------------------------------------------------------------------------
+    state_t                state, state_next;
+    logic [7:0]            count, count_next;
+    logic [7:0]            integral, integral_next;
+    logic [7:0]            code, code_next;
+    logic [RUN_WIDTH-1:0]  run, run_next;
+    logic                  again, again_next;
+    logic                  last_cmp;
+    logic [TURN_WIDTH-1:0] reversals, reversals_next;
+    logic                  moved, moved_next;
+    logic                  rising, rising_next;
+
+    logic [RUN_WIDTH-1:0]  run_length;
+    logic                  run_again;
+    logic                  step;
+    logic [7:0]            stepped;
+
+    // Run of equal CMP samples. The first integral step comes at a run of
+    // FIRST, each further one NEXT samples later.
+    always_comb begin
+        if (CMP != last_cmp) begin
+            run_length = 1;
+            run_again  = 1'b0;
+        end else begin
+            run_length = run + 1'b1;
+            run_again  = again;
+        end
+        step = (run_length == (run_again ? NEXT : FIRST));
+    end
+
+    always_comb begin
+        if (!step)    stepped = integral;
+        else if (CMP) stepped = (integral == 8'd255) ? integral : integral + 1'b1;
+        else          stepped = (integral == 8'd0)   ? integral : integral - 1'b1;
+    end
+
+    always_comb begin
+        state_next     = state;
+        count_next     = '0;
+        integral_next  = integral;
+        code_next      = code;
+        run_next       = '0;
+        again_next     = 1'b0;
+        reversals_next = reversals;
+        moved_next     = moved;
+        rising_next    = rising;
+
+        case (state)
+            ACTIVE: begin
+                integral_next  = '0;
+                code_next      = '0;
+                reversals_next = '0;
+                moved_next     = 1'b0;
+                if (ret_seen && !BUSY && ready) state_next = ENTER;
+            end
+
+            ENTER, RETAIN, WAKE: begin
+                run_next      = step ? '0 : run_length;
+                again_next    = step | run_again;
+                integral_next = stepped;
+                code_next     = (stepped == 8'd255) ? stepped : stepped + CMP;
+
+                case (state)
+                    ENTER: begin
+                        // Settled once the applied code has turned 8 times,
+                        // which needs the rail at the digital threshold and
+                        // so the pass off. The integral alone is no measure:
+                        // at heavy load the rail settles within a period, CMP
+                        // alternates and the integral stands still.
+                        if (code_next != code) begin
+                            moved_next  = 1'b1;
+                            rising_next = (code_next > code);
+                            if (moved && (code_next > code) != rising) reversals_next = reversals + 1'b1;
+                        end
+                        if (ret_low)                           state_next = LEAVE;
+                        else if (reversals_next == REVERSALS) state_next = RETAIN;
+                    end
+
+                    RETAIN: begin
+                        if (ret_low) state_next = WAKE;
+                    end
+
+                    default: begin
+                        count_next = count + 1'b1;
+                        if (count == WAKE_TIME - 1) state_next = LEAVE;
+                    end
+                endcase
+
+                // The code drops to the integral alone as CMP is let go.
+                if (state_next == LEAVE) begin
+                    count_next    = '0;
+                    integral_next = integral;
+                    code_next     = integral;
+                end
+            end
+
+            LEAVE: begin
+                if (integral > SLOW_CODE) begin
+                    integral_next = integral - 1'b1;
+                end else if (count == SLOW_STEP - 1) begin
+                    integral_next = (integral == 8'd0) ? integral : integral - 1'b1;
+                end else begin
+                    count_next = count + 1'b1;
+                end
+                code_next = integral_next;
+                if (integral == 8'd0) state_next = ACTIVE;
+            end
+
+            default: begin
+                state_next    = ACTIVE;
+                integral_next = '0;
+                code_next     = '0;
+            end
+        endcase
+    end
+
+    // CMP is registered on the rising edge. The comparator decides on the
+    // falling edge and holds CMP until the next one, so the sample is taken
+    // half a period after the decision and the code moves at once.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            state     <= ACTIVE;
+            count     <= '0;
+            integral  <= '0;
+            code      <= '0;
+            run       <= '0;
+            again     <= 1'b0;
+            last_cmp  <= 1'b0;
+            reversals <= '0;
+            moved     <= 1'b0;
+            rising    <= 1'b0;
+        end else begin
+            state     <= state_next;
+            count     <= count_next;
+            integral  <= integral_next;
+            code      <= code_next;
+            run       <= run_next;
+            again     <= again_next;
+            last_cmp  <= CMP;
+            reversals <= reversals_next;
+            moved     <= moved_next;
+            rising    <= rising_next;
+        end
+    end
+
+    // outputs, registered from the next mode
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
+            ACTIVE_MODE <= 1'b1;
+            EN          <= 1'b1;
+            HOLD        <= 1'b0;
+            RC          <= 8'hFF;
+            RET_ACK     <= 1'b0;
+        end else begin
+            ACTIVE_MODE <= (state_next == ACTIVE);
+            EN          <= (state_next != RETAIN);
+            HOLD        <= (state_next == RETAIN) || (state_next == WAKE);
+            RC          <= ~code_next;
+            RET_ACK     <= (state_next == RETAIN);
+        end
+    end
+
+endmodule
