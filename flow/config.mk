@@ -1,17 +1,17 @@
 # =============================================================================
-# config.mk                 Maglo sequencer, stock flow settings
+# config.mk                 Maglo logic top, stock flow settings
 # =============================================================================
 HERE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 # -----------------------------------------------------------------------------
 # Design
 # -----------------------------------------------------------------------------
-export DESIGN_NAME        = maglo_seq
-export DESIGN_NICKNAME    = maglo_seq
+export DESIGN_NAME        = maglo_ctrl
+export DESIGN_NICKNAME    = maglo_ctrl
 export PLATFORM           = ihp-sg13g2
 
-export VERILOG_FILES      = $(abspath $(HERE)/../rtl/maglo_seq.sv)
-export SDC_FILE           = $(HERE)/maglo_seq.sdc
+export VERILOG_FILES      = $(abspath $(addprefix $(HERE)/../rtl/,maglo_seq.sv maglo_ret.sv maglo_ctrl.sv))
+export SDC_FILE           = $(HERE)/maglo_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # POST_CTS_TCL sources the constraints again, and SDC_FILE is unset by then.

@@ -1,7 +1,7 @@
 # =============================================================================
-# maglo_seq.sdc             Maglo sequencer timing constraints
+# maglo_ctrl.sdc            Maglo logic top timing constraints
 # =============================================================================
-current_design maglo_seq
+current_design maglo_ctrl
 
 # Clock
 create_clock -name CLK -period 100.0 [get_ports CLK]
@@ -17,17 +17,21 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # Port budgets
-# START and RST_N come from off chip, UV and OV from the window comparators,
-# and the outputs go to the test load and off chip. Each port is given a
-# fifth of the period outside the block, counted from the mean clock arrival
-# at the registers once the tree is built.
+# START, RET and RST_N come from off chip, UV and OV from the window
+# comparators, and the outputs go to the test load, the analog side and off
+# chip. Each port is given a fifth of the period outside the block, counted
+# from the mean clock arrival at the registers once the tree is built.
+# CMP leaves the comparator's latch after the falling edge, so it is given
+# the half period as well.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival CLK]
 
-set inputs  [get_ports {RST_N START UV OV}]
-set outputs [get_ports {TL[0] TL[1] SDO DONE}]
+set inputs  [get_ports {RST_N START UV OV RET}]
+set outputs [get_ports {TL[0] TL[1] SDO DONE EN HOLD RC[*] RET_ACK}]
 
 set_input_delay  {*}$outside -max 20.0 $inputs
 set_input_delay  {*}$outside -min 0.0  $inputs
+set_input_delay  {*}$outside -max 70.0 [get_ports CMP]
+set_input_delay  {*}$outside -min 0.0  [get_ports CMP]
 set_output_delay {*}$outside -max 20.0 $outputs
 set_output_delay {*}$outside -min 0.0  $outputs

@@ -85,10 +85,39 @@ def layout(text, where):
     }
 
 
+def power(text, where):
+    """Total power in uW at each corner of the final report's power section."""
+    sections = re.findall(r"^finish report_power\n-+\n(.*?)(?=^=+$|\Z)", text, re.MULTILINE | re.DOTALL)
+    if len(sections) != 1:
+        raise ReportError(f"{where}: {len(sections)} power sections, expected one")
+    parts = re.split(r"^Corner: (\S+)$", sections[0], flags=re.MULTILINE)
+    if parts[0].strip():
+        raise ReportError(f"{where}: power section holds text before its first corner")
+    if len(parts) < 3:
+        raise ReportError(f"{where}: power section names no corner")
+
+    totals = {}
+    for corner, table in zip(parts[1::2], parts[2::2]):
+        what = f"total power at {corner}"
+        if corner in totals:
+            raise ReportError(f"{where}: power section names {corner} twice")
+        if not re.search(r"^\s+Power\s+Power\s+Power\s+Power \(Watts\)\s*$", table, re.MULTILINE):
+            raise ReportError(f"{where}: power at {corner} is not in watts")
+        words = single(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$", table, where, what)
+        internal, switching, leakage, total = (number(word, where, what) for word in words)
+        if min(internal, switching, leakage) < 0:
+            raise ReportError(f"{where}: {what} has a negative part")
+        # three digits a column
+        if abs(internal + switching + leakage - total) > 0.02 * total:
+            raise ReportError(f"{where}: {what} is not the sum of its parts")
+        totals[corner] = total * 1e6
+    return totals
+
+
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
-def figures(corners, route_report, route_log, layout_log):
+def figures(corners, route_report, route_log, layout_log, power_report):
     """Printed figures; corners maps each corner's name to its slack log."""
     if not corners:
         raise ReportError("no corner to judge")
@@ -104,6 +133,14 @@ def figures(corners, route_report, route_log, layout_log):
     values.update(layout(read(layout_log), layout_log))
     values["violations"] = (values["route_drc_violations"] + values["antenna_violations"]
                             + values["unrouted_nets"])
+
+    totals = power(read(power_report), power_report)
+    if set(totals) != set(corners):
+        raise ReportError(f"{power_report}: power at {', '.join(sorted(totals))}, "
+                          f"timed at {', '.join(sorted(corners))}")
+    for corner in corners:
+        values[f"power_{corner}_uw"] = totals[corner]
+    values["power_uw"] = max(totals.values())
     return values
 
 
@@ -115,11 +152,12 @@ def corner_argument(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Figures of the routed sequencer")
+    parser = argparse.ArgumentParser(description="Figures of the routed logic")
     parser.add_argument("--slack", type=corner_argument, action="append", required=True)
     parser.add_argument("--route-report", required=True)
     parser.add_argument("--route-log", required=True)
     parser.add_argument("--layout", required=True)
+    parser.add_argument("--power", required=True)
     arguments = parser.parse_args(argv)
 
     corners = dict(arguments.slack)
@@ -127,7 +165,8 @@ def main(argv=None):
         print("report.py: a corner is named twice", file=sys.stderr)
         return 1
     try:
-        values = figures(corners, arguments.route_report, arguments.route_log, arguments.layout)
+        values = figures(corners, arguments.route_report, arguments.route_log, arguments.layout,
+                         arguments.power)
     except ReportError as error:
         print(f"report.py: {error}", file=sys.stderr)
         return 1

@@ -1,14 +1,14 @@
 #!/bin/sh
 # =============================================================================
-# run.sh                    Maglo sequencer through the stock flow
+# run.sh                    Maglo logic top through the stock flow
 # =============================================================================
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work="${SIGNOFF_DIR:-$root/build/flow}/orfs"
-design="$work/results/ihp-sg13g2/maglo_seq/base"
-reports="$work/reports/ihp-sg13g2/maglo_seq/base"
-logs="$work/logs/ihp-sg13g2/maglo_seq/base"
+design="$work/results/ihp-sg13g2/maglo_ctrl/base"
+reports="$work/reports/ihp-sg13g2/maglo_ctrl/base"
+logs="$work/logs/ihp-sg13g2/maglo_ctrl/base"
 
 fail() {
     echo "run.sh: $*" >&2
@@ -52,9 +52,12 @@ FLOW_RESULTS="$design" \
     || { tail -n 20 "$work/layout.log" >&2; fail "layout check failed"; }
 
 # Figures
+# Power is the final report's at 10 MHz, with the flow's default switching
+# activity on the inputs, since no simulation feeds it.
 python3 "$root/flow/report.py" \
     --slack slow="$work/slack_slow.log" \
     --slack fast="$work/slack_fast.log" \
     --route-report "$reports/5_route_drc.rpt" \
     --route-log "$logs/5_2_route.log" \
-    --layout "$work/layout.log"
+    --layout "$work/layout.log" \
+    --power "$reports/6_finish.rpt"

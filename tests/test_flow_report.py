@@ -1,5 +1,5 @@
 # =============================================================================
-# test_flow_report.py       routed sequencer report parsing
+# test_flow_report.py       routed logic report parsing
 # =============================================================================
 import sys
 from pathlib import Path
@@ -17,9 +17,9 @@ def case(name):
 
 
 def run(slack, route_report="flow_route_clean_drc.rpt", route_log="flow_route_clean.log",
-        layout="flow_layout_clean.log"):
+        layout="flow_layout_clean.log", power="flow_power_clean.rpt"):
     corners = {corner: case(name) for corner, name in slack}
-    return report.figures(corners, case(route_report), case(route_log), case(layout))
+    return report.figures(corners, case(route_report), case(route_log), case(layout), case(power))
 
 
 CLEAN = [("slow", "flow_slack_slow.log"), ("fast", "flow_slack_fast.log")]
@@ -48,6 +48,9 @@ def test_clean_run_figures():
     assert values["violations"] == 0
     assert values["cells"] == 135
     assert values["die_width_um"] == pytest.approx(116.005)
+    assert values["power_slow_uw"] == pytest.approx(91.3)
+    assert values["power_fast_uw"] == pytest.approx(141.0)
+    assert values["power_uw"] == pytest.approx(141.0)
 
 
 # -----------------------------------------------------------------------------
@@ -141,11 +144,82 @@ def test_missing_file_fails():
         run([("slow", "flow_slack_none.log")])
 
 
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+POWER = (CASES / "flow_power_clean.rpt").read_text()
+
+
+def swapped(text):
+    """The power section with its two corners in the other order."""
+    head, slow = text.split("Corner: slow\n")
+    slow, fast = slow.split("Corner: fast\n")
+    return head + "Corner: fast\n" + fast.rstrip("\n") + "\nCorner: slow\n" + slow
+
+
+def test_power_in_microwatts():
+    assert report.power(POWER, "power") == {"slow": pytest.approx(91.3), "fast": pytest.approx(141.0)}
+
+
+# The fast corner draws more in the run, the slow one once its total is raised.
+@pytest.mark.parametrize("text", [POWER, swapped(POWER)])
+def test_highest_power_in_either_order(text, tmp_path):
+    path = tmp_path / "finish.rpt"
+    path.write_text(text)
+    values = run(CLEAN, power=str(path))
+    assert values["power_uw"] == pytest.approx(141.0)
+
+    raised = text.replace("Total                  7.06e-05   2.01e-05   6.26e-07   9.13e-05",
+                          "Total                  2.06e-04   2.01e-05   6.26e-07   2.27e-04")
+    assert raised != text
+    path.write_text(raised)
+    values = run(CLEAN, power=str(path))
+    assert values["power_uw"] == pytest.approx(227.0)
+    assert values["power_fast_uw"] == pytest.approx(141.0)
+
+
+@pytest.mark.parametrize("name", ["flow_power_missing.rpt", "flow_power_garbled.rpt", "flow_power_none.rpt"])
+def test_bad_power_report_fails(name):
+    with pytest.raises(report.ReportError):
+        run(CLEAN, power=name)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("1.41e-04 100.0%", "1.4le-04 100.0%"),
+    ("1.41e-04 100.0%", "nan 100.0%"),
+    ("1.41e-04 100.0%", "2.82e-04 100.0%"),
+    ("1.10e-04   3.01e-05", "-1.10e-04   3.01e-05"),
+    ("Power (Watts)\n----------------------------------------------------------------\nSequential             6.75e-05",
+     "Power (mW)\n----------------------------------------------------------------\nSequential             6.75e-05"),
+    ("Corner: fast\nGroup", "Corner: slow\nGroup"),
+    ("Corner: slow", "power per corner\nCorner: slow"),
+])
+def test_altered_power_report_fails(old, new):
+    assert old in POWER
+    with pytest.raises(report.ReportError):
+        report.power(POWER.replace(old, new, 1), "power")
+
+
+def test_second_power_section_fails():
+    rule = "=" * 74
+    section = rule + POWER.split(rule)[-1]
+    with pytest.raises(report.ReportError, match="2 power sections"):
+        report.power(POWER + "\n" + section, "power")
+
+
+def test_power_corners_must_match_the_timed_ones(tmp_path):
+    path = tmp_path / "finish.rpt"
+    path.write_text(POWER.split("Corner: fast\nGroup")[0])
+    with pytest.raises(report.ReportError, match="timed at"):
+        run(CLEAN, power=str(path))
+
+
 def test_command_exits_non_zero_on_a_missing_report(capsys):
     arguments = ["--slack", f"slow={case('flow_slack_slow.log')}",
                  "--route-report", case("flow_route_none.rpt"),
                  "--route-log", case("flow_route_clean.log"),
-                 "--layout", case("flow_layout_clean.log")]
+                 "--layout", case("flow_layout_clean.log"),
+                 "--power", case("flow_power_clean.rpt")]
     assert report.main(arguments) != 0
     assert "violations =" not in capsys.readouterr().out
 
@@ -155,9 +229,22 @@ def test_command_prints_figures(capsys):
                  "--slack", f"fast={case('flow_slack_fast.log')}",
                  "--route-report", case("flow_route_clean_drc.rpt"),
                  "--route-log", case("flow_route_clean.log"),
-                 "--layout", case("flow_layout_clean.log")]
+                 "--layout", case("flow_layout_clean.log"),
+                 "--power", case("flow_power_clean.rpt")]
     assert report.main(arguments) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "setup_slack_ns = 78.8262" in lines
     assert "hold_slack_ns = 0.1247" in lines
     assert "violations = 0" in lines
+    assert "power_uw = 141.0000" in lines
+
+
+def test_command_exits_non_zero_on_a_missing_power_report(capsys):
+    arguments = ["--slack", f"slow={case('flow_slack_slow.log')}",
+                 "--slack", f"fast={case('flow_slack_fast.log')}",
+                 "--route-report", case("flow_route_clean_drc.rpt"),
+                 "--route-log", case("flow_route_clean.log"),
+                 "--layout", case("flow_layout_clean.log"),
+                 "--power", case("flow_power_missing.rpt")]
+    assert report.main(arguments) != 0
+    assert "power_uw =" not in capsys.readouterr().out
