@@ -142,15 +142,15 @@ module maglo_ret (
                     ENTER: begin
                         // Settled once the applied code has turned 8 times,
                         // which needs the rail at the digital threshold and
-                        // so the pass off. The integral alone is no measure:
-                        // at heavy load the rail settles within a period, CMP
-                        // alternates and the integral stands still.
+                        // so the pass off. The integral alone is no measure,
+                        // because at heavy load the rail settles within a
+                        // period, CMP alternates and the integral stands still.
                         if (code_next != code) begin
                             moved_next  = 1'b1;
                             rising_next = (code_next > code);
                             if (moved && (code_next > code) != rising) reversals_next = reversals + 1'b1;
                         end
-                        if (ret_low)                           state_next = LEAVE;
+                        if (ret_low)                          state_next = LEAVE;
                         else if (reversals_next == REVERSALS) state_next = RETAIN;
                     end
 
