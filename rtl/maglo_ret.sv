@@ -17,8 +17,15 @@ module maglo_ret (
 );
 
     // code law
-    localparam int FIRST = 3;
-    localparam int NEXT  = 3;
+    //   The integral steps at run lengths 2, 5, 8, 11 and 14, then at 16,
+    //   18, 20 and on while the run lasts. A step every sample after 8, as
+    //   first planned, locks the rail at 0.01 mA into a cycle of 230 to
+    //   350 mV in the model, while a step every 3 alone falls behind the
+    //   load ramp where the units are smallest (ss_hot).
+    localparam int FIRST     = 2;
+    localparam int NEXT      = 3;
+    localparam int FAST      = 16;
+    localparam int FAST_NEXT = 2;
 
     // modes
     localparam int RESET_WAIT = 200;
@@ -27,7 +34,7 @@ module maglo_ret (
     localparam int SLOW_CODE  = 16;
     localparam int SLOW_STEP  = 16;
 
-    localparam int RUN_MAX    = (FIRST > NEXT) ? FIRST : NEXT;
+    localparam int RUN_MAX    = FAST + FAST_NEXT - 1;
     localparam int RUN_WIDTH  = $clog2(RUN_MAX + 1);
     localparam int TURN_WIDTH = $clog2(REVERSALS + 1);
 
@@ -82,28 +89,23 @@ module maglo_ret (
     logic [7:0]            integral, integral_next;
     logic [7:0]            code, code_next;
     logic [RUN_WIDTH-1:0]  run, run_next;
-    logic                  again, again_next;
     logic                  last_cmp;
     logic [TURN_WIDTH-1:0] reversals, reversals_next;
     logic                  moved, moved_next;
     logic                  rising, rising_next;
 
     logic [RUN_WIDTH-1:0]  run_length;
-    logic                  run_again;
     logic                  step;
     logic [7:0]            stepped;
 
-    // Run of equal CMP samples. The first integral step comes at a run of
-    // FIRST, each further one NEXT samples later.
+    // Run of equal CMP samples. Past FAST it wraps back to FAST every
+    // FAST_NEXT samples, so the counter stays small.
     always_comb begin
-        if (CMP != last_cmp) begin
-            run_length = 1;
-            run_again  = 1'b0;
-        end else begin
-            run_length = run + 1'b1;
-            run_again  = again;
-        end
-        step = (run_length == (run_again ? NEXT : FIRST));
+        if (CMP != last_cmp)         run_length = 1;
+        else if (run == RUN_MAX)     run_length = FAST;
+        else                         run_length = run + 1'b1;
+        if (run_length >= FAST)      step = (run_length == FAST);
+        else                         step = (run_length >= FIRST) && ((run_length - FIRST) % NEXT == 0);
     end
 
     always_comb begin
@@ -118,7 +120,6 @@ module maglo_ret (
         integral_next  = integral;
         code_next      = code;
         run_next       = '0;
-        again_next     = 1'b0;
         reversals_next = reversals;
         moved_next     = moved;
         rising_next    = rising;
@@ -133,8 +134,7 @@ module maglo_ret (
             end
 
             ENTER, RETAIN, WAKE: begin
-                run_next      = step ? '0 : run_length;
-                again_next    = step | run_again;
+                run_next      = run_length;
                 integral_next = stepped;
                 code_next     = (stepped == 8'd255) ? stepped : stepped + CMP;
 
@@ -202,7 +202,6 @@ module maglo_ret (
             integral  <= '0;
             code      <= '0;
             run       <= '0;
-            again     <= 1'b0;
             last_cmp  <= 1'b0;
             reversals <= '0;
             moved     <= 1'b0;
@@ -213,7 +212,6 @@ module maglo_ret (
             integral  <= integral_next;
             code      <= code_next;
             run       <= run_next;
-            again     <= again_next;
             last_cmp  <= CMP;
             reversals <= reversals_next;
             moved     <= moved_next;

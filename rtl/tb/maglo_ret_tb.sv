@@ -186,30 +186,24 @@ module maglo_ret_tb;
     real        handover     = 0.0;
     bit         monitoring   = 1'b0;
 
-    // code law, with FIRST and NEXT as the controller holds them
+    // code law, with FIRST, NEXT, FAST and FAST_NEXT as the controller holds
+    // them, and the run counted without bound
     bit         was_active   = 1'b1;
     bit         law          = 1'b0;
     int         law_integral = 0;
     int         law_run      = 0;
-    bit         law_again    = 1'b0;
     logic       law_last     = 1'b0;
 
     task automatic check_law();
-        int run_length;
         int expected;
-        bit again;
         bit step;
-        if (cmp != law_last) begin
-            run_length = 1;
-            again      = 1'b0;
-        end else begin
-            run_length = law_run + 1;
-            again      = law_again;
-        end
-        step      = (run_length == (again ? dut.retention.NEXT : dut.retention.FIRST));
-        law_run   = step ? 0 : run_length;
-        law_again = step | again;
-        law_last  = cmp;
+        law_run  = (cmp != law_last) ? 1 : law_run + 1;
+        law_last = cmp;
+        if (law_run >= dut.retention.FAST)
+            step = ((law_run - dut.retention.FAST) % dut.retention.FAST_NEXT == 0);
+        else
+            step = (law_run >= dut.retention.FIRST) &&
+                   ((law_run - dut.retention.FIRST) % dut.retention.NEXT == 0);
         if (step && cmp && law_integral < 255) law_integral++;
         if (step && !cmp && law_integral > 0)  law_integral--;
         expected = (law_integral + cmp > 255) ? 255 : law_integral + cmp;
@@ -271,7 +265,6 @@ module maglo_ret_tb;
                     law          = 1'b1;
                     law_integral = 0;
                     law_run      = 0;
-                    law_again    = 1'b0;
                     law_last     = cmp;
                 end
                 was_active = dut.retention.ACTIVE_MODE;
@@ -771,8 +764,9 @@ module maglo_ret_tb;
                 ret_and_start($sformatf("RET and START of %0d cycles, %0d edges apart", width, offset), offset, width);
         quiet_active("ACTIVE under noise");
 
-        $display("maglo_ret_tb: %0d cases, %0d edges, FIRST %0d, NEXT %0d", cases, edges,
-                 dut.retention.FIRST, dut.retention.NEXT);
+        $display("maglo_ret_tb: %0d cases, %0d edges, FIRST %0d, NEXT %0d, FAST %0d, FAST_NEXT %0d",
+                 cases, edges, dut.retention.FIRST, dut.retention.NEXT, dut.retention.FAST,
+                 dut.retention.FAST_NEXT);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown);
         $finish;
