@@ -1,7 +1,20 @@
 * =============================================================================
 * bias.sp                   bias currents and cascode levels from IBIAS
 * =============================================================================
-.subckt bias IBIAS PB PC NC IWIN ITL VIN VSS
+.subckt bias IBIAS PB PC NC IWIN ITL EN VIN VSS
+
+* enable complement
+XMEP   ENB     EN      VIN     VIN   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEN   ENB     EN      VSS     VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bias off while EN is low
+*   Every line is held at the level that cuts its devices off. Long
+*   channels keep the leakage of the open switches far below the line
+*   currents at ff_hot.
+XMOI   IBIAS   ENB     VSS     VSS   sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMON   NC      ENB     VSS     VSS   sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOB   PB      EN      VIN     VIN   sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOC   PC      EN      VIN     VIN   sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reference, 10 uA into IBIAS
 *   IBIAS is also the NMOS bias line of ea and limit_sense (4u/2u per 10 uA)

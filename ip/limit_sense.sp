@@ -1,7 +1,19 @@
 * =============================================================================
 * limit_sense.sp            replica current comparator and drain equaliser
 * =============================================================================
-.subckt limit_sense RD VOUT SNS EQ CLAMP IBIAS PB PC VIN VSS
+.subckt limit_sense RD VOUT SNS EQ CLAMP IBIAS PB PC EN VIN VSS
+
+* enable complement
+XMEP   ENB     EN      VIN     VIN   sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEN   ENB     EN      VSS     VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* rest state while EN is low
+*   SNS low and CLAMP at VIN keep the clamp off the pass gate, and EQ at
+*   VIN opens the series device. Long channels keep the open switches'
+*   leakage off the sink and the comparator.
+XMOS   SNS     ENB     VSS     VSS   sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOC   CLAMP   EN      VIN     VIN   sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOE   EQ      EN      VIN     VIN   sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reference sink, 32.8 uA
 *   I_LIM = 640 x 32.8 uA = 21 mA. The sink takes only what the replica

@@ -1,33 +1,43 @@
 * =============================================================================
 * testload.sp               switched 0.1 / 5 / 10 mA test load
 * =============================================================================
-.subckt testload VOUT TL0 TL1 IB VIN VSS
+.subckt testload VOUT TL0 TL1 IB EN VIN VSS
 
 * -----------------------------------------------------------------------------
 * decode
 * -----------------------------------------------------------------------------
 * Segment A is on for every code but 00, B for TL1 and C for 11, so the
-* three segments (0.1, 4.9 and 5 mA) add up.
+* three segments (0.1, 4.9 and 5 mA) add up. EN low turns every segment off.
 
-* A off, NOR2
+* enable complement
+XMEP   ENB  EN   VIN  VIN  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMEN   ENB  EN   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* A off, OAI21
 XMD1   AX   TL0  VIN  VIN  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XMD2   OFFA TL1  AX   VIN  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMD3   OFFA TL0  VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMD4   OFFA TL1  VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMD13  OFFA EN   VIN  VIN  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMD3   OFFA TL0  AY   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMD4   OFFA TL1  AY   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMD14  AY   EN   VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 
 * bias enable
 XMD5   ON   OFFA VIN  VIN  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XMD6   ON   OFFA VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 
-* B off, inverter
+* B off, NAND2
 XMD7   OFFB TL1  VIN  VIN  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMD8   OFFB TL1  VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMD15  OFFB EN   VIN  VIN  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMD8   OFFB TL1  BX   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMD16  BX   EN   VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 
-* C off, NAND2
+* C off, NAND3
 XMD9   OFFC TL0  VIN  VIN  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XMD10  OFFC TL1  VIN  VIN  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMD17  OFFC EN   VIN  VIN  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
 XMD11  OFFC TL0  CX   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
-XMD12  CX   TL1  VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMD12  CX   TL1  CY   VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMD18  CY   EN   VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
 
 * -----------------------------------------------------------------------------
 * bias
@@ -67,6 +77,16 @@ XMW8   VSS  DBC  VSS  VSS  sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12
 * switches, 40 mV or less at full current
 XMW9   SA   DA   VSS  VSS  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMW10  SBC  DBC  VSS  VSS  sg13_lv_nmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+
+* switch and sink gates low while EN is low
+*   With the bias off the starved pull-downs cannot discharge these gates,
+*   and leakage would lift them during a long retention. Long, so that
+*   their own leakage stays off the 0.6 uA that charges GA.
+XMO1   DA   ENB  VSS  VSS  sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMO2   DBC  ENB  VSS  VSS  sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMO3   GA   ENB  VSS  VSS  sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMO4   GB   ENB  VSS  VSS  sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMO5   GC   ENB  VSS  VSS  sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * -----------------------------------------------------------------------------
 * segment A, 0.1 mA

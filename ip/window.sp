@@ -5,7 +5,7 @@
 * -----------------------------------------------------------------------------
 * comparator, OUT high when INP is below INM
 * -----------------------------------------------------------------------------
-.subckt window_comparator INP INM OUT NBIAS VIN VSS
+.subckt window_comparator INP INM OUT NBIAS EN VIN VSS
 
 * tail, 2 uA copy of IB
 XMT    TAIL  NBIAS VSS  VSS  sg13_lv_nmos w=2u   l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -32,6 +32,11 @@ XM8    OUT   Y     VIN  VIN  sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p 
 XM9    OUTB  OUT   VSS  VSS  sg13_lv_nmos w=0.5u l=0.5u  ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM10   OUTB  OUT   VIN  VIN  sg13_lv_pmos w=1u   l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* output low while EN is low
+*   Y is held at VIN, since X floats once the tail is off and a Y left
+*   between the rails would draw crowbar current in the inverters.
+XM13   Y     EN    VIN  VIN  sg13_lv_pmos w=1u   l=1u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * hysteresis
 *   Sinks about 90 nA from MIR while OUT is high, so only the release edge
 *   moves and the specified trip stays put. The switch is a PMOS driven from
@@ -54,7 +59,7 @@ CW7    HYS   VSS   1f
 * -----------------------------------------------------------------------------
 * window
 * -----------------------------------------------------------------------------
-.subckt window WLO WHI VREF IB UV OV VIN VSS
+.subckt window WLO WHI VREF IB UV OV EN VIN VSS
 
 * bias diode
 XMB    IB    IB    VSS  VSS  sg13_lv_nmos w=2u   l=4u    ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -64,10 +69,10 @@ XMB    IB    IB    VSS  VSS  sg13_lv_nmos w=2u   l=4u    ng=1 as=0.68p ad=0.68p 
 XCB    IB    VSS   cap_cmim w=10u l=10u
 
 * UV high when WLO is below VREF
-XLOW   WLO   VREF  UV   IB   VIN  VSS  window_comparator
+XLOW   WLO   VREF  UV   IB   EN   VIN  VSS  window_comparator
 
 * OV high when WHI is above VREF
-XHIGH  VREF  WHI   OV   IB   VIN  VSS  window_comparator
+XHIGH  VREF  WHI   OV   IB   EN   VIN  VSS  window_comparator
 
 * wire load
 CW1    IB    VSS   5f
