@@ -113,6 +113,11 @@ def connect(d, wires, strips, gates, y, height, tracks, lanes, ties):
         for number in range(count):
             x = centre + (number - (count - 1) / 2) * CONT_PITCH
             d.box("Cont", x - CONT / 2, level - CONT / 2, x + CONT / 2, level + CONT / 2)
+        # a gate shorter than a contact with its enclosure gets poly and Metal1 pads
+        if box.width() < CONT + 2 * ENCLOSE:
+            half = CONT / 2 + ENCLOSE
+            d.box("GatPoly", centre - half, level - half, centre + half, level + half)
+            d.box("Metal1", centre - half, level - WIRE / 2, centre + half, level + WIRE / 2)
         if net in ties:
             half = (count - 1) * CONT_PITCH / 2 + CONT / 2 + ENCLOSE
             d.box("Metal1", centre - half, level - side * WIRE / 2, centre + half, ties[net])
@@ -165,14 +170,43 @@ def draw():
     pair, cascode, tail = width("XM1"), width("XMK1"), width("XMT")
     small, diode, source = width("XMN0"), width("XMD1"), width("XMS1")
 
+    # inverters of EN and HOLD, NMOS halves
+    y_invert = RAIL + LANE
+    inverter = (["XMEN", "XMIN"], ["ENB", "VSS", "HOLDB"], ["EN", "HOLD"])
+    strips, gates, span_invert = row(d, parts, [inverter], y_invert)
+    connect(d, wires, strips, gates, y_invert, width("XMEN"), levels(y_invert, width("XMEN"), ["ENB", "HOLDB"]),
+            {"EN": (1, 0), "HOLD": (1, 0)}, {"VSS": RAIL})
+
+    # SRV switch, gated from below
+    y_srv = y_invert + width("XMEN") + 2 * LANE + PITCH
+    split = y_srv + width("XMSR") + LANE
+    strips, gates, span_srv = row(d, parts, [(["XMSR"], ["SRV", "EN"])], y_srv)
+    connect(d, wires, strips, gates, y_srv, width("XMSR"), levels(y_srv, width("XMSR"), ["SRV", "EN"]),
+            {"ENB": (-1, 0)}, {})
+
+    # preset sink and NMOS half of the sink's switch
+    # XMPI's Activ is half the row's height, so its VSS strip is carried up to where the tie starts.
+    y_switch = split + RAIL + CLEAR + LANE
+    base = y_switch + width("XMHN") + LANE + CLEAR
+    fingers = parts["XMHN"]["ng"]
+    islands = [(["XMPI"], ["PRESET", "VSS"]),
+               (["XMHN"] * fingers, ["PULLDOWN", "GATE"] * (fingers // 2) + ["PULLDOWN"])]
+    strips, gates, span_switch = row(d, parts, islands, y_switch)
+    connect(d, wires, strips, gates, y_switch, width("XMHN"),
+            levels(y_switch, width("XMHN"), ["PRESET", "PULLDOWN", "GATE"]), {"IBIAS": (-1, 0), "HOLDB": (-1, 0)},
+            {"VSS": base})
+    for x, net in strips:
+        if net == "VSS":
+            d.box("Metal1", x - CONT / 2, y_switch + width("XMPI"), x + CONT / 2, y_switch + width("XMHN"))
+
     # input pair, ABBA over BAAB with end dummies
     dummy = (["XM1"], ["VSS", "VSS"], ["VSS"])
     low = [dummy, (["XM1", "XM2", "XM2", "XM1"], ["LOWP", "TAIL", "LOWN", "TAIL", "LOWP"]), dummy]
     high = [dummy, (["XM2", "XM1", "XM1", "XM2"], ["LOWN", "TAIL", "LOWP", "TAIL", "LOWN"]), dummy]
-    y_low = RAIL + CLEAR + LANE
+    y_low = base + RAIL + CLEAR + LANE
     strips, gates, span_pair = row(d, parts, low, y_low)
     connect(d, wires, strips, gates, y_low, pair, levels(y_low, pair, ["LOWP", "TAIL", "LOWN"]),
-            {"FB": (-1, 0), "VREF": (1, 0), "VSS": (-1, 0)}, {"VSS": RAIL})
+            {"FB": (-1, 0), "VREF": (1, 0), "VSS": (-1, 0)}, {"VSS": base + RAIL})
     y_high = y_low + pair + 2 * LANE
     middle = y_high + pair + LANE + CLEAR
     strips, gates, _ = row(d, parts, high, y_high)
@@ -200,8 +234,8 @@ def draw():
     lower_stack = (["XMR1", "XMR2"], ["SRV", "REF1", "REF2"])
     strips, gates, span_tail = row(d, parts, [lower_stack,
                                               (["XMT", "XMT"], ["VSS", "TAIL", "VSS"]),
-                                              (["XMDC"], ["SINK", "GATE"])], y_tail, left=span_cascode[0])
-    tracks = levels(y_tail, tail, ["TAIL", "SINK", "GATE"])
+                                              (["XMDC"], ["SINK", "PULLDOWN"])], y_tail, left=span_cascode[0])
+    tracks = levels(y_tail, tail, ["TAIL", "SINK", "PULLDOWN"])
     tracks.update(SRV=y_tail + width("XMR1") / 2, REF1=None, REF2=None)
     connect(d, wires, strips, gates, y_tail, tail, tracks,
             {"IBIAS": (1, 0), "NC": (1, 0)}, {"VSS": middle + RAIL})
@@ -236,13 +270,13 @@ def draw():
     y_up = y_level + width("XMCB") + 2 * LANE + PITCH
     well = y_up - LANE
     inner = y_up + diode + LANE + CLEAR
-    drains = ["UP", "GATE", "MID", "UP", "UP", "MID", "GATE", "UP", "GATE"]
+    drains = ["UP", "PULLUP", "MID", "UP", "UP", "MID", "PULLUP", "UP", "PULLUP"]
     nets = [net for drain in drains for net in ("VIN", drain)]
-    owner = {"GATE": "XMU", "MID": "XMC1"}
+    owner = {"PULLUP": "XMU", "MID": "XMC1"}
     names = [next((owner[net] for net in pair_nets if net in owner), "XMD1") for pair_nets in zip(nets, nets[1:])]
     strips, gates, span_up = row(d, parts, [(names, nets)], y_up)
     mid_up = [x for x, net in strips if net == "MID"]
-    tracks = levels(y_up, diode, ["UP", "GATE"])
+    tracks = levels(y_up, diode, ["UP", "PULLUP"])
     tracks["MID"] = y_up + diode + OUTSIDE
     connect(d, wires, strips, gates, y_up, diode, tracks, {"UP": (-1, 0)}, {"VIN": inner})
 
@@ -283,28 +317,54 @@ def draw():
             levels(y_source, source, ["UP", "DOWN", "BIASC", "SERVO_AMP"]),
             {"PB": (-1, 0), "SERVO_GATE": (-1, 1), "SERVO_AMP": (-1, 1)}, {"VIN": top})
 
+    # preset diode and hold switch
+    y_preset = top + RAIL + LANE
+    fingers = parts["XMPD"]["ng"]
+    islands = [(["XMPD"] * fingers, ["VIN", "PRESET"] * (fingers // 2) + ["VIN"]), (["XMH"], ["PRESET", "GATE"])]
+    strips, gates, span_preset = row(d, parts, islands, y_preset)
+    connect(d, wires, strips, gates, y_preset, width("XMPD"), levels(y_preset, width("XMPD"), ["PRESET", "GATE"]),
+            {"PRESET": (1, 0), "HOLDB": (1, 0)}, {"VIN": top + RAIL})
+
+    # pull-up switch and PMOS half of the sink's switch
+    y_hold = y_preset + width("XMPD") + 2 * LANE + PITCH
+    islands = [([name] * parts[name]["ng"], [outer, "GATE"] * (parts[name]["ng"] // 2) + [outer])
+               for name, outer in (("XMHU", "PULLUP"), ("XMHP", "PULLDOWN"))]
+    strips, gates, span_hold = row(d, parts, islands, y_hold)
+    connect(d, wires, strips, gates, y_hold, width("XMHU"),
+            levels(y_hold, width("XMHU"), ["PULLUP", "GATE", "PULLDOWN"]), {"HOLD": (-1, 0)}, {})
+
+    # inverters of EN and HOLD, PMOS halves
+    y_invert_up = y_hold + width("XMHU") + 2 * LANE + PITCH
+    crown = y_invert_up + width("XMEP") + LANE
+    inverter = (["XMEP", "XMIP"], ["ENB", "VIN", "HOLDB"], ["EN", "HOLD"])
+    strips, gates, span_invert_up = row(d, parts, [inverter], y_invert_up)
+    connect(d, wires, strips, gates, y_invert_up, width("XMEP"),
+            levels(y_invert_up, width("XMEP"), ["ENB", "HOLDB"]), {"EN": (-1, 0), "HOLD": (-1, 0)}, {"VIN": crown})
+
     # risers
-    spans = (span_pair, span_tail, span_cascode, span_mirror, span_level, span_up, span_down, span_source)
+    spans = (span_invert, span_srv, span_switch, span_pair, span_tail, span_cascode, span_mirror, span_level,
+             span_up, span_down, span_source, span_preset, span_hold, span_invert_up)
     half = max(max(-left, right) for left, right in spans)
-    left = ["LOWP", "DOWN", "TAIL", "MIRROR", "SINK", "SRV", "SERVO_GATE", "FB", "VREF", "IBIAS"]
-    right = ["LOWN", "UP", "BIASC", "GATE", "NC", "PB", "PC", "SERVO_AMP"]
+    left = ["LOWP", "DOWN", "TAIL", "MIRROR", "SINK", "SRV", "PRESET", "SERVO_GATE", "FB", "VREF", "IBIAS", "EN"]
+    right = ["LOWN", "UP", "BIASC", "GATE", "PULLUP", "PULLDOWN", "HOLDB", "ENB", "NC", "PB", "PC", "SERVO_AMP", "HOLD"]
     risers = {net: -(half + MARGIN + index * STEP) for index, net in enumerate(left)}
     risers.update({net: half + MARGIN + index * STEP for index, net in enumerate(right)})
     reached = finish(d, wires, risers, ("LOWP", "LOWN"))
     edge_left = min(risers.values()) - MARGIN
     edge_right = max(risers.values()) + MARGIN
-    ports = ("FB", "VREF", "GATE", "IBIAS", "PB", "PC", "NC", "SERVO_AMP", "SERVO_GATE")
+    ports = ("FB", "VREF", "GATE", "IBIAS", "PB", "PC", "NC", "SERVO_AMP", "SERVO_GATE", "EN", "HOLD")
 
     # rails, VSS joined on the left and VIN on the right
-    for y in (0.0, middle, lower):
+    for y in (0.0, split, base, middle, lower):
         rail(d, "ptap", edge_left, edge_right, y)
-    for y in (inner, top):
+    for y in (inner, top, crown):
         rail(d, "ntap", edge_left, edge_right, y)
     d.box("Metal1", edge_left, 0.0, edge_left + RAIL, lower + RAIL)
-    d.box("Metal1", edge_right - RAIL, inner, edge_right, top + RAIL)
-    d.box("NWell", edge_left, well, edge_right, top + RAIL)
+    d.box("Metal1", edge_right - RAIL, inner, edge_right, crown + RAIL)
+    d.box("NWell", edge_left, well, edge_right, crown + RAIL)
     d.box("pSD", edge_left, y_up - 0.3, edge_right, y_up + diode + 0.3)
     d.box("pSD", edge_left, y_down - 0.3, edge_right, y_source + source + 0.3)
+    d.box("pSD", edge_left, y_preset - 0.3, edge_right, y_invert_up + width("XMEP") + 0.3)
     d.label("Metal1", "VSS", edge_left + RAIL / 2, RAIL / 2)
     d.label("Metal1", "VIN", edge_left + RAIL / 2, top + RAIL / 2)
 
@@ -336,7 +396,7 @@ def draw():
     # servo capacitor above the core beside the Miller capacitor, SRV on the top plate
     size = parts["XCS"]
     servo_cap = d.pcell("cmim", {"w": f"{size['w']}u", "l": f"{size['l']}u"},
-                        bottom_plate.left - MARGIN - OVERHANG - size["w"], top + RAIL + MARGIN + OVERHANG)
+                        bottom_plate.left - MARGIN - OVERHANG - size["w"], crown + RAIL + MARGIN + OVERHANG)
     servo_plate = d.shapes(servo_cap, "Metal5")[0]
     servo_top = d.shapes(servo_cap, "TopMetal1")[0]
 
@@ -353,7 +413,8 @@ def draw():
     d.box("Metal5", edge_left, servo_plate.bottom, servo_plate.left + STRAP, servo_plate.bottom + STRAP)
 
     for net, x in risers.items():
-        low, high = (0.0, top + RAIL) if net in ports else (min(reached[net]) - WIRE / 2, max(reached[net]) + WIRE / 2)
+        low, high = ((0.0, crown + RAIL) if net in ports
+                     else (min(reached[net]) - WIRE / 2, max(reached[net]) + WIRE / 2))
         d.box("Metal3", x - RISER / 2, low, x + RISER / 2, high)
         if net in ports:
             d.label("Metal3", net, x, (low + high) / 2)
