@@ -4,6 +4,7 @@ design cases of the first cut
 * =============================================================================
 .include dut.sp
 .include fixture.sp
+.include active.sp
 
 * supply, 0.11 mA with the divider, test load off
 VIN    VIN     0       {vdd}
@@ -13,6 +14,7 @@ VTLN1  TLN1    0       {vdd}
 
 * regulation loop opened at FB for the amplifier gain
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP
 +      FBD FBE CLAMP CLAMP EQ EQ SERVO SERVO maglo_open
 VPROBE FBE     FBD     dc 0 ac 1
 

@@ -19,6 +19,8 @@
 .include ../ip/window.sp
 .include ../ip/testload.sp
 .include ../ip/cout.sp
+.include ../ip/ret_pass.sp
+.include ../ip/ret_comparator.sp
 
 * drawn cells, extracted by make extract
 .include ../build/extracted/ea.spice

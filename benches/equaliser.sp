@@ -4,6 +4,7 @@ replica drain equaliser phase margin
 * =============================================================================
 .include dut.sp
 .include fixture.sp
+.include active.sp
 .param iload=1m
 
 * supply, load and test load off
@@ -14,6 +15,7 @@ VTLN1  TLN1    0       {vdd}
 
 * loop broken at EQ, amplifier side drives
 XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP
 +      FB FB CLAMP CLAMP PROBE_DRIVE PROBE_SENSE SERVO SERVO maglo_open
 
 .include stability.sp

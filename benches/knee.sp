@@ -4,6 +4,7 @@ limit knee, load current at 1 % droop
 * =============================================================================
 .include dut.sp
 .include fixture.sp
+.include active.sp
 
 * supply and test load off
 VIN    VIN     0       {vdd}
@@ -14,7 +15,8 @@ VTLN1  TLN1    0       {vdd}
 *   The ramp is 100 times slower than the loop, so each point is settled.
 ILOAD  VOUT    0       pwl(0 5m 10u 5m 210u 30m)
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP maglo
 
 .control
 tran 50n 210u

@@ -3,6 +3,7 @@ output range moved 0 to 1 and back at 1 mA
 * range_step.sp             RANGE 0 to 1 and back, settling and current
 * =============================================================================
 .include dut.sp
+.include active.sp
 .param code=4 iload=1m
 
 * -----------------------------------------------------------------------------
@@ -52,7 +53,8 @@ XTL1   TL1     TLN1    VIN     0       sg13g2_inv_1
 XLUV   UVN     UV      VIN     0       sg13g2_inv_1
 XLOV   OVN     OV      VIN     0       sg13g2_inv_1
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP maglo
 
 .control
 save vout range vin#branch

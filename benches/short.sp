@@ -4,6 +4,7 @@ current into a shorted output
 * =============================================================================
 .include dut.sp
 .include fixture.sp
+.include active.sp
 
 * edge=0 leaves out the 1 ns short, and reads the static current alone
 .param edge=1
@@ -28,7 +29,8 @@ VISH   SHORTN  0       0
 VTICK  TICK    0       pulse(0 1m 2u 20p 20p 0 40p 5000)
 RTICK  TICK    0       1meg
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP maglo
 
 .control
 save v(vout) i(visH) i(vin)

@@ -4,6 +4,7 @@ trim span of the divider
 * =============================================================================
 .include dut.sp
 .include fixture.sp
+.include active.sp
 
 * supply, 5 mA load and test load off
 VIN    VIN     0       {vdd}
@@ -11,7 +12,8 @@ RLOAD  VOUT    0       {target / 5m}
 VTLN0  TLN0    0       {vdd}
 VTLN1  TLN1    0       {vdd}
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP maglo
 
 .control
 * the supply, read from a first operating point

@@ -3,6 +3,7 @@ start-up into a 10 mA load
 * startup.sp                VIN ramp 0 to 1.2 V in 10 us, 10 mA load
 * =============================================================================
 .include dut.sp
+.include active.sp
 .param code=4 range=0
 .param target = {0.85 - 0.1 * range}
 .csparam target = {target}
@@ -32,7 +33,8 @@ XTL1   TL1     VIN     VIN     0       sg13g2_inv_1
 XLUV   UVN     UV      VIN     0       sg13g2_inv_1
 XLOV   OVN     OV      VIN     0       sg13g2_inv_1
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP maglo
 
 .control
 save v(vin) v(vout) vin#branch

@@ -4,6 +4,7 @@ load step undershoot
 * =============================================================================
 .include dut.sp
 .include fixture.sp
+.include active.sp
 
 * supply, 0.1 mA load and test load off
 VIN    VIN     0       {vdd}
@@ -14,7 +15,8 @@ VTLN1  TLN1    0       {vdd}
 * 9.9 mA step at 10 us, 1 us edges
 ISTEP  VOUT    0       pwl(0 0 10u 0 11u 9.9m 30u 9.9m 31u 0)
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP maglo
 
 * Trapezoidal steps: with signoff's gear steps the run at ff_hot, range 1
 * stopped at 30.3 us with 'timestep too small' as OV tripped on the release

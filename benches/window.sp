@@ -4,6 +4,7 @@ window comparator trip points
 * =============================================================================
 .include dut.sp
 .include fixture.sp
+.include active.sp
 
 * supply and test load off
 VIN    VIN     0       {vdd}
@@ -21,7 +22,8 @@ VTLN1  TLN1    0       {vdd}
 VFORCE FORCE   0       pwl(0 {sweep_low} 10u {sweep_low} {10u + sweep_time} {sweep_high} {10u + 2 * sweep_time} {sweep_low})
 RFORCE FORCE   VOUT    0.1
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP maglo
 
 * The comparators regenerate at the hysteresis edges, where gear integration
 * stopped one mismatch sample in thirty with 'timestep too small' at VREF.

@@ -68,6 +68,7 @@ def bias_lines():
     return """VIN    VIN     0       {vdd}
 IBIAS  VIN     IBIAS   10u
 RBIAS  VIN     IBIAS   10meg
+REN    VIN     EN      1k
 """
 
 
@@ -76,7 +77,7 @@ def pass_deck(header, netlist, supply, target):
     # the current passes the limit, and v(gate) is what the ea must deliver.
     return preamble(f"model pass run, gate swept at VOUT {target:g} V", header, netlist) + bias_lines() + f"""
 * window and test load currents returned to ground
-XBIAS  IBIAS   PB      PC      NC      0       0       VIN     0       bias
+XBIAS  IBIAS   PB      PC      NC      0       0       EN      VIN     0       bias
 
 * pass with the replica path as in the top level
 VGS    GS      0       0.5
@@ -84,7 +85,7 @@ RG     GS      GATE    1k
 VOS    VOS     0       {target:g}
 RVOS   VOS     VOUT    0.01
 XPASS  GATE    VIN     VOUT    RD                                      pass
-XSENSE RD VOUT SNS EQ CLAMP IBIAS PB PC VIN 0                          limit_sense
+XSENSE RD VOUT SNS EQ CLAMP IBIAS PB PC EN VIN 0                       limit_sense
 XCLAMP RD EQ SNS CLAMP GATE VIN 0                                      limit_clamp
 
 .control
@@ -101,7 +102,7 @@ def ea_circuit(title, header, netlist, target):
     # noise comes from the divider run and VREF keeps its 2 kOhm.
     return preamble(title, header, netlist) + bias_lines() + f"""
 * window and test load currents returned to ground
-XBIAS  IBIAS   PB      PC      NC      0       0       VIN     0       bias
+XBIAS  IBIAS   PB      PC      NC      0       0       EN      VIN     0       bias
 
 * inputs at the 0.7 V common mode of the loop
 VREFS  VREFS   0       0.7
@@ -109,11 +110,12 @@ RREF   VREFS   VREF    2k
 VFBS   FBS     0       0.7     ac 1
 RFB    FBS     FB      10
 
-* Cc returned to a held VOUT, gate unloaded, servo closed
+* Cc returned to a held VOUT, gate unloaded, servo closed, gate not held
 VOS    VOS     0       {target:g}
 RVOS   VOS     VOUT    1
-XEA    FB      VREF    GATE    VOUT    IBIAS   PB      PC      NC      SERVO   SERVO   VIN     0
-+      ea
+RHOLD  HOLD    0       1k
+XEA    FB      VREF    GATE    VOUT    IBIAS   PB      PC      NC      SERVO   SERVO   EN      HOLD
++      VIN     0       ea
 """
 
 

@@ -2,6 +2,7 @@
 # test_model.py             regulator model and its bench
 # =============================================================================
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ import regulator  # noqa: E402
 import trim_yield  # noqa: E402
 from regulator import ModelError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
@@ -167,6 +169,31 @@ def test_closed_loop_deck_uses_the_range(monkeypatch):
     assert "VRNG   RANGES  0       {vdd}\n" in first
     assert "RLOAD  VOUT    0       150\n" in first
     assert "RLOAD  VOUT    0       170\n" in bench.loop_deck("h", "n", 0)
+
+
+def instances(deck):
+    """{instance: nodes} of the subcircuit calls in a deck, continuation lines joined."""
+    lines = re.sub(r"\n\+", " ", deck).splitlines()
+    return {words[0]: words[1:-1] for words in map(str.split, lines) if words and words[0].startswith("X")}
+
+
+def ports(cell):
+    text = re.sub(r"\n\+", " ", (ROOT / "ip" / f"{cell}.sp").read_text())
+    return re.search(rf"(?m)^\.subckt {cell} (.*)$", text).group(1).split()
+
+
+@pytest.mark.parametrize("instance, cell", [("XBIAS", "bias"), ("XSENSE", "limit_sense"), ("XCLAMP", "limit_clamp")])
+def test_pass_deck_wires_every_port(instance, cell):
+    assert len(instances(bench.pass_deck("h", "n", 1.2, 0.85))[instance]) == len(ports(cell))
+
+
+def test_ea_deck_holds_the_analog_mode():
+    deck = bench.ea_coarse_deck("h", "n", 0.85)
+    nodes = dict(zip(ports("ea"), instances(deck)["XEA"]))
+    assert len(nodes) == len(ports("ea")) == len(instances(deck)["XEA"])
+    assert (nodes["EN"], nodes["HOLD"]) == ("EN", "HOLD")
+    assert "REN    VIN     EN      1k\n" in deck
+    assert "RHOLD  HOLD    0       1k\n" in deck
 
 
 def test_bench_with_garbled_range_fails(monkeypatch, tmp_path, capsys):

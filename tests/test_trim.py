@@ -264,6 +264,27 @@ def test_held_files_name_their_temperatures():
     assert [trim.held_file(value) for value in trim.TEMPERATURES] == ["held_m20c.txt", "held_27c.txt", "held_105c.txt"]
 
 
+# analog mode
+
+def test_fixture_includes_the_analog_mode(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = top_level.circuit("header.spice", "cells.spice", "title")
+    active = Path(re.search(r'(?m)^\.include "(\S*active\.sp)"$', deck).group(1))
+    text = active.read_text()
+    assert re.search(r"(?m)^REN\s+VIN\s+EN\s+1k$", text)
+    assert re.search(r"(?m)^RHOLD\s+HOLD\s+0\s+1k$", text)
+    assert len(re.findall(r"(?m)^RRC\d\s+VIN\s+RC\d\s+1k$", text)) == 8
+
+
+def test_fixture_wires_every_port_of_maglo(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    deck = re.sub(r"\n\+", " ", top_level.circuit("header.spice", "cells.spice", "title"))
+    nodes = re.search(r"(?m)^XDUT\s+(.*)\s+maglo$", deck).group(1).split()
+    ports = re.search(r"(?m)^\.subckt maglo (.*)$", deck).group(1).split()
+    assert [node for node, port in zip(nodes, ports) if port != "VSS"] == [port for port in ports if port != "VSS"]
+    assert len(nodes) == len(ports)
+
+
 # output range
 
 @pytest.mark.parametrize("text, expected", [("0", 0), ("1", 1), ("1.0", 1), ("0.0", 0)])

@@ -46,7 +46,7 @@ def range_source(selected, supply):
 
 
 def fixture(header, netlist, title, supply, controls, load):
-    """The top level with its references, test load off and flag loads, the trim, range and load lines given."""
+    """The top level in the analog mode with its references, test load off and flag loads, the trim, range and load lines given."""
     top = (ROOT / "ip/maglo.sp").read_text()
     kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return f"""{title}
@@ -63,7 +63,9 @@ RBIAS  VIN     IBIAS   10meg
 RTL1   TL1     0       1k
 XLUV   UVN     UV      VIN     0       sg13g2_inv_1
 XLOV   OVN     OV      VIN     0       sg13g2_inv_1
-{load}XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
+.include "{ROOT / 'benches/active.sp'}"
+{load}XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP maglo
 """
 
 
