@@ -18,6 +18,10 @@ RRC5   VIN     RC5     1k
 RRC6   VIN     RC6     1k
 RRC7   VIN     RC7     1k
 
-* comparator clock held low, its flag into a kit inverter
-RCLK   CLK     0       1k
+* comparator clock held low after one cycle, its flag into a kit inverter
+*   An operating point finds the comparator's latches balanced, which draws
+*   8 to 118 uA at ss_cold and ff_hot, so a transient first takes one sample
+*   and one decision, which leave them in a held state.
+VCLK   CLKS    0       pulse(0 {vdd} 20n 100p 100p 50n 1)
+RCLK   CLKS    CLK     1k
 XLCMP  CMPN    CMP     VIN     0       sg13g2_inv_1
