@@ -2,12 +2,12 @@
 # Makefile                  Maglo benches, tests and sign-off
 # =============================================================================
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := untrimmed trim span loop equaliser servo step psrr short limit startup iq noise window no_load range_step system model logic
+BENCHES  := untrimmed trim span loop equaliser servo step psrr short limit startup iq noise window no_load range_step system model retention_model comparator logic
 DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tt cases knee crossings window-mismatch range-step-light trim-yield curves flow test unit signoff layout extract rules plot junctions clean
+.PHONY: all tt cases knee crossings window-mismatch range-step-light trim-yield comparator-offset retention retention-range1 curves flow test unit signoff layout extract rules plot junctions clean
 
 all: test
 
@@ -36,6 +36,21 @@ crossings: extract build/rtl/maglo_seq.vvp build/rtl/maglo_ctrl.vvp
 window-mismatch: extract
 	signoff sim signoff/maglo.toml window --corner tt --samples 30
 	signoff sim signoff/maglo.toml window --corner ss_cold --samples 30
+
+# retention comparator's threshold under 30 fixed-seed mismatch samples,
+# outside CI
+comparator-offset:
+	signoff sim signoff/maglo.toml comparator --corner tt --samples 30 --out build/comparator_offset/tt
+	signoff sim signoff/maglo.toml comparator --corner ss_cold --samples 30 --out build/comparator_offset/ss_cold
+
+# retention runs of the whole circuit with the logic top, every corner,
+# outside CI: chained, light and short
+retention: extract build/rtl/maglo_ctrl.vvp
+	signoff sim benches/retention.toml retention --at run=0,1,2 --out build/retention
+
+# chained retention run in range 1, every corner, outside CI
+retention-range1: extract build/rtl/maglo_ctrl.vvp
+	signoff sim benches/retention.toml retention --at run=0 --at range=1 --out build/retention_range1
 
 # range change at 0.1 mA, every corner, outside CI
 range-step-light: extract

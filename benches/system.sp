@@ -1,6 +1,6 @@
 whole circuit through the test sequence of the sequencer
 * =============================================================================
-* system.sp                 test sequence run by the sequencer RTL
+* system.sp                 test sequence run by the logic top
 * =============================================================================
 .include dut.sp
 .include fixture.sp
@@ -9,15 +9,21 @@ whole circuit through the test sequence of the sequencer
 VIN    VIN     0       {vdd}
 RKEEP  VOUT    0       {target / 0.1u}
 
-XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE maglo
+XDUT   VIN 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
++      CLK EN HOLD RC0 RC1 RC2 RC3 RC4 RC5 RC6 RC7 CMP maglo
 
 * -----------------------------------------------------------------------------
-* Sequencer inputs
+* Logic inputs
 * -----------------------------------------------------------------------------
 * 10 MHz clock, 100 ps edges through 50 Ohm
 VCLK   CLKS    0       pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 RCLK   CLKS    CLKA    50
 XBCLK  CLKB    CLKA    VIN     0       sg13g2_buf_1
+
+* The DUT's CLK is held low, as in ACTIVE, where only the retention
+* comparator uses it. Clocking the comparator made each microsecond of a
+* whole-circuit run about three times as long; the retention bench runs it.
+RCLKD  CLK     0       1k
 
 * reset released at 1 us, START high from 4.9 to 5.9 us, 1 ns edges
 VRST   RSTS    0       pwl(0 0 1u 0 1.001u {vdd})
@@ -27,28 +33,52 @@ VSTART STARTS  0       pwl(0 0 4.9u 0 4.901u {vdd} 5.9u {vdd} 5.901u 0)
 RSTART STARTS  STARTA  1k
 XBSTRT STARTB  STARTA  VIN     0       sg13g2_buf_1
 
+* RET held low
+RRET   RETA    0       1k
+XBRET  RETB    RETA    VIN     0       sg13g2_buf_1
+
 * window flags, back to their own polarity after the fixture's inverters
 XBUV   UVB     UVN     VIN     0       sg13g2_inv_1
 XBOV   OVB     OVN     VIN     0       sg13g2_inv_1
 
+* comparator flag through two kit inverters
+XBCMP1 CMPN    CMP     VIN     0       sg13g2_inv_1
+XBCMP2 CMPB    CMPN    VIN     0       sg13g2_inv_1
+
 * -----------------------------------------------------------------------------
-* Sequencer in Icarus
+* Logic top in Icarus
 * -----------------------------------------------------------------------------
 * The thresholds of the logic bridge coincide, so it never hands Icarus an
 * unknown level: an X on CLK would count as a second rising edge.
-.model seqrtl   d_cosim     simulation="ivlng" sim_args=["$ROOT/build/rtl/maglo_seq.vvp"]
+.model ctrlrtl  d_cosim     simulation="ivlng" sim_args=["$ROOT/build/rtl/maglo_ctrl.vvp"]
 .model tologic  adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model toanalog dac_bridge  out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
-ALOGIC [CLKB RSTB STARTB UVB OVB] [d_clk d_rst_n d_start d_uv d_ov] tologic
-ASEQ   [d_clk d_rst_n d_start d_uv d_ov] [d_tl1 d_tl0 d_sdo d_done] seqrtl
-AOUT   [d_tl1 d_tl0 d_sdo d_done] [TLD1 TLD0 SDOD DONED] toanalog
+ALOGIC [CLKB RSTB STARTB UVB OVB RETB CMPB]
++      [d_clk d_rst_n d_start d_uv d_ov d_ret d_cmp] tologic
+ACTRL  [d_clk d_rst_n d_start d_uv d_ov d_ret d_cmp]
++      [d_tl1 d_tl0 d_sdo d_done d_en d_hold d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_ack] ctrlrtl
+AOUT   [d_tl1 d_tl0 d_sdo d_done d_en d_hold d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0]
++      [TLD1 TLD0 SDOD DONED END HOLDD RCD7 RCD6 RCD5 RCD4 RCD3 RCD2 RCD1 RCD0] toanalog
 
 * test load select into the fixture's inverters, outputs through buffers
 XBTL0  TLN0    TLD0    VIN     0       sg13g2_inv_1
 XBTL1  TLN1    TLD1    VIN     0       sg13g2_inv_1
 XBSDO  SDO     SDOD    VIN     0       sg13g2_buf_1
 XBDONE DONE    DONED   VIN     0       sg13g2_buf_1
+
+* mode lines and code into the DUT
+*   RC7 and RC6 carry 128 and 64 units, about 1 and 0.5 pF of gate
+XBEN   EN      END     VIN     0       sg13g2_buf_1
+XBHOLD HOLD    HOLDD   VIN     0       sg13g2_buf_1
+XBRC0  RC0     RCD0    VIN     0       sg13g2_buf_1
+XBRC1  RC1     RCD1    VIN     0       sg13g2_buf_1
+XBRC2  RC2     RCD2    VIN     0       sg13g2_buf_1
+XBRC3  RC3     RCD3    VIN     0       sg13g2_buf_1
+XBRC4  RC4     RCD4    VIN     0       sg13g2_buf_1
+XBRC5  RC5     RCD5    VIN     0       sg13g2_buf_1
+XBRC6  RC6     RCD6    VIN     0       sg13g2_buf_2
+XBRC7  RC7     RCD7    VIN     0       sg13g2_buf_4
 
 .control
 save vin vout tl0 tl1 sdo done

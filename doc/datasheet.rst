@@ -13,6 +13,8 @@ Maglo is a low-dropout regulator on IHP SG13G2 that turns the 1.2 V core supply 
 
 A 3-bit trim of eight codes, 1.17 % apart, sets the output after a single measurement in production, and each range has its own eight taps. Two continuous-time comparators flag VOUT below 0.97 times its target (UV, 0.825 or 0.7275 V) and above 1.03 times it (OV, 0.875 or 0.7725 V). A switched test load sinks 0.1, 5 or 10 mA, and a test-mode sequencer on sg13g2_stdcell steps it, samples the flags and shifts out one pass bit for each step.
 
+In retention, requested by RET, a clocked comparator and a controller on sg13g2_stdcell hold VOUT through 255 small PMOS units while the analog side is off, so the regulator's own draw falls to the divider and the comparator (section 10).
+
 2. Block diagram
 ================
 
@@ -59,8 +61,20 @@ The regulator has the following pins.
 +------------+----------------+---------------------------------------------------------------+
 | OV         | output         | CMOS on VIN, high while VOUT is above 0.875 V (0.7725 V)      |
 +------------+----------------+---------------------------------------------------------------+
+| CLK        | input          | 10 MHz, clocks the retention comparator                       |
++------------+----------------+---------------------------------------------------------------+
+| EN         | input          | from maglo_ctrl, high turns the analog side on                |
++------------+----------------+---------------------------------------------------------------+
+| HOLD       | input          | from maglo_ctrl, high ties the pass gate to its preset        |
++------------+----------------+---------------------------------------------------------------+
+| RC[7:0]    | input          | from maglo_ctrl, retention code, active low, bit k drives     |
+|            |                | 2^k units                                                     |
++------------+----------------+---------------------------------------------------------------+
+| CMP        | output         | to maglo_ctrl, CMOS on VIN, high while FB was below the       |
+|            |                | digital threshold at the last falling edge of CLK             |
++------------+----------------+---------------------------------------------------------------+
 
-The sequencer maglo_seq has the following pins. Its logic runs on VIN.
+The logic top maglo_ctrl holds the sequencer maglo_seq and the retention controller maglo_ret, and has the following pins. Its logic runs on VIN.
 
 +------------+----------------+---------------------------------------------------------------+
 | pin        | direction      | function                                                      |
@@ -78,6 +92,16 @@ The sequencer maglo_seq has the following pins. Its logic runs on VIN.
 | SDO        | output         | pass bits, one a cycle, the 0.1 mA step first                 |
 +------------+----------------+---------------------------------------------------------------+
 | DONE       | output         | high from the end of the shift until the next START           |
++------------+----------------+---------------------------------------------------------------+
+| RET        | input          | retention request, through a two-stage synchroniser           |
++------------+----------------+---------------------------------------------------------------+
+| CMP        | input          | comparator flag, registered on the rising edge of CLK         |
++------------+----------------+---------------------------------------------------------------+
+| EN, HOLD   | output         | to the regulator (section 10)                                 |
++------------+----------------+---------------------------------------------------------------+
+| RC[7:0]    | output         | retention code, active low                                    |
++------------+----------------+---------------------------------------------------------------+
+| RET_ACK    | output         | high in RETAIN                                                |
 +------------+----------------+---------------------------------------------------------------+
 
 4. Operating conditions
@@ -100,7 +124,7 @@ The regulator is specified over the following conditions.
 +-----------------------------+------------------------------------------------+
 | IBIAS                       | 10 uA                                          |
 +-----------------------------+------------------------------------------------+
-| CLK                         | 10 MHz, needed only in test mode               |
+| CLK                         | 10 MHz, needed in test mode and retention      |
 +-----------------------------+------------------------------------------------+
 | RANGE                       | static, may change while the output is loaded  |
 +-----------------------------+------------------------------------------------+
@@ -321,40 +345,92 @@ The following table gives the timing from the rising edge of START, at 10 MHz.
 
 The times were read from the system run at tt, in which START rises at 4.9 us, 50 ns before a rising clock edge. A START that arrives elsewhere in the cycle moves every event by up to one cycle.
 
-10. Production test
+10. Retention mode
+==================
+
+In retention the clock-recovery and driver blocks only hold their state and draw their leakage, 0.01 to 0.5 mA. Maglo then holds VOUT with a digital loop and turns its analog side off. A clocked comparator (ret_comparator) compares FB with VREF on the falling edge of CLK, and the controller maglo_ret in maglo_ctrl sets the code RC[7:0] of ret_pass, 255 PMOS units of 0.3 um by 2 um from VIN to VOUT in eight binary groups, on the next rising edge. CMP is high while FB lies below VREF by more than the comparator's designed threshold, so the loop holds VOUT about 1.5 % above the analog target. EN low turns the bias off in every branch, and HOLD ties the pass gate to a preset node in the ea, a diode of 64 pass fingers that sits at the array's conduction edge while the bias is on and at VIN while it is off.
+
+The controller has the following states. RET passes a two-stage synchroniser, and every output is registered.
+
++---------+-----+------+----------------------------+-----------------------------------------------------+
+| state   | EN  | HOLD | code                       | leaves when                                         |
++=========+=====+======+============================+=====================================================+
+| ACTIVE  | 1   | 0    | zero, RC all high          | RET seen high for 2 cycles, no test running and 200 |
+|         |     |      |                            | cycles past reset; then ENTER                       |
++---------+-----+------+----------------------------+-----------------------------------------------------+
+| ENTER   | 1   | 0    | loop on                    | the code has reversed direction 8 times, then       |
+|         |     |      |                            | RETAIN; RET low, then LEAVE                         |
++---------+-----+------+----------------------------+-----------------------------------------------------+
+| RETAIN  | 0   | 1    | loop on, RET_ACK high      | RET seen low; then WAKE                             |
++---------+-----+------+----------------------------+-----------------------------------------------------+
+| WAKE    | 1   | 1    | loop on                    | 200 cycles (20 us) for bias, preset and ea to       |
+|         |     |      |                            | settle; then LEAVE                                  |
++---------+-----+------+----------------------------+-----------------------------------------------------+
+| LEAVE   | 1   | 0    | integral alone, CMP        | code zero; then ACTIVE                              |
+|         |     |      | ignored, one step down     |                                                     |
+|         |     |      | every cycle above 16 and   |                                                     |
+|         |     |      | every 16 cycles at 16 and  |                                                     |
+|         |     |      | below                      |                                                     |
++---------+-----+------+----------------------------+-----------------------------------------------------+
+
+While the loop runs, the code applied is an integral code plus one step while CMP is high. The integral steps toward CMP when a run of equal CMP samples reaches 2 samples, again every 3 samples while the run lasts, and every 2 samples from the 16th sample of a run, saturating at 0 and 255. In steady state CMP alternates, the runs stay short and the integral rests, while a slow change of the load lengthens the runs until the integral follows it. ENTER needs the rail at the digital threshold, and so the pass off, before the code can reverse, so the analog loop hands the load over gradually and goes on holding the rail if the code cannot settle (a load beyond the full code, or a threshold below the analog target). RET_ACK then stays low.
+
+Retention needs the following conditions. CLK runs at 10 MHz while RET or RET_ACK is high, since with a stopped clock the code freezes and the fall of RET is never seen. IBIAS may be removed in RETAIN and must be back before RET falls. RANGE, TRIM[2:0] and START do not change while RET or RET_ACK is high, and START is ignored outside ACTIVE. RST_N low in retention restarts the regulator as at power-up, and the rail is not held.
+
+The retention rows of the plan (hold, ripple, ramp, entry, exit, the output 20 us after LEAVE, the current into a short and the retention quiescent current) are not signed off yet. The retention bench runs the whole circuit with the logic top through d_cosim, but at tt it takes about 36 CPU seconds a simulated microsecond with the comparator clocked, so the runs stay outside CI (``make retention``) and stand in signoff/pending. The following table gives the retention loop of the model at each corner in range 0 (``retention_model`` bench, discrete-time model on the ret_pass, divider and cout runs of the corner, schematic cells), beside the figures of the plan.
+
++---------+-----------+---------------+-------------------+-------------------+---------------+-------------------+
+| corner  | unit (uA) | full code     | 0.01 mA, peak to  | 0.01 mA, band (%) | ramp, lowest  | 0.5 mA, peak to   |
+|         |           | (mA)          | peak (mV)         |                   | (%)           | peak (mV)         |
++=========+===========+===============+===================+===================+===============+===================+
+| limit   | 10 or     | 0.6 or more   | 25 or less        | -5 to 5           | -5 or more    | 25 or less        |
+|         | less      | at ss_cold    |                   |                   |               |                   |
++---------+-----------+---------------+-------------------+-------------------+---------------+-------------------+
+| tt      | 3.65      | 0.93          | 14.4              | 1.19 to 2.88      | -1.11         | 4.2               |
++---------+-----------+---------------+-------------------+-------------------+---------------+-------------------+
+| ss_cold | 3.12      | 0.79          | 4.5               | 1.76 to 2.28      | 0.12          | 1.5               |
++---------+-----------+---------------+-------------------+-------------------+---------------+-------------------+
+| ss_hot  | 2.21      | 0.56          | 4.9               | 1.86 to 2.44      | -1.16         | 2.6               |
++---------+-----------+---------------+-------------------+-------------------+---------------+-------------------+
+| ff_hot  | 4.63      | 1.17          | 23.3              | 0.74 to 3.47      | 0.31          | 2.4               |
++---------+-----------+---------------+-------------------+-------------------+---------------+-------------------+
+
+The unit and full-code currents are read at the digital threshold, about 0.868 V. The comparator's threshold lies 10.1 to 11.1 mV above VREF at FB over the four corners (designed 10.5 mV, set by a capacitor ratio and so following VIN rather than temperature), and it draws 3.2 to 5.8 uA at 10 MHz (comparator bench, schematic). The logic's own power at 10 MHz is 91 uW at the slow and 141 uW at the fast corner of the flow's power report, with the flow's default switching activity, and is not part of the regulator's quiescent current.
+
+11. Production test
 ===================
 
-10.1 Power-up
+11.1 Power-up
 -------------
 
 The part is powered with VIN at 1.2 V, VREF at 0.7 V, IBIAS at 10 uA, TRIM[2:0] at the reset code 100, RANGE at 0, TL at 00 and RST_N low. VOUT needs no load from the tester, because the output moves by 0.06 % at most from 5 mA to the divider alone (row no_load_error, section 5). RST_N is released once VIN has settled, and CLK runs at 10 MHz with START low.
 
-10.2 Trim
+11.2 Trim
 ---------
 
 A trim code is chosen once for each range, at 1.2 V, 27 C and a 5 mA load (the test load at TL = 10). With RANGE at 0, VOUT is measured at each of the eight codes, and the code whose output is nearest 0.85 V is kept, the lower code on a tie. RANGE is then set to 1 and the search repeated against 0.75 V. The two ranges use separate taps, so the two codes can differ. The code steps VOUT by about 1.17 %, so the residual is 0.59 % at most. Both codes are written into the part's own trim store, which drives TRIM[2:0] with the code of the selected range as a static level. Maglo holds no trim state, and the code is never searched again over supply, temperature or load. The trim bench runs the same search on the transistors and holds its code over VIN 1.14 to 1.32 V, -20 to 105 C and 0.1 to 10 mA (row trimmed_output, section 5).
 
-10.3 Test-mode sequence
+11.3 Test-mode sequence
 -----------------------
 
 With the code held, the tester raises START and waits for DONE (39.1 us at 10 MHz, section 9). It reads SDO on the three rising edges of CLK before DONE rises, the 0.1 mA step first. The part passes when all three bits are 1. Each bit is 1 only when VOUT lies between the window trips (0.825 and 0.875 V) about 12.6 us after its load step. OV may read high for about a microsecond after the sequence, as the output recovers from the removal of the 10 mA load, and is not part of the result. START is then lowered.
 
-10.4 Quiescent current
+11.4 Quiescent current
 ----------------------
 
 With TL at 00 and a 0.1 mA load on VOUT, the input current less the load current must be below 200 uA at 1.2 V and 27 C (82.8 uA in the iq bench at tt, section 5). The current is averaged over 10 us once VOUT has settled, as in the iq bench (30 to 40 us after its start).
 
-10.5 Short-circuit current
+11.5 Short-circuit current
 --------------------------
 
 VOUT is forced to 0 V through a source that sinks 40 mA or more. The input current must lie between 15 and 30 mA. A short that arrives from a 10 mA load briefly draws more than 100 mA (section 6), so the tester's supply must not be current-limited below about 150 mA for that check.
 
-10.6 Window trips
+11.6 Window trips
 -----------------
 
 VOUT is forced through a low-impedance source that sinks the limit current (about 22 mA), swept up from 0.80 V to 0.90 V and back at 1 mV/us or slower. OV must rise between 0.867 and 0.883 V, and UV must rise on the way down between 0.817 and 0.833 V. With RANGE at 1 the sweep runs from 0.70 to 0.80 V, and the trips must lie between 0.7645 and 0.7805 V (OV) and between 0.7195 and 0.7355 V (UV). These limits are the specification's stretch goals, so a part outside them is logged rather than rejected.
 
-11. Model
+12. Model
 =========
 
 ``model/regulator.py`` states the DC output as

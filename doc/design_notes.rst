@@ -282,6 +282,38 @@ The trim bench at ss_cold, mismatch sample 5, stopped in its held sweep at 1.14 
 
 ngspice also takes two OpenMP threads a run unless told otherwise, whatever OMP_NUM_THREADS says. The step deck at ff_hot took 46 CPU seconds on two threads (24 s of wall time) and 37 on one. Every deck now sets one thread, since signoff already runs the benches side by side on every core.
 
+3.25 Retention code law
+-----------------------
+
+The plan's code law moved the integral one step after 8 equal CMP samples and one further step every sample while the run lasted. The model's retention loop (``model/retention.py``, stepped on the ret_pass, divider and cout runs of each corner, ``signoff sim signoff/maglo.toml retention_model``) locked the rail at 0.01 mA into a cycle of 234 to 352 mV peak to peak at every corner and range, between 16 % below and 29 % above the target. Once the run of equal samples passes 8, the integral slews as fast as the rail, the single proportional step no longer damps the loop, and the rail's own conductance (about 60 uS at 0.01 mA) is too small to do so. The controller's Icarus bench gave 256 mV with the same law. Without the further steps (one step every 8 samples) the cycle fell to 1.3 to 5.8 mV, but the rail then lost the 0.01 to 0.5 mA ramp entirely, as the plan had found.
+
+A scan of the law in the model, with each corner's units scaled by 0.8 and 1.25, loads of 0.01 to 0.5 mA and the integral started up to 20 steps off its equilibrium (1080 cases), chose steps at run lengths 2, 5, 8, 11 and 14 and then every second sample from 16. It gives 4.5 to 23.3 mV peak to peak at 0.01 mA, a lowest output of -1.16 % of the target during the ramp, and 19 of the 1080 cases above 25 mV (29.6 mV at most), all with the units scaled by 1.25, 18 of them at ff_hot and 0.02 mA. A step every third sample alone gave 20.5 mV but fell to -11.5 % in the ramp at ss_hot, where a unit carries 2.2 uA. rtl/maglo_ret.sv carries the chosen law as the localparams FIRST, NEXT, FAST and FAST_NEXT.
+
+3.26 End of ENTER
+-----------------
+
+ENTER was to end after 8 reversals of the integral code. At 0.5 mA the units in triode give the rail about 1.5 mS, so it settles within a period, CMP alternates, and the integral never steps again. ENTER then never ended in the controller's bench at 0.5 mA, and in the model at ss_hot and ff_hot at 0.01 mA. ENTER now ends after 8 reversals of the code applied (integral plus the proportional step). Those need the rail at the digital threshold, 1.5 % above the analog target, so the pass is off by then.
+
+3.27 START against RET
+----------------------
+
+A START already inside the sequencer's own synchroniser when RET was honoured started a test in ENTER, and a START held across the return to ACTIVE started one right after LEAVE. maglo_ctrl now synchronises START itself and hands it on only in ACTIVE, after it has been seen low there, and counts the sequencer busy from START until DONE.
+
+3.28 Time of the retention runs
+-------------------------------
+
+The retention bench runs the whole circuit with the logic top through d_cosim. At tt a microsecond of it took about 36 CPU seconds with the comparator clocked, against 4.5 in the plan and about 8 for the system bench. ngspice's statistics of a 2 us run (``rusage all``) gave 2859 time points on 2672 equations, about 12 ms of device evaluation a Newton iteration. Two causes were found. Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and ``set xtrtol=7`` restores it, which saved about a fifth of the time points with the comparator's clock held. The clocked comparator then adds about 65 time points after each clock edge, so a clock period takes about 178 points, against about 78 with the comparator's clock held. A larger charge tolerance (chgtol of 1e-13) halved the points in a 1.2 us trial, but was not kept, because it loosens the step control on every small node. At these rates the chained, light and short runs would take about 11 CPU hours at the four corners, so they are not in CI. The runs are kept as ``make retention`` and their rows stand in signoff/pending (ret_rows). The figures above come from trial decks at tt on 2026-12-25, not from a full run.
+
+3.29 Comparator latches at an operating point
+---------------------------------------------
+
+With the clock held low the comparator's hold capacitors float at DC, and with it held high its set-reset latch holds. Either way an operating point can settle on a balanced latch, which draws through both halves: the quiescent current read 196.7 uA at ff_hot and 115.0 uA at tt with the clock held high, and the off current with EN low 7.6 uA at ss_cold and 117.7 uA at ff_hot with it held low. A wider pull-down on one side of the latch did not help, since the balanced state stays a solution, and a ``.nodeset`` did not move it. The analog-mode benches (benches/active.sp) now clock the comparator once at 20 ns, so it samples FB and VREF and decides, and then hold CLK low. The quiescent current is then 79 to 88 uA over the four corners. In the product the comparator runs whenever CLK does, since the gate that the plan gives ACTIVE is not built (signoff/pending, comparator_clock_gate).
+
+3.30 Hold switches in the ea
+----------------------------
+
+The first sink switch sat under the output cascode, where the 0.2 uA standing current gives the cascode's source a high impedance, and cost 1.1 deg of phase margin on the schematic and 1.6 deg extracted. A transmission gate above the cascode cost 0.5 deg, and 0.13 um switches 0.1 to 0.2 deg (loop bench at tt, extracted core). A pull-down on the servo node leaked 13 nA into the 78 nA servo reference at ff_hot and lowered the no-load gain from 45.25 to 44.57 dB, so the node now discharges into EN, which leaves the off switch at a negative gate voltage. The preset's copy of IBIAS at 1 um by 10 um read 0.66 uA instead of 0.5 uA and was made 13 um long.
+
 4. Characterisation runs
 ========================
 

@@ -107,22 +107,22 @@ The following table lists the findings.
 2. Findings on the modes
 ========================
 
-The plan for the second output range, the retention mode and the drawing of every analog cell was reviewed in the same way once the specification stood, by reading, hand calculation and a time-step hand model of the loops. The following table lists its findings with what covers each. Only the second output range and the ea's ceiling are built so far, so the findings on the retention mode are covered by parts that are not built yet and stand in signoff/pending.
+The plan for the second output range, the retention mode and the drawing of every analog cell was reviewed in the same way once the specification stood, by reading, hand calculation and a time-step hand model of the loops. The following table lists its findings with what covers each. Section 4 gives what covers the findings on the retention mode now that it is built.
 
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | id  | failing case                | severity          | fix or reason for none                      | covered by                                 |
 +=====+=============================+===================+=============================================+============================================+
-| M1  | RETAIN at 0.01 mA: the rail | breaks ret_hold   | Proportional-integral code law, with one    | Not built yet. The retention mode stands   |
-|     | and a plain up/down code    | and ret_ripple    | step switched directly by CMP and the       | in signoff/pending (maglo_ret, ret_rows,   |
-|     | are two integrators with a  |                   | integral moved after 8 equal samples. The   | ret_model).                                |
+| M1  | RETAIN at 0.01 mA: the rail | breaks ret_hold   | Proportional-integral code law, with one    | The code law as built and the model's      |
+|     | and a plain up/down code    | and ret_ripple    | step switched directly by CMP and the       | retention loop, section 4 (M1 and M14).    |
+|     | are two integrators with a  |                   | integral moved after 8 equal samples. The   |                                            |
 |     | sign decision and a period  |                   | model steps the loop in discrete time.      |                                            |
 |     | of delay, and the swing     |                   |                                             |                                            |
 |     | grows until the code hits   |                   |                                             |                                            |
 |     | zero.                       |                   |                                             |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| M2  | LEAVE at 0.01 mA, ss_cold:  | breaks ret_leave  | HOLD ties the gate to a preset at the       | Not built yet. The switch and preset stand |
-|     | the gate waits at VIN and   |                   | pass's conduction edge while the bias is    | in signoff/pending (ret_enable_hold), the  |
-|     | the ea slews 0.39 V while   |                   | on, and LEAVE steps the integral down one   | row under ret_rows.                        |
+| M2  | LEAVE at 0.01 mA, ss_cold:  | breaks ret_leave  | HOLD ties the gate to a preset at the       | The hold switch and preset in the ea,      |
+|     | the gate waits at VIN and   |                   | pass's conduction edge while the bias is    | section 4 (M2).                            |
+|     | the ea slews 0.39 V while   |                   | on, and LEAVE steps the integral down one   |                                            |
 |     | Cc kicks VOUT down,         |                   | step every 16 periods.                      |                                            |
 |     | estimated -13 %.            |                   |                                             |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
@@ -132,8 +132,8 @@ The plan for the second output range, the retention mode and the drawing of ever
 |     | a minimum-only span row     |                   | code 6 tap and the span up falls to about   | the faults check reports caught.           |
 |     | passes.                     |                   | 2.9 %.                                      |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| M4  | The top of the retention    | risk to ret_hold  | Threshold at +1.5 %, comparator sigma 1 mV  | Not built yet. ret_comparator and ret_rows |
-|     | band: designed offset,      |                   | or less, limit cycle 25 mV or less, offset  | stand in signoff/pending.                  |
+| M4  | The top of the retention    | risk to ret_hold  | Threshold at +1.5 %, comparator sigma 1 mV  | ret_comparator and its threshold bench,    |
+|     | band: designed offset,      |                   | or less, limit cycle 25 mV or less, offset  | section 4 (M4).                            |
 |     | offset difference, trim     |                   | set by a device ratio.                      |                                            |
 |     | residual and half the limit |                   |                                             |                                            |
 |     | cycle reach +5.7 % against  |                   |                                             |                                            |
@@ -144,7 +144,8 @@ The plan for the second output range, the retention mode and the drawing of ever
 |     | range_step would take about |                   | mA and mismatch as make targets. The range  | (commit 461db65), over the aim and inside  |
 |     | 400 CPU minutes of CI.      |                   | 1 trim rows skip ss_hot, which repeats      | the 120 minute limit; 120 CPU minutes and  |
 |     |                             |                   | ss_cold in that bench.                      | 17 min 58 s at commit 63d9b7c (M8). The    |
-|     |                             |                   |                                             | retention runs are not built yet.          |
+|     |                             |                   |                                             | retention runs are built but stay outside  |
+|     |                             |                   |                                             | CI (section 4, M17).                       |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | M6  | With no load VOUT rose to   | breaks ret_enter  | The ea drives both output devices from      | Row no_load_error in both ranges: 0.054 %  |
 |     | 0.880 V (+3.5 %) at ff_hot, | at ff_hot         | starved-diode nodes, so the pull-up keeps   | worst (ff_hot, range 1). The cases bench   |
@@ -157,7 +158,7 @@ The plan for the second output range, the retention mode and the drawing of ever
 3. Findings on the second range
 ===============================
 
-The release of the second range was read as netlists and logs, and its rows were rerun under mismatch where the ea's design depends on matching (M7 and M8). A second reading of the resulting plan against the budgets and the retention plan, by hand calculation, gave M9 and M10, and M11 to M13, which concern the retention mode and stand with it in signoff/pending. The figures come from the clean-clone run of commit 63d9b7c unless the row names another run. No requirement was eased.
+The release of the second range was read as netlists and logs, and its rows were rerun under mismatch where the ea's design depends on matching (M7 and M8). A second reading of the resulting plan against the budgets and the retention plan, by hand calculation, gave M9 and M10, and M11 to M13, which concern the retention mode (section 4). The figures come from the clean-clone run of commit 63d9b7c unless the row names another run. No requirement was eased.
 
 The following table lists the findings on the ea's standing current and on CI's budget.
 
@@ -209,3 +210,80 @@ The following table lists the findings on the ea's standing current and on CI's 
 |     | it, so its stability could  |                   | and maglo joins it; the servo bench injects | nine crossings (design notes, 4.3).        |
 |     | not be shown.               |                   | at that split.                              |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+
+4. Findings on the retention mode
+=================================
+
+The retention mode was built with the controller's Icarus bench and the model's retention loop before the whole-circuit runs. The following table gives what covers the findings of section 2 and section 3 on the mode, and the findings of that work (M14 to M17). No requirement was eased.
+
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| id    | failing case                  | severity          | fix or reason for none                      | covered by                                 |
++=======+===============================+===================+=============================================+============================================+
+| M1    | RETAIN at 0.01 mA with a      | breaks ret_hold   | Proportional-integral law with one step     | retention_model bench: 4.5 to 23.3 mV peak |
+|       | plain up/down code: the swing | and ret_ripple    | switched by CMP, and the retention loop of  | to peak at 0.01 mA over the four corners   |
+|       | grows until the code hits     |                   | the model stepped in discrete time (M14 for | in range 0 (model). Controller bench: 10   |
+|       | zero.                         |                   | the law as built).                          | to 11 mV on its rail model. The transistor |
+|       |                               |                   |                                             | runs stand open (ret_rows in               |
+|       |                               |                   |                                             | signoff/pending).                          |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M2    | LEAVE at 0.01 mA, ss_cold:    | breaks ret_leave  | HOLD ties GATE to PRESET, a diode of 64     | PRESET at 0.79 to 1.24 V, the array at 5.3 |
+|       | the gate starts at VIN and Cc |                   | pass fingers fed 0.52 uA from IBIAS,        | to 6.4 uA over four corners (schematic, ea |
+|       | kicks VOUT down.              |                   | through a PMOS switch in the ea, and series | with its bias). The switches cost the loop |
+|       |                               |                   | switches cut the ea's output devices from   | 0.1 to 0.2 deg (loop bench at tt). The     |
+|       |                               |                   | GATE while HOLD is high. LEAVE steps the    | light run at ss_cold stands open           |
+|       |                               |                   | code down every 16 cycles at code 16 and    | (ret_rows).                                |
+|       |                               |                   | below.                                      |                                            |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M4    | The top of the retention band | risk to ret_hold  | Threshold 10.5 mV above VREF at FB, set by  | comparator bench: threshold 10.1 to 11.1   |
+|       | reached +5.7 % with a 17 mV   |                   | a capacitor ratio in ret_comparator, input  | mV over four corners; make comparator-     |
+|       | designed offset.              |                   | pair of 120 um2 a side.                     | offset: sigma 0.75 mV at tt and 0.71 mV at |
+|       |                               |                   |                                             | ss_cold over 30 samples (schematic). Model |
+|       |                               |                   |                                             | band 0.7 to 3.5 % above the target at 0.01 |
+|       |                               |                   |                                             | mA.                                        |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M11   | The integral of M1 steps once | breaks ret_ramp   | Faster steps while a run of equal samples   | retention_model bench: lowest output -1.16 |
+|       | every 8 samples and loses the |                   | lasts (the form built is given in M14).     | % during the ramp (model). Controller      |
+|       | 0.01 to 0.5 mA ramp.          |                   |                                             | bench: -0.45 % with its slow unit.         |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M12   | LEAVE at one step every 16    | breaks the CI     | A step every cycle above code 16.           | rtl/maglo_ret.sv; controller bench checks  |
+|       | cycles takes 82 to 340 us     | budget            |                                             | the step rule and the exact WAKE of 200    |
+|       | from 0.5 mA.                  |                   |                                             | cycles.                                    |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M13   | The retention cells signed    | breaks the CI     | The light run (run 1 of                     | benches/retention.sp. Not in CI yet (M17). |
+|       | off on the chained run.       | budget            | benches/retention.sp) gives ret_hold_light  |                                            |
+|       |                               |                   | alone.                                      |                                            |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M14   | The law of M11, a step every  | breaks            | Steps at run lengths 2, 5, 8, 11 and 14,    | retention_model bench and the controller   |
+|       | sample once a run passes 8,   | ret_hold_light    | then every second sample from 16, chosen by | bench's law check; ret_logic.              |
+|       | locks the rail at 0.01 mA     | and ret_ripple    | a scan of the model over 1080 cases (design |                                            |
+|       | into a cycle of 234 to 352 mV |                   | notes 3.25).                                |                                            |
+|       | peak to peak at every corner, |                   |                                             |                                            |
+|       | 16 % below to 29 % above the  |                   |                                             |                                            |
+|       | target (model), 256 mV in the |                   |                                             |                                            |
+|       | controller bench.             |                   |                                             |                                            |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M15   | ENTER ends after 8 reversals  | breaks ret_enter  | ENTER ends after 8 reversals of the code    | Controller bench entry at 0.01 and 0.5 mA  |
+|       | of the integral, which never  |                   | applied, which need the rail at the digital | with two unit sizes; ret_logic;            |
+|       | come once the loop rests: at  |                   | threshold and so the pass off (design notes | fault_ret_handover.                        |
+|       | 0.5 mA the rail settles       |                   | 3.26).                                      |                                            |
+|       | within a period, and at 0.01  |                   |                                             |                                            |
+|       | mA at ss_hot and ff_hot in    |                   |                                             |                                            |
+|       | the model.                    |                   |                                             |                                            |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M16   | With its clock held, the      | risk to quiescent | The analog-mode benches take one sample and | iq bench: 79 to 88 uA over four corners    |
+|       | comparator's latches settle   | (196.7 uA at      | one decision at 20 ns and then hold CLK     | (extracted core). comparator_clock_gate in |
+|       | balanced at an operating      | ff_hot)           | low. The gate that holds the clock in       | signoff/pending.                           |
+|       | point and draw 8 to 118 uA,   |                   | ACTIVE is not built.                        |                                            |
+|       | which the quiescent rows      |                   |                                             |                                            |
+|       | read.                         |                   |                                             |                                            |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M17   | The whole circuit with the    | breaks the CI     | None yet. The retention runs stay outside   | ret_rows in signoff/pending.               |
+|       | comparator clocked takes      | budget            | CI (make retention) and their rows in       |                                            |
+|       | about 36 CPU s a simulated    |                   | signoff/pending (design notes 3.28).        |                                            |
+|       | microsecond at tt, 178 time   |                   |                                             |                                            |
+|       | points a clock period,        |                   |                                             |                                            |
+|       | against the 4.5 of the plan;  |                   |                                             |                                            |
+|       | the retention runs would take |                   |                                             |                                            |
+|       | about 11 CPU hours at four    |                   |                                             |                                            |
+|       | corners.                      |                   |                                             |                                            |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+

@@ -2,6 +2,8 @@
 
 Maglo is a capacitor-less low-dropout regulator on IHP SG13G2. It turns the 1.2 V core supply (1.14 to 1.32 V) into a quiet 0.85 V rail of up to 10 mA for the clock-recovery and driver blocks of an optical-link transceiver, or a 0.75 V rail for their low-rate mode when the static input RANGE is high, with only 100 pF of cap_cmim on chip at its output. A replica of one pass finger senses the load current, and above about 21 mA a clamp pulls the pass gate back toward VIN, so a short, an overload or a heavy load at start-up cannot drag down the shared core grid.
 
+In retention, requested by RET, a clocked comparator and a controller in SystemVerilog hold VOUT through 255 small PMOS units with the analog side off, so the regulator's own draw falls to the divider and the comparator.
+
 The circuit is a set of SPICE subcircuits under `ip/`, one block a file, using sg13_lv devices, rppd resistors and cap_cmim. The regulation core (the ea, the pass array with its replica finger, and the divider) is drawn from the kit's PCells by a KLayout script under `layout/` and signed off on its extracted netlists.
 
 ## 1. Block diagram
@@ -19,12 +21,23 @@ IBIAS─ bias ──────┴───────┘  │   └───�
        └───────────────────────────► window ──► UV, OV ──► maglo_seq ──► TL, SDO, DONE
 ```
 
+In retention the digital loop takes over the rail:
+
+```
+ VIN ──────────┬──────────────────────────────┐
+          ┌────┴─────┐                        │
+ RC[7:0] ─┤ ret_pass ├────────────────────── VOUT
+          └──────────┘                        │
+ FB, VREF ── ret_comparator ── CMP ──► maglo_ret ──► RC[7:0], EN, HOLD, RET_ACK
+                   ▲ CLK                   ▲ RET, CLK, RST_N
+```
+
 The following table lists the cells.
 
 | cell | file | function | drawn |
 |---|---|---|---|
-| bias | ip/bias.sp | NMOS and PMOS bias lines, cascode levels, window and test-load currents from IBIAS | no |
-| ea | ip/ea.sp | NMOS-input pair with starved loads and a driven push-pull output, a servo that holds the starved diodes' standing current, 6.3 pF Miller capacitor with a 4 kOhm zero resistor | yes |
+| bias | ip/bias.sp | NMOS and PMOS bias lines, cascode levels, window and test-load currents from IBIAS, all off with EN low | no |
+| ea | ip/ea.sp | NMOS-input pair with starved loads and a driven push-pull output, a servo that holds the starved diodes' standing current, 6.3 pF Miller capacitor with a 4 kOhm zero resistor, the gate hold switch and its preset | yes |
 | pass | ip/pass.sp | 640 fingers of 1 um by 0.2 um, and one replica finger | yes |
 | limit_sense | ip/limit_sense.sp | replica drain equaliser amplifier, 32.8 uA reference sink, comparator | no |
 | limit_clamp | ip/limit_clamp.sp | replica series device and pass gate clamp | no |
@@ -33,7 +46,11 @@ The following table lists the cells.
 | window | ip/window.sp | two continuous-time comparators, UV below 0.97 and OV above 1.03 times the target | no |
 | testload | ip/testload.sp | 0.1, 5 and 10 mA sinks with gate ramps of about 1 us | no |
 | cout | ip/cout.sp | 100 pF cap_cmim array | no |
-| maglo_seq | rtl/maglo_seq.sv | test-mode sequencer in SystemVerilog on sg13g2_stdcell | placed and routed by the stock flow |
+| ret_pass | ip/ret_pass.sp | 255 retention units of 0.3 um by 2 um in eight binary groups on RC[7:0] | no |
+| ret_comparator | ip/ret_comparator.sp | sampled StrongARM comparator of FB against VREF on the falling edge of CLK, threshold 10.5 mV set by a capacitor ratio, set-reset latch on CMP | no |
+| maglo_seq | rtl/maglo_seq.sv | test-mode sequencer in SystemVerilog on sg13g2_stdcell | inside maglo_ctrl |
+| maglo_ret | rtl/maglo_ret.sv | retention controller: RET synchroniser, the states ACTIVE, ENTER, RETAIN, WAKE and LEAVE, proportional-integral code law | inside maglo_ctrl |
+| maglo_ctrl | rtl/maglo_ctrl.sv | logic top holding maglo_seq and maglo_ret | placed and routed by the stock flow |
 
 `ip/maglo.sp` holds `maglo_open`, in which the four loops are split at cell ports (FB, CLAMP, EQ and the ea's servo line SERVO), and `maglo`, which joins them. The junction areas and perimeters of every MOS were filled in from its w and ng by `tools/junctions.py` (`make junctions`). The rest of each netlist is hand-written. The drawn cells carry no wire-load capacitors, because their extraction supplies those loads. `model/` holds the Python model of the output and its noise (numpy and scipy), whose parameters come from block runs at each corner.
 
@@ -51,6 +68,10 @@ The top-level ports are these.
 | RANGE | input, static | 0: VOUT 0.85 V, 1: VOUT 0.75 V |
 | TL[1:0] | input | 00 off, 01 0.1 mA, 10 5 mA, 11 10 mA |
 | UV, OV | output | CMOS on VIN, high below 0.97 or above 1.03 times the target |
+| CLK | input | 10 MHz, clocks the retention comparator |
+| EN, HOLD | input | from maglo_ctrl: analog side on, pass gate tied to its preset |
+| RC[7:0] | input | from maglo_ctrl: retention code, active low |
+| CMP | output | to maglo_ctrl: FB below the digital threshold at the last falling edge of CLK |
 
 ## 3. Results
 
@@ -128,7 +149,7 @@ The tests (unit tests of the measurement scripts and the model, the drawn core a
 
     make test
 
-`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make trim-yield`, `make range-step-light`, `make knee` and `make cases`. `make curves` draws the datasheet's typical curves from the benches' own data, `make flow` runs the sequencer through the stock flow by hand, and `make plot` draws the core.
+`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make trim-yield`, `make range-step-light`, `make knee`, `make cases`, `make comparator-offset`, and the whole-circuit retention runs `make retention` and `make retention-range1`. `make curves` draws the datasheet's typical curves from the benches' own data, `make flow` runs the sequencer through the stock flow by hand, and `make plot` draws the core.
 
 ## 6. Tools
 
