@@ -20,10 +20,14 @@ VCLK   CLKS    0       pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 RCLK   CLKS    CLKA    50
 XBCLK  CLKB    CLKA    VIN     0       sg13g2_buf_1
 
-* The DUT's CLK is held low, as in ACTIVE, where only the retention
-* comparator uses it. Clocking the comparator made each microsecond of a
-* whole-circuit run about three times as long; the retention bench runs it.
-RCLKD  CLK     0       1k
+* The DUT's CLK is held, as in ACTIVE, where only the retention comparator
+* uses it. Clocking the comparator made each microsecond of a whole-circuit
+* run about three times as long; the retention bench runs it. The clock
+* starts high, so the operating point sees the comparator in its sample
+* phase, and falls once at 20 ns, so the latches decide and draw nothing.
+* Held low from the start, the operating point failed at ss_cold.
+VCLKD  CLKDS   0       pulse({vdd} 0 20n 100p 100p 1 2)
+RCLKD  CLKDS   CLK     1k
 
 * reset released at 1 us, START high from 4.9 to 5.9 us, 1 ns edges
 VRST   RSTS    0       pwl(0 0 1u 0 1.001u {vdd})

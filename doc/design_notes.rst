@@ -285,7 +285,7 @@ ngspice also takes two OpenMP threads a run unless told otherwise, whatever OMP_
 3.25 Retention code law
 -----------------------
 
-The plan's code law moved the integral one step after 8 equal CMP samples and one further step every sample while the run lasted. The model's retention loop (``model/retention.py``, stepped on the ret_pass, divider and cout runs of each corner, ``signoff sim signoff/maglo.toml retention_model``) locked the rail at 0.01 mA into a cycle of 234 to 352 mV peak to peak at every corner and range, between 16 % below and 29 % above the target. Once the run of equal samples passes 8, the integral slews as fast as the rail, the single proportional step no longer damps the loop, and the rail's own conductance (about 60 uS at 0.01 mA) is too small to do so. The controller's Icarus bench gave 256 mV with the same law. Without the further steps (one step every 8 samples) the cycle fell to 1.3 to 5.8 mV, but the rail then lost the 0.01 to 0.5 mA ramp entirely, as the plan had found.
+The plan's code law moved the integral one step after 8 equal CMP samples and one further step every sample while the run lasted. The model's retention loop (``model/retention.py``), stepped by a short script outside the project on the ret_pass, divider and cout runs that the model bench had made at each corner and range, locked the rail at 0.01 mA into a cycle of 234 to 352 mV peak to peak at every corner and range, between 16 % below and 29 % above the target. Once the run of equal samples passes 8, the integral slews as fast as the rail, the single proportional step no longer damps the loop, and the rail's own conductance (about 60 uS at 0.01 mA) is too small to do so. The controller's Icarus bench gave 256 mV with the same law. Without the further steps (one step every 8 samples) the cycle fell to 1.3 to 5.8 mV, but the rail then lost the 0.01 to 0.5 mA ramp entirely, as the plan had found.
 
 A scan of the law in the model, with each corner's units scaled by 0.8 and 1.25, loads of 0.01 to 0.5 mA and the integral started up to 20 steps off its equilibrium (1080 cases), chose steps at run lengths 2, 5, 8, 11 and 14 and then every second sample from 16. It gives 4.5 to 23.3 mV peak to peak at 0.01 mA, a lowest output of -1.16 % of the target during the ramp, and 19 of the 1080 cases above 25 mV (29.6 mV at most), all with the units scaled by 1.25, 18 of them at ff_hot and 0.02 mA. A step every third sample alone gave 20.5 mV but fell to -11.5 % in the ramp at ss_hot, where a unit carries 2.2 uA. rtl/maglo_ret.sv carries the chosen law as the localparams FIRST, NEXT, FAST and FAST_NEXT.
 
@@ -569,6 +569,19 @@ The short, step, startup, iq and window benches now save only the nodes that the
 On this machine the runs in the table fall from 154 to 89 CPU minutes. The clean-clone run of commit 461db65 spent 157 CPU minutes on the trim rows, 2.1 times this machine's 74.8, and at that ratio the whole of CI would fall from 292 to about 157 CPU minutes.
 
 The clean-clone run of commit 22bcb37 (2026-12-25, all these changes in) took 28 min 3 s of wall time and 202 CPU minutes, and ended SIGNOFF FAIL on two numerical stops (failure 3.24). At ss the trim runs had fallen back to ngspice's transient operating point 291 times, which the estimate above, taken at tt, did not see, and every ngspice run had taken two threads. With the fixes of failure 3.24 the clean-clone run of commit 63d9b7c took 17 min 58 s of wall time and 120 CPU minutes (user and system time of /usr/bin/time over .ci/run), and every configuration ended SIGNOFF PASS. That run was not broken down by bench; the 20 ss_cold trim runs alone fell from 2512 to 392 CPU seconds (failure 3.24).
+
+4.12 Retention mode
+-------------------
+
+The retention cells and the controller were characterised by the following runs on 2026-12-25, none of them a whole-circuit retention run. Those runs (``make retention``) have not been run to their end (failure 3.28).
+
+The comparator bench at the four corners (schematic) puts the threshold 10.1 to 11.1 mV above VREF at FB, designed 10.5 mV, and gives a kick of about 2 mV into FB and 1 mV into VREF at each clock edge, and 3.2 to 5.8 uA of supply at 10 MHz. Under 30 fixed-seed mismatch samples (the runs of ``make comparator-offset``) the threshold has a mean of 10.20 mV and a sigma of 0.75 mV at tt, and 9.98 mV and 0.71 mV at ss_cold, with every sample between 8.55 and 11.65 mV.
+
+The ret_pass unit (0.3 um by 2 um) carries 3.65 uA at tt, 3.12 uA at ss_cold, 2.21 uA at ss_hot and 4.63 uA at ff_hot at the digital threshold in range 0, and the full code 0.93, 0.79, 0.56 and 1.17 mA there (ret_pass run of the retention_model bench). In range 1 a unit carries up to 5.27 uA (ff_hot), so one unit moves VOUT by at most 5.8 mV in one period on the 91 pF of cout at ff_hot, within the 10 mV of the plan.
+
+The controller's Icarus bench (38 cases) enters and leaves at 0.01 and 0.5 mA with units of 2.8 and 6.5 uA on its integrating rail model. With the code law of failure 3.25 it holds the rail between 0.8575 and 0.8684 V at 0.01 mA with the slow unit and between 0.8612 and 0.8639 V at 0.5 mA, enters RETAIN 27 to 396 cycles after ENTER begins, and follows the 50 us ramp with a lowest rail of 0.8462 V. A threshold below the analog target and a load beyond the full code each keep ENTER for the 2000 cycles of the case, with the rail held by the analog loop. The planted fault (HOLD asserted on entering ENTER) gives 9447 failures.
+
+The flow takes maglo_ctrl (694 cells) with a setup slack of 23.5 ns and a hold slack of 0.11 ns, and its power report gives 91 uW at the slow and 141 uW at the fast corner at 10 MHz with the flow's default switching activity (``signoff sim`` of the flow bench before the code law of failure 3.25 was set; the law changed no port).
 
 5. Open points
 ==============
