@@ -146,39 +146,39 @@ The figures of section 5 are taken at the following corners.
 5. Electrical characteristics
 =============================
 
-The following table gives every row of the specification with its limit and its worst figure in each output range over the four corners of section 4, and over the mismatch samples where the row has them. The range 1 rows and the no-load row are held with the specification's limits, and the rows under mismatch, at the fast, cold, high-supply crossing and of the servo with the plan's. The figures come from the clean-clone run of ``.ci/run`` (``make test``) of commit 63d9b7c on 2026-12-25. "Extracted core" means the ea, the pass and the divider simulated from their extracted layout with bias, limit_sense, limit_clamp, trim_decode, window, testload and cout as schematics. Because those seven cells are schematics, signoff reports these rows as "met on the schematic". The output noise is an estimate by .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The following table gives every row of the specification with its limit and its worst figure in each output range over the four corners of section 4, and over the mismatch samples where the row has them. The range 1 rows and the no-load row are held with the specification's limits, and the rows under mismatch, at the fast, cold, high-supply crossing and of the servo with the plan's. The figures come from the clean-clone run of ``.ci/run`` (``make test``) of commit add91bf on 2026-12-26. "Extracted core" means the ea, the pass and the divider simulated from their extracted layout with bias, limit_sense, limit_clamp, trim_decode, window, testload and cout as schematics. Because those seven cells are schematics, signoff reports these rows as "met on the schematic". The output noise is an estimate by .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | parameter                  | conditions                     | limit          | range 0, worst     | range 1, worst     | source         |
 +============================+================================+================+====================+====================+================+
-| Untrimmed output error,    | reset code, 1.14 V, 5 mA, 30   | -3 to 3 %      | 0.16 to 1.34 %     | 0.17 to 1.33 %     | extracted core |
+| Untrimmed output error,    | reset code, 1.14 V, 5 mA, 30   | -3 to 3 %      | 0.02 to 1.43 %     | 0.03 to 1.43 %     | extracted core |
 | mean and 3 sigma           | mismatch samples               |                | (ff_hot)           | (ff_hot)           |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Trim span up               | mean of codes 3 and 4 to code  | 4 % or more    | 4.0865 % (ss_cold) | 4.0873 % (ss_cold) | extracted core |
+| Trim span up               | mean of codes 3 and 4 to code  | 4 % or more    | 4.0831 % (ss_cold) | 4.0871 % (ss_cold) | extracted core |
 |                            | 7, 1.2 V, 27 C, 5 mA, 10       |                |                    |                    |                |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Trim span down             | mean of codes 3 and 4 to code  | 4 % or more    | 4.0860 % (ss_cold) | 4.0901 % (ss_cold) | extracted core |
+| Trim span down             | mean of codes 3 and 4 to code  | 4 % or more    | 4.0859 % (ss_cold) | 4.0904 % (ss_cold) | extracted core |
 |                            | 0, as above                    |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Output error after trim    | code held, 0.1 to 10 mA, 1.14  | 1.5 % or less  | 0.74 % (ff_hot)    | 0.75 % (ff_hot)    | extracted core |
+| Output error after trim    | code held, 0.1 to 10 mA, 1.14  | 1.5 % or less  | 0.72 % (ff_hot)    | 0.71 % (ff_hot)    | extracted core |
 |                            | to 1.32 V, -20 to 105 C, 10    |                |                    |                    |                |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Output change to no load   | reset code, 5 mA to the        | 0.5 % or less  | 0.049 % (ff_hot)   | 0.054 % (ff_hot)   | extracted core |
+| Output change to no load   | reset code, 5 mA to the        | 0.5 % or less  | 0.050 % (ff_hot)   | 0.055 % (ff_hot)   | extracted core |
 |                            | divider alone                  |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Phase margin               | 0.1, 1 and 10 mA               | 45 deg or more | 62.9 deg (tt, 0.1  | 63.9 deg (tt, 0.1  | extracted core |
+| Phase margin               | 0.1, 1 and 10 mA               | 45 deg or more | 62.7 deg (tt, 0.1  | 63.7 deg (tt, 0.1  | extracted core |
 |                            |                                |                | mA)                | mA)                |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Phase margin under         | 0.1 mA, 10 mismatch samples    | 45 deg or more | 61.8 deg (tt)      |                    | extracted core |
+| Phase margin under         | 0.1 mA, 10 mismatch samples    | 45 deg or more | 61.0 deg (tt)      |                    | extracted core |
 | mismatch                   |                                |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Undershoot                 | 0.1 to 10 mA in 1 us, 1.14 V   | 150 mV or less | 107.3 mV (ss_hot)  | 100.2 mV (ss_hot)  | extracted core |
+| Undershoot                 | 0.1 to 10 mA in 1 us, 1.14 V   | 150 mV or less | 107.9 mV (ss_hot)  | 100.8 mV (ss_hot)  | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | PSRR                       | 10 kHz, 5 mA                   | 40 dB or more  | 43.5 dB (ss_hot)   | 44.9 dB (ss_hot)   | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| PSRR under mismatch        | 10 kHz, 5 mA, 30 mismatch      | 40 dB or more  | 42.8 dB (ss_hot)   |                    | extracted core |
+| PSRR under mismatch        | 10 kHz, 5 mA, 30 mismatch      | 40 dB or more  | 43.0 dB (ss_hot)   |                    | extracted core |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | PSRR, fast and cold        | 10 kHz, 5 mA, ff devices and   | 40 dB or more  | 49.6 dB            | 50.6 dB            | extracted core |
@@ -187,12 +187,12 @@ The following table gives every row of the specification with its limit and its 
 | Servo phase margin         | standing current servo of the  | 45 deg or more | 89.2 deg (tt, 10   |                    | extracted core |
 |                            | ea, 0.1 and 10 mA              |                | mA)                |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Short-circuit current      | VOUT held at 0 V               | 15 to 30 mA    | 21.66 to 22.35 mA  | 21.65 to 22.34 mA  | extracted core |
+| Short-circuit current      | VOUT held at 0 V               | 15 to 30 mA    | 21.64 to 22.35 mA  | 21.63 to 22.34 mA  | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Short-circuit current,     | VOUT shorted from the start    | 15 to 30 mA    | 21.66 to 22.35 mA  |                    | extracted core |
+| Short-circuit current,     | VOUT shorted from the start    | 15 to 30 mA    | 21.64 to 22.35 mA  |                    | extracted core |
 | operating point            |                                |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Limit loop phase margin    | output shorted                 | 45 deg or more | 96.3 deg (ff_hot)  |                    | extracted core |
+| Limit loop phase margin    | output shorted                 | 45 deg or more | 95.9 deg (ff_hot)  |                    | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Equaliser loop phase       | 0.1 and 10 mA                  | 45 deg or more | 56.5 deg (ff_hot,  |                    | extracted core |
 | margin                     |                                |                | 0.1 mA)            |                    |                |
@@ -202,7 +202,7 @@ The following table gives every row of the specification with its limit and its 
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Start-up error at 20 us    | as above                       | 1.5 % or less  | 0.77 % (ff_hot)    | 0.78 % (ff_hot)    | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Quiescent current          | 0.1 mA, test load off, tt      | 200 uA or less | 82.8 uA            | 81.6 uA            | extracted core |
+| Quiescent current          | 0.1 mA, test load off, tt      | 200 uA or less | 83.3 uA            | 82.1 uA            | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Whole-circuit error at the | sequencer in the run, tt and   | 3 % or less    | 0.64 % (tt), 0.81  |                    | extracted core |
 | test-load steps            | every corner                   |                | % (ff_hot)         |                    | and RTL        |
@@ -210,7 +210,7 @@ The following table gives every row of the specification with its limit and its 
 | Shifted bits against VOUT  | same run                       | 0              | 0                  |                    | extracted core |
 |                            |                                |                |                    |                    | and RTL        |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Model against transistors  | reset code, 5 mA               | 3 mV or less   | 0.055 mV (ff_hot)  | 0.048 mV (ff_hot)  | model and      |
+| Model against transistors  | reset code, 5 mA               | 3 mV or less   | 0.056 mV (ff_hot)  | 0.048 mV (ff_hot)  | model and      |
 |                            |                                |                |                    |                    | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Output noise (stretch)     | 10 Hz to 10 MHz, 5 mA, .noise  | 150 uV or less | 71.3 uV (ss_hot)   |                    | extracted core |
@@ -224,7 +224,7 @@ The following table gives every row of the specification with its limit and its 
 |                            |                                | 0.7725 V       |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 
-The drawn cells also hold their own rows in configurations of their own, in the same run, and signoff reports those as "met": the regulation loop's phase margin with the ea extracted is 62.9 deg (tt, 0.1 mA), the undershoot with the pass extracted 107.3 mV (ss_hot), and the trim span with the divider extracted 4.093 % in range 0 and 4.090 % (ss_hot) in range 1.
+The drawn cells also hold their own rows in configurations of their own, in the same run, and signoff reports those as "met": the regulation loop's phase margin with the ea extracted is 62.7 deg (tt, 0.1 mA), the undershoot with the pass extracted 107.9 mV (ss_hot), and the trim span with the divider extracted 4.093 % in range 0 and 4.090 % (ss_hot) in range 1.
 
 RANGE may change while the output is loaded. The range_step bench moves it from 0 to 1 and back, and the following table gives its figures in the same run, and at 0.1 mA from ``make range-step-light`` of 2026-12-25 (extracted core). UV and OV read the new range's taps at once, so they flag while the output moves, and the test-mode sequence is not run across a range change.
 
@@ -237,7 +237,7 @@ RANGE may change while the output is loaded. The range_step bench moves it from 
 | RANGE 1 to 0, settling to 1.5 % of 0.85  | 1 mA                           | 20 us or less  | 0.28 us (ss_hot)               |
 | V                                        |                                |                |                                |
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
-| Peak input current, both moves           | 1 mA                           | 30 mA or less  | 1.25 mA (ss_cold)              |
+| Peak input current, both moves           | 1 mA                           | 30 mA or less  | 1.37 mA (ff_hot)               |
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
 | Excursion beyond 1.5 % once settled      | 1 mA, both moves               | 0 mV           | 0 mV                           |
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
@@ -249,7 +249,7 @@ Under 30 fixed-seed mismatch samples at tt and ss_cold (``make window-mismatch``
 6. Current limit
 ================
 
-The limit holds the input current near 22 mA into an overload or a short (21.65 mA at ff_hot to 22.35 mA at ss_cold in both ranges, extracted core, same run as section 5). The output stays within 1 % of its 5 mA level up to a load of 19.63 mA at ff_hot and 19.94 mA at tt, and has sagged 1.8 % at 20 mA at tt (``make knee``, 2026-12-25, extracted core with the ea before its servo, range 0). With the servo ea the knee at tt lies at 19.97 mA, and the output has sagged 1.30 % at 20 mA (knee bench of ``make curves`` at commit 63d9b7c, 2026-12-25, extracted core). The knee curve of section 7 shows the hand-over from regulation to the limit.
+The limit holds the input current near 22 mA into an overload or a short (21.63 mA at ff_hot to 22.35 mA at ss_cold over both ranges, extracted core, same run as section 5). The output stays within 1 % of its 5 mA level up to a load of 19.63 mA at ff_hot and 19.94 mA at tt, and has sagged 1.8 % at 20 mA at tt (``make knee``, 2026-12-25, extracted core with the ea before its servo, range 0). With the servo ea the knee at tt lies at 19.97 mA, and the output has sagged 1.30 % at 20 mA (knee bench of ``make curves`` at commit 63d9b7c, 2026-12-25, extracted core). The knee curve of section 7 shows the hand-over from regulation to the limit.
 
 A short that arrives in 1 ns from a 10 mA load briefly draws more, because Cc pulls the gate down with VOUT before the clamp can lift it. The short bench gave the figures below in the same run as section 5.
 
@@ -304,9 +304,9 @@ The ea, the pass array with its replica and the divider are drawn from the kit's
 +---------+-----------------+------------+------------+----------------------------------------------+
 | cell    | size (um)       | DRC        | LVS        | row on the extracted cell                    |
 +=========+=================+============+============+==============================================+
-| ea      | 139.3 x 81.5    | no error   | match      | phase margin 62.9 deg (tt, 0.1 mA)           |
+| ea      | 146.3 x 105.3   | no error   | match      | phase margin 62.7 deg (tt, 0.1 mA)           |
 +---------+-----------------+------------+------------+----------------------------------------------+
-| pass    | 44.1 x 38.8     | no error   | match      | undershoot 107.3 mV (ss_hot)                 |
+| pass    | 44.1 x 38.8     | no error   | match      | undershoot 107.9 mV (ss_hot)                 |
 +---------+-----------------+------------+------------+----------------------------------------------+
 | divider | 243.7 x 34.7    | no error   | match      | trim span 4.093 % (range 0) and 4.090 %      |
 |         |                 |            |            | (range 1), ss_hot                            |
@@ -441,7 +441,7 @@ where Vos is the ea's input offset read with its output at Vg0, A its gain there
 
 The model bench (``model/bench.py``) takes these parameters at each corner from three block runs on the same netlists that sign-off simulates: the ea with the bias cell, swept at 0.7 V common mode (Vos, A, Vg0, its noise and its AC gain), the divider driven by trim_decode at the eight codes of the selected range with VOUT held at that range's target (beta, the string resistance, its noise at code 4) and the pass with the limit cells as in the top level, its gate swept with VOUT held at the target (Vg(I)). It then simulates the closed loop at the reset code and 5 mA and prints both outputs and their difference (rows model_agreement and model_agreement_range1, section 5) and both noise figures.
 
-The following table gives the model bench at each corner and range in the run of section 5 (model, with its block runs and the closed loop on the extracted core).
+The following table gives the model bench at each corner and range in the clean-clone run of commit 63d9b7c (model, with its block runs and the closed loop on the extracted core). In the run of section 5, with the enable and hold devices in the ea, the difference is 0.056 mV at most in range 0 and 0.048 mV in range 1.
 
 +---------+-------+----------------+----------------+-----------------+------------------------------+
 | corner  | range | model VOUT (V) | loop VOUT (V)  | difference (mV) | noise, model and .noise (uV) |

@@ -570,6 +570,8 @@ On this machine the runs in the table fall from 154 to 89 CPU minutes. The clean
 
 The clean-clone run of commit 22bcb37 (2026-12-25, all these changes in) took 28 min 3 s of wall time and 202 CPU minutes, and ended SIGNOFF FAIL on two numerical stops (failure 3.24). At ss the trim runs had fallen back to ngspice's transient operating point 291 times, which the estimate above, taken at tt, did not see, and every ngspice run had taken two threads. With the fixes of failure 3.24 the clean-clone run of commit 63d9b7c took 17 min 58 s of wall time and 120 CPU minutes (user and system time of /usr/bin/time over .ci/run), and every configuration ended SIGNOFF PASS. That run was not broken down by bench; the 20 ss_cold trim runs alone fell from 2512 to 392 CPU seconds (failure 3.24).
 
+The first clean-clone run with the retention mode (commit 7e86f72, 2026-12-26) took 34 min 22 s of wall time and 193 CPU minutes and ended SIGNOFF FAIL: the system bench's operating point at ss_cold failed ('timestep too small' in the transient operating point) with the DUT's CLK held low from the start. The system bench now starts that clock high and lets it fall once at 20 ns (failure 3.29), and the whole-circuit figures at ss_cold and tt ran through in ``signoff sim``. The clean-clone run of commit add91bf then took 41 min 27 s and 215 CPU minutes, with other simulations sharing the machine. The system bench takes about 520 CPU seconds a run at tt against 355 before, from the larger circuit and the logic top's bridges.
+
 4.12 Retention mode
 -------------------
 
