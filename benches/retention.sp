@@ -227,16 +227,19 @@ if valid and (run eq 0)
 end
 
 * quiescent current with IBIAS at zero, then the current into the short
+* once the output capacitor has discharged into it, so that the figure is
+* what the regulator supplies
 if valid and (run eq 2)
   let iq = -1
   let short_peak = -1
   let iq_from = t_bias + 5u
   let iq_to   = t_short
+  let short_from = t_short + 0.5u
   let short_to = t_stop
   let idut = i(vdut)
   let ishort = i(vshm)
   meas tran iq avg idut from=$&iq_from to=$&iq_to
-  meas tran short_peak max ishort from=$&t_short to=$&short_to
+  meas tran short_peak max ishort from=$&short_from to=$&short_to
   let iq_ua = (iq - 10u) * 1e6
   let short_ma = short_peak * 1000
   if (iq le 0) or (short_peak le 0)
