@@ -2,12 +2,12 @@
 # Makefile                  Maglo benches, tests and sign-off
 # =============================================================================
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := untrimmed trim span loop equaliser servo step psrr short limit startup iq noise window no_load range_step system model retention_model comparator logic
+BENCHES  := untrimmed trim span loop equaliser servo step psrr short limit startup iq noise window no_load range_step system retention ret_short model retention_model comparator logic
 DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tt cases knee crossings window-mismatch range-step-light trim-yield comparator-offset retention retention-range1 curves flow test unit signoff layout extract rules plot junctions clean
+.PHONY: all tt cases knee crossings window-mismatch range-step-light trim-yield comparator-offset retention-range1 curves flow test unit signoff layout extract rules plot junctions clean
 
 all: test
 
@@ -43,14 +43,9 @@ comparator-offset:
 	signoff sim signoff/maglo.toml comparator --corner tt --samples 30 --out build/comparator_offset/tt
 	signoff sim signoff/maglo.toml comparator --corner ss_cold --samples 30 --out build/comparator_offset/ss_cold
 
-# retention runs of the whole circuit with the logic top, every corner,
-# outside CI: chained, light and short
-retention: extract build/rtl/maglo_ctrl.vvp
-	signoff sim benches/retention.toml retention --at run=0,1,2 --out build/retention
-
 # chained retention run in range 1, every corner, outside CI
 retention-range1: extract build/rtl/maglo_ctrl.vvp
-	signoff sim benches/retention.toml retention --at run=0 --at range=1 --out build/retention_range1
+	signoff sim signoff/maglo.toml retention --at run=0 --at range=1 --out build/retention_range1
 
 # range change at 0.1 mA, every corner, outside CI
 range-step-light: extract
@@ -91,14 +86,15 @@ test: unit extract rules build/rtl/maglo_seq.vvp build/rtl/maglo_ctrl.vvp signof
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract build/rtl/maglo_seq.vvp
+signoff: extract build/rtl/maglo_seq.vvp build/rtl/maglo_ctrl.vvp
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # drawn core, then the extracted netlists that the configurations read
-# The pass array's 640 fingers are merged, so its runs take the schematic's time.
+# The fingers of the pass array and the ea are merged, so that whole-circuit
+# runs evaluate one device for each group of parallel fingers.
 layout:
 	$(KLAYOUT) -r layout/core.py
 
@@ -108,6 +104,7 @@ extract: layout
 	@for cell in ea divider; do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	signoff extract -D merged= signoff/pass.toml pass
 	$(PYTHON) tools/merge_fingers.py build/extracted/pass.spice build/extracted/pass_merged.spice
+	$(PYTHON) tools/merge_fingers.py build/extracted/ea.spice build/extracted/ea_merged.spice
 
 # LU.b and wide-line spacing of each drawn cell, measured and printed
 rules: layout

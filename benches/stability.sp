@@ -10,18 +10,22 @@ IINJ   0       PROBE_SENSE dc 0 ac 0
 
 .control
 ac dec 40 100 1g
+set voltage_run = $curplot
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 100 1g
+set current_run = $curplot
 
 * combine the two runs
-let tv = -ac1.v(probe_drive) / ac1.v(probe_sense)
-let iy = ac2.i(vinj)
+*   The runs are named as they were made, because a bench may run operating
+*   points first, which move ngspice's plot numbers.
+let tv = -{$voltage_run}.v(probe_drive) / {$voltage_run}.v(probe_sense)
+let iy = {$current_run}.i(vinj)
 let ti = iy / (1 - iy)
 let t = (tv * ti - 1) / (tv + ti + 2)
 let gain_db = db(t)
 let phase_deg = 180 / pi * cph(t)
-let frequency = real(ac1.frequency)
+let frequency = real({$voltage_run}.frequency)
 settype decibel gain_db
 meas ac crossover_hz when gain_db=0
 meas ac dc_gain_db find gain_db at=100
