@@ -20,15 +20,6 @@ VCLK   CLKS    0       pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 RCLK   CLKS    CLKA    50
 XBCLK  CLKB    CLKA    VIN     0       sg13g2_buf_1
 
-* The DUT's CLK is held, as in ACTIVE, where only the retention comparator
-* uses it. Clocking the comparator made each microsecond of a whole-circuit
-* run about three times as long; the retention bench runs it. The clock
-* starts high, so the operating point sees the comparator in its sample
-* phase, and falls once at 20 ns, so the latches decide and draw nothing.
-* Held low from the start, the operating point failed at ss_cold.
-VCLKD  CLKDS   0       pulse({vdd} 0 20n 100p 100p 1 2)
-RCLKD  CLKDS   CLK     1k
-
 * reset released at 1 us, START high from 4.9 to 5.9 us, 1 ns edges
 VRST   RSTS    0       pwl(0 0 1u 0 1.001u {vdd})
 RRST   RSTS    RSTA    1k
@@ -61,9 +52,9 @@ XBCMP2 CMPB    CMPN    VIN     0       sg13g2_inv_1
 ALOGIC [CLKB RSTB STARTB UVB OVB RETB CMPB]
 +      [d_clk d_rst_n d_start d_uv d_ov d_ret d_cmp] tologic
 ACTRL  [d_clk d_rst_n d_start d_uv d_ov d_ret d_cmp]
-+      [d_tl1 d_tl0 d_sdo d_done d_en d_hold d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_ack] ctrlrtl
-AOUT   [d_tl1 d_tl0 d_sdo d_done d_en d_hold d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0]
-+      [TLD1 TLD0 SDOD DONED END HOLDD RCD7 RCD6 RCD5 RCD4 RCD3 RCD2 RCD1 RCD0] toanalog
++      [d_tl1 d_tl0 d_sdo d_done d_en d_hold d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_ack d_cmp_clk] ctrlrtl
+AOUT   [d_tl1 d_tl0 d_sdo d_done d_en d_hold d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_cmp_clk]
++      [TLD1 TLD0 SDOD DONED END HOLDD RCD7 RCD6 RCD5 RCD4 RCD3 RCD2 RCD1 RCD0 CMPCLKD] toanalog
 
 * test load select into the fixture's inverters, outputs through buffers
 XBTL0  TLN0    TLD0    VIN     0       sg13g2_inv_1
@@ -83,6 +74,12 @@ XBRC4  RC4     RCD4    VIN     0       sg13g2_buf_1
 XBRC5  RC5     RCD5    VIN     0       sg13g2_buf_1
 XBRC6  RC6     RCD6    VIN     0       sg13g2_buf_2
 XBRC7  RC7     RCD7    VIN     0       sg13g2_buf_4
+
+* comparator clock
+*   CMP_CLK is low at the operating point, where the logic top has not been
+*   reset yet, and rises with the first clock edge at 50 ns. With RET low it
+*   then stays high, in the comparator's sample phase.
+XBCCLK CLK     CMPCLKD VIN     0       sg13g2_buf_1
 
 .control
 save vin vout tl0 tl1 sdo done

@@ -307,12 +307,55 @@ The retention bench runs the whole circuit with the logic top through d_cosim. A
 3.29 Comparator latches at an operating point
 ---------------------------------------------
 
-With the clock held low the comparator's hold capacitors float at DC, and with it held high its set-reset latch holds. Either way an operating point can settle on a balanced latch, which draws through both halves: the quiescent current read 196.7 uA at ff_hot and 115.0 uA at tt with the clock held high, and the off current with EN low 7.6 uA at ss_cold and 117.7 uA at ff_hot with it held low. A wider pull-down on one side of the latch did not help, since the balanced state stays a solution, and a ``.nodeset`` did not move it. The analog-mode benches (benches/active.sp) now clock the comparator once at 20 ns, so it samples FB and VREF and decides, and then hold CLK low. The quiescent current is then 79 to 88 uA over the four corners. In the product the comparator runs whenever CLK does, since the gate that the plan gives ACTIVE is not built (signoff/pending, comparator_clock_gate).
+With the clock held low the comparator's hold capacitors float at DC, and with it held high its set-reset latch holds. Either way an operating point can settle on a balanced latch, which draws through both halves: the quiescent current read 196.7 uA at ff_hot and 115.0 uA at tt with the clock held high, and the off current with EN low 7.6 uA at ss_cold and 117.7 uA at ff_hot with it held low. A wider pull-down on one side of the latch did not help, since the balanced state stays a solution, and a ``.nodeset`` did not move it. The analog-mode benches (benches/active.sp) now clock the comparator once at 20 ns, so it samples FB and VREF and decides, and then hold CLK low. The quiescent current is then 79 to 88 uA over the four corners. The gate that holds the comparator's clock outside the loop is described in section 3.32.
 
 3.30 Hold switches in the ea
 ----------------------------
 
 The first sink switch sat under the output cascode, where the 0.2 uA standing current gives the cascode's source a high impedance, and cost 1.1 deg of phase margin on the schematic and 1.6 deg extracted. A transmission gate above the cascode cost 0.5 deg, and 0.13 um switches 0.1 to 0.2 deg (loop bench at tt, extracted core). A pull-down on the servo node leaked 13 nA into the 78 nA servo reference at ff_hot and lowered the no-load gain from 45.25 to 44.57 dB, so the node now discharges into EN, which leaves the off switch at a negative gate voltage. The preset's copy of IBIAS at 1 um by 10 um read 0.66 uA instead of 0.5 uA and was made 13 um long.
+
+3.32 Comparator clock gate
+--------------------------
+
+The retention comparator was clocked whenever CLK ran (failure 3.29). maglo_ctrl now drives its clock from the output CMP_CLK, which is CLK ORed with a hold register in maglo_ret. The register is loaded on each rising edge from the next state and is high outside ENTER, RETAIN and WAKE. CMP_CLK therefore first falls half a period after the edge that enters ENTER, rises for the last time on the edge that enters LEAVE, and stays high, in the comparator's sample phase, through ACTIVE, LEAVE and reset. Because the hold changes only just after a rising edge, while CLK is high, the OR cannot shorten a phase. RST_N sets the hold at once and can end a low phase early. That only cuts short a decision that reset discards.
+
+While its clock is held, the comparator's set-reset latch keeps its last decision, from the previous retention or from whatever state the latch took at power-up. The CMP registered on the edge that enters ENTER is therefore old. It is ignored, because the code is zero on that edge and the run of equal samples starts again on the next one. The first new decision is made on the falling edge that follows and is applied on the next rising edge, so the first code step still comes 5 edges after RET. A hold loaded from the state register's output would start the clock one cycle later and would hand the loop the old decision as its first sample.
+
+The controller's Icarus bench follows the loop from the outputs and checks every cycle. In ACTIVE, LEAVE and reset CMP_CLK must stay high without an edge. In ENTER, RETAIN and WAKE it must fall exactly once and read low in the middle of the low phase. No phase may be shorter than half a period at any edge. Two cases preset the bench's latch against the rail before RET is raised, and check that the edge that enters ENTER keeps the code at zero and that the next edge applies the new decision. The bench's reset cases assert RST_N while CLK is high. In the run of 2026-12-26 (``rtl/logic.sh``, 40 cases) the clock ran for 8945 cycles of ENTER, 4856 of RETAIN and 6302 of WAKE and was held for 23462 cycles of ACTIVE, 4887 of LEAVE and 15 of reset, with no failure and no unknown output. fault_ret_handover gave 9454 failures (9447 before the gate). Five variants of the RTL that were built outside the project gave the failure counts below.
+
++-----------------------------------------------+----------+
+| variant                                       | failures |
++===============================================+==========+
+| CMP_CLK equal to CLK, no gate                 | 74713    |
++-----------------------------------------------+----------+
+| hold loaded from the state register's output  | 1969     |
++-----------------------------------------------+----------+
+| hold low in LEAVE, clock running              | 9921     |
++-----------------------------------------------+----------+
+| hold reset low, clock running in reset        | 66       |
++-----------------------------------------------+----------+
+| hold delayed by 60 ns                         | 3666     |
++-----------------------------------------------+----------+
+
+CMP_CLK leaves the flow as a generated clock on its port. With the output budget of the other ports, the path from CLK through the OR was timed as data, and its rising edge, which takes a shorter branch of the tree than the registers' clock, failed hold against their mean arrival by 0.148 ns (slow) and 0.103 ns (fast). The flow does not time the hold register against CLK at the OR. In the routed design the hold reaches the OR about 0.6 ns (slow) and 0.3 ns (fast) after CLK does, and it has the rest of the high phase before CLK falls. The flow runs of 2026-12-26 (``flow/run.sh``, routed layout) before the gate (commit 378afad) and with it gave the figures below.
+
++--------------------------+--------------------------------+--------------------------------+
+| figure                   | commit 378afad                 | with the gate                  |
++==========================+================================+================================+
+| setup slack              | 23.19 ns slow, 27.05 ns fast   | 22.90 ns slow, 26.89 ns fast   |
++--------------------------+--------------------------------+--------------------------------+
+| hold slack               | 0.341 ns slow, 0.111 ns fast   | 0.348 ns slow, 0.115 ns fast   |
++--------------------------+--------------------------------+--------------------------------+
+| violations               | 0                              | 0                              |
++--------------------------+--------------------------------+--------------------------------+
+| cells, without fill      | 738                            | 731                            |
++--------------------------+--------------------------------+--------------------------------+
+| power at 10 MHz          | 102 uW slow, 155 uW fast       | 94.8 uW slow, 145 uW fast      |
++--------------------------+--------------------------------+--------------------------------+
+
+The power is the logic's own, from the flow's report with its default switching activity, and the comparator's saving in ACTIVE is not part of it.
+
+The system bench now clocks the DUT from CMP_CLK through a kit buffer. Its run at tt on 2026-12-26 (``signoff sim``, extracted core) read an error of 0.643 %, the bits 1 1 1 with no bit error and a dip of 73.3 mV, with VOUT at 0.85546, 0.85537 and 0.85534 V at the three samples. A shortened copy of that deck, run to 6 us, showed the DUT's CLK low at the operating point, where the logic top has not been reset yet, and rising at 51 ns. The operating point at ss_cold failed with that clock low in the first clean-clone run with the retention mode (section 4.11), and the bench has not been run with the gate at any corner but tt.
 
 4. Characterisation runs
 ========================
@@ -570,7 +613,7 @@ On this machine the runs in the table fall from 154 to 89 CPU minutes. The clean
 
 The clean-clone run of commit 22bcb37 (2026-12-25, all these changes in) took 28 min 3 s of wall time and 202 CPU minutes, and ended SIGNOFF FAIL on two numerical stops (failure 3.24). At ss the trim runs had fallen back to ngspice's transient operating point 291 times, which the estimate above, taken at tt, did not see, and every ngspice run had taken two threads. With the fixes of failure 3.24 the clean-clone run of commit 63d9b7c took 17 min 58 s of wall time and 120 CPU minutes (user and system time of /usr/bin/time over .ci/run), and every configuration ended SIGNOFF PASS. That run was not broken down by bench; the 20 ss_cold trim runs alone fell from 2512 to 392 CPU seconds (failure 3.24).
 
-The first clean-clone run with the retention mode (commit 7e86f72, 2026-12-26) took 34 min 22 s of wall time and 193 CPU minutes and ended SIGNOFF FAIL: the system bench's operating point at ss_cold failed ('timestep too small' in the transient operating point) with the DUT's CLK held low from the start. The system bench now starts that clock high and lets it fall once at 20 ns (failure 3.29), and the whole-circuit figures at ss_cold and tt ran through in ``signoff sim``. The clean-clone run of commit add91bf then took 41 min 27 s and 215 CPU minutes, with other simulations sharing the machine. The system bench takes about 520 CPU seconds a run at tt against 355 before, from the larger circuit and the logic top's bridges.
+The first clean-clone run with the retention mode (commit 7e86f72, 2026-12-26) took 34 min 22 s of wall time and 193 CPU minutes and ended SIGNOFF FAIL: the system bench's operating point at ss_cold failed ('timestep too small' in the transient operating point) with the DUT's CLK held low from the start. The system bench then started that clock high and let it fall once at 20 ns (failure 3.29), and the whole-circuit figures at ss_cold and tt ran through in ``signoff sim``. It has since taken the DUT's clock from the logic top (section 3.32). The clean-clone run of commit add91bf then took 41 min 27 s and 215 CPU minutes, with other simulations sharing the machine. The system bench takes about 520 CPU seconds a run at tt against 355 before, from the larger circuit and the logic top's bridges.
 
 4.12 Retention mode
 -------------------

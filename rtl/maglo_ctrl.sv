@@ -17,7 +17,8 @@ module maglo_ctrl (
     output logic       EN,
     output logic       HOLD,
     output logic [7:0] RC,
-    output logic       RET_ACK
+    output logic       RET_ACK,
+    output logic       CMP_CLK
 );
 
     // START handed to the sequencer shows on TL within three cycles
@@ -103,7 +104,8 @@ module maglo_ctrl (
         .EN          (EN),
         .HOLD        (HOLD),
         .RC          (RC),
-        .RET_ACK     (RET_ACK)
+        .RET_ACK     (RET_ACK),
+        .CMP_CLK     (CMP_CLK)
     );
 
 endmodule

@@ -13,7 +13,8 @@ module maglo_ret (
     output logic       EN,
     output logic       HOLD,
     output logic [7:0] RC,
-    output logic       RET_ACK
+    output logic       RET_ACK,
+    output logic       CMP_CLK
 );
 
     // code law
@@ -195,6 +196,10 @@ module maglo_ret (
     // CMP is registered on the rising edge. The comparator decides on the
     // falling edge and holds CMP until the next one, so the sample is taken
     // half a period after the decision and the code moves at once.
+    // Outside the loop the comparator's clock is held, so the CMP registered
+    // at the edge that enters ENTER is an old decision. It is ignored, since
+    // the code stays zero on that edge (no proportional step) and the run
+    // starts afresh from the first decision, made on the next falling edge.
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             state     <= ACTIVE;
@@ -235,5 +240,22 @@ module maglo_ret (
             RET_ACK     <= (state_next == RETAIN);
         end
     end
+
+    // -------------------------------------------------------------------------
+    // Comparator clock
+    // -------------------------------------------------------------------------
+    // Held high, the sample phase, in ACTIVE, LEAVE and reset, and running
+    // from the edge that enters ENTER to the edge that enters LEAVE.
+    // Glitch-free, because the hold changes only just after a rising edge.
+    // Reset sets the hold at once and can end a low phase early, which only
+    // cuts short a decision that reset discards.
+    logic clock_hold;
+
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) clock_hold <= 1'b1;
+        else          clock_hold <= (state_next != ENTER) && (state_next != RETAIN) && (state_next != WAKE);
+    end
+
+    assign CMP_CLK = CLK | clock_hold;
 
 endmodule

@@ -6,7 +6,7 @@
 module maglo_ctrl_reset_tb;
 
     localparam real PERIOD  = 100.0;
-    localparam int  OUTPUTS = 15;
+    localparam int  OUTPUTS = 16;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'bx;
@@ -22,6 +22,7 @@ module maglo_ctrl_reset_tb;
     logic       hold;
     logic [7:0] rc;
     logic       ret_ack;
+    logic       cmp_clk;
 
     int unknown  = 0;
     int checks   = 0;
@@ -41,7 +42,8 @@ module maglo_ctrl_reset_tb;
         .EN      (en),
         .HOLD    (hold),
         .RC      (rc),
-        .RET_ACK (ret_ack)
+        .RET_ACK (ret_ack),
+        .CMP_CLK (cmp_clk)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -49,12 +51,12 @@ module maglo_ctrl_reset_tb;
     // one count for every output bit that is X or Z
     task automatic count_unknown(input string when);
         logic [OUTPUTS-1:0] outputs;
-        outputs = {tl, sdo, done, en, hold, rc, ret_ack};
+        outputs = {tl, sdo, done, en, hold, rc, ret_ack, cmp_clk};
         checks++;
         for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) begin
             if ($isunknown(outputs[bit_index])) begin
                 unknown++;
-                $display("maglo_ctrl_reset_tb: %s: output bit %0d of {TL, SDO, DONE, EN, HOLD, RC, RET_ACK} is %b, at %0t",
+                $display("maglo_ctrl_reset_tb: %s: output bit %0d of {TL, SDO, DONE, EN, HOLD, RC, RET_ACK, CMP_CLK} is %b, at %0t",
                          when, OUTPUTS - 1 - bit_index, outputs[bit_index], $time);
             end
         end

@@ -63,6 +63,7 @@ module maglo_ret_tb;
     logic       hold;
     logic [7:0] rc;
     logic       ret_ack;
+    logic       cmp_clk;
 
     int failures = 0;
     int unknown  = 0;
@@ -83,7 +84,8 @@ module maglo_ret_tb;
         .EN      (en),
         .HOLD    (hold),
         .RC      (rc),
-        .RET_ACK (ret_ack)
+        .RET_ACK (ret_ack),
+        .CMP_CLK (cmp_clk)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -152,12 +154,13 @@ module maglo_ret_tb;
                                  TARGET * (1.0 - width), TARGET * (1.0 + width)));
     endtask
 
-    // comparator, decided on the falling edge and held for a period
+    // comparator, decided on the falling edge of its clock and held until
+    // the next decision
     logic cmp_rail   = 1'b1;
     logic cmp_forced = 1'b0;
     logic cmp_value  = 1'b0;
 
-    always @(negedge clk) cmp_rail <= (vout < threshold);
+    always @(negedge cmp_clk) cmp_rail <= (vout < threshold);
 
     assign cmp = cmp_forced ? cmp_value : cmp_rail;
 
@@ -185,6 +188,21 @@ module maglo_ret_tb;
     bit         rising       = 1'b0;
     real        handover     = 0.0;
     bit         monitoring   = 1'b0;
+
+    // comparator clock
+    //   clocked is the bench's own view of the loop, set on the edge that
+    //   leaves ACTIVE and cleared on the edge that enters LEAVE. Each cycle
+    //   must then hold CMP_CLK high or carry exactly one fall, read back in
+    //   the middle of the low phase. Reset is asserted only while CLK is high.
+    typedef enum {ENTER_RUNS, RETAIN_RUNS, WAKE_RUNS, ACTIVE_HELD, LEAVE_HELD, RESET_HELD} clock_case_t;
+
+    bit          clocked       = 1'b0;
+    bit          cycle_runs    = 1'b0;
+    clock_case_t cycle_case    = ACTIVE_HELD;
+    int          clock_cycles [6];
+    int          cmp_clk_falls = 0;
+    int          falls_seen    = 0;
+    realtime     cmp_clk_edge  = 0.0;
 
     // code law, with FIRST, NEXT, FAST and FAST_NEXT as the controller holds
     // them, and the run counted without bound
@@ -219,8 +237,14 @@ module maglo_ret_tb;
         mode = {en, hold, ret_ack};
         code = 8'hFF ^ rc;
         if (monitoring) begin
-            for (int index = 0; index < 15; index++)
-                if ($isunknown({tl, sdo, done, en, hold, rc, ret_ack} >> index & 15'd1)) unknown++;
+            for (int index = 0; index < 16; index++)
+                if ($isunknown({tl, sdo, done, en, hold, rc, ret_ack, cmp_clk} >> index & 16'd1)) unknown++;
+
+            // the cycle that ends at this edge
+            if (cmp_clk_falls - falls_seen != ((cycle_runs && rst_n) ? 1 : 0))
+                fail("comparator clock", $sformatf("%0d falls in a cycle of %s", cmp_clk_falls - falls_seen,
+                                                   cycle_case.name()));
+            clock_cycles[cycle_case]++;
 
             if (!rst_n) begin
                 if (mode !== MODE_A || rc !== 8'hFF || tl !== 2'd0)
@@ -229,6 +253,7 @@ module maglo_ret_tb;
                 prior_code = last_code;
                 last_code  = 8'd0;
                 law        = 1'b0;
+                clocked    = 1'b0;
                 was_active = 1'b1;
             end else if (!$isunknown({mode, rc})) begin
                 if (mode != MODE_A && mode != MODE_R && mode != MODE_W)
@@ -259,10 +284,14 @@ module maglo_ret_tb;
                 if (last_mode != MODE_R && mode == MODE_R) handover = analog;
 
                 // from the first edge after ACTIVE until LEAVE
-                if (last_mode == MODE_W && mode == MODE_A) law = 1'b0;
+                if (last_mode == MODE_W && mode == MODE_A) begin
+                    law     = 1'b0;
+                    clocked = 1'b0;
+                end
                 if (law) check_law();
                 if (was_active && !dut.retention.ACTIVE_MODE) begin
                     law          = 1'b1;
+                    clocked      = 1'b1;
                     law_integral = 0;
                     law_run      = 0;
                     law_last     = cmp;
@@ -273,8 +302,33 @@ module maglo_ret_tb;
                 prior_code = last_code;
                 last_code  = code;
             end
+
+            // the cycle that starts at this edge
+            if (!rst_n)                         cycle_case = RESET_HELD;
+            else if (dut.retention.ACTIVE_MODE) cycle_case = ACTIVE_HELD;
+            else if (mode == MODE_R)            cycle_case = RETAIN_RUNS;
+            else if (mode == MODE_W)            cycle_case = WAKE_RUNS;
+            else if (clocked)                   cycle_case = ENTER_RUNS;
+            else                                cycle_case = LEAVE_HELD;
+            cycle_runs = (cycle_case == ENTER_RUNS) || (cycle_case == RETAIN_RUNS) || (cycle_case == WAKE_RUNS);
+            falls_seen = cmp_clk_falls;
         end
         ->sampled;
+    end
+
+    always @(negedge clk) begin
+        #1;
+        if (monitoring && cmp_clk !== ((cycle_runs && rst_n) ? 1'b0 : 1'b1))
+            fail("comparator clock", $sformatf("CMP_CLK %b in the low phase of a cycle of %s", cmp_clk,
+                                               cycle_case.name()));
+    end
+
+    // every phase at least half a period long
+    always @(cmp_clk) begin
+        if (monitoring && $realtime - cmp_clk_edge < PERIOD / 2)
+            fail("comparator clock", $sformatf("phase of %.1f ns", $realtime - cmp_clk_edge));
+        cmp_clk_edge = $realtime;
+        if (cmp_clk === 1'b0) cmp_clk_falls++;
     end
 
     task automatic samples(input int count);
@@ -350,7 +404,10 @@ module maglo_ret_tb;
             @(sampled);
             if (mode != previous) fail(name, $sformatf("mode %b before RET low was seen", mode));
         end
-        if (previous == MODE_A) law = 1'b0;
+        if (previous == MODE_A) begin
+            law     = 1'b0;
+            clocked = 1'b0;
+        end
         @(sampled);
         counting = 1'b0;
     endtask
@@ -488,6 +545,33 @@ module maglo_ret_tb;
         check_after(name);
         check_band(name, BAND);
         if (ret_ack !== 1'b0) fail(name, "RET_ACK rose");
+    endtask
+
+    // first sample in ENTER, the latch preset against the rail in ACTIVE
+    //   The edge that leaves ACTIVE must keep the code at zero whatever the
+    //   latch holds, and the next edge must apply the first new decision.
+    task automatic first_sample(input string name, input logic stale);
+        int count;
+        cases++;
+        set_rail(LIGHT, SLOW_UNIT, stale ? BELOW : ABOVE);
+        settle_active(200);
+        cmp_rail = stale;
+        settle_active(20);
+        if (cmp !== stale) fail(name, "the comparator decided in ACTIVE");
+        raise_ret(name, 0);
+        count = 0;
+        while (dut.retention.ACTIVE_MODE && count < 20) begin
+            @(sampled);
+            count++;
+        end
+        if (code != 8'd0 || cmp !== stale)
+            fail(name, $sformatf("code %0d with CMP %b on leaving ACTIVE", code, cmp));
+        @(sampled);
+        if (cmp !== !stale || code != {7'd0, !stale})
+            fail(name, $sformatf("first code %0d with CMP %b, expected %0d", code, cmp, !stale));
+        drop_ret(name, MODE_A);
+        check_leave(name);
+        check_after(name);
     endtask
 
     // RET high again in WAKE or LEAVE cuts neither short
@@ -748,6 +832,8 @@ module maglo_ret_tb;
         never_settles("load beyond code, fast",  2.0e-3, FAST_UNIT, ABOVE);
 
         drop_in_enter("RET low in ENTER");
+        first_sample("first ENTER sample, old decision high", 1'b1);
+        first_sample("first ENTER sample, old decision low",  1'b0);
         again_in("RET pulse in WAKE",    0, 1);
         again_in("RET again in WAKE",    0, 0);
         again_in("RET again in LEAVE",   1, 0);
@@ -767,6 +853,14 @@ module maglo_ret_tb;
         $display("maglo_ret_tb: %0d cases, %0d edges, FIRST %0d, NEXT %0d, FAST %0d, FAST_NEXT %0d",
                  cases, edges, dut.retention.FIRST, dut.retention.NEXT, dut.retention.FAST,
                  dut.retention.FAST_NEXT);
+        $display("maglo_ret_tb: comparator clock runs %0d cycles of ENTER, %0d of RETAIN and %0d of WAKE, held %0d of ACTIVE, %0d of LEAVE and %0d of reset",
+                 clock_cycles[ENTER_RUNS], clock_cycles[RETAIN_RUNS], clock_cycles[WAKE_RUNS],
+                 clock_cycles[ACTIVE_HELD], clock_cycles[LEAVE_HELD], clock_cycles[RESET_HELD]);
+        for (int index = 0; index < 6; index++) begin
+            clock_case_t kind;
+            kind = clock_case_t'(index);
+            if (clock_cycles[kind] == 0) fail("comparator clock", $sformatf("no cycle of %s", kind.name()));
+        end
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown);
         $finish;

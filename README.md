@@ -28,8 +28,8 @@ In retention the digital loop takes over the rail:
           ┌────┴─────┐                        │
  RC[7:0] ─┤ ret_pass ├────────────────────── VOUT
           └──────────┘                        │
- FB, VREF ── ret_comparator ── CMP ──► maglo_ret ──► RC[7:0], EN, HOLD, RET_ACK
-                   ▲ CLK                   ▲ RET, CLK, RST_N
+ FB, VREF ── ret_comparator ── CMP ──► maglo_ret ──► RC[7:0], EN, HOLD, RET_ACK, CMP_CLK
+                   ▲ CMP_CLK               ▲ RET, CLK, RST_N
 ```
 
 The following table lists the cells.
@@ -49,7 +49,7 @@ The following table lists the cells.
 | ret_pass | ip/ret_pass.sp | 255 retention units of 0.3 um by 2 um in eight binary groups on RC[7:0] | no |
 | ret_comparator | ip/ret_comparator.sp | sampled StrongARM comparator of FB against VREF on the falling edge of CLK, threshold 10.5 mV set by a capacitor ratio, set-reset latch on CMP | no |
 | maglo_seq | rtl/maglo_seq.sv | test-mode sequencer in SystemVerilog on sg13g2_stdcell | inside maglo_ctrl |
-| maglo_ret | rtl/maglo_ret.sv | retention controller: RET synchroniser, the states ACTIVE, ENTER, RETAIN, WAKE and LEAVE, proportional-integral code law | inside maglo_ctrl |
+| maglo_ret | rtl/maglo_ret.sv | retention controller: RET synchroniser, the states ACTIVE, ENTER, RETAIN, WAKE and LEAVE, proportional-integral code law, comparator clock gate | inside maglo_ctrl |
 | maglo_ctrl | rtl/maglo_ctrl.sv | logic top holding maglo_seq and maglo_ret | placed and routed by the stock flow |
 
 `ip/maglo.sp` holds `maglo_open`, in which the four loops are split at cell ports (FB, CLAMP, EQ and the ea's servo line SERVO), and `maglo`, which joins them. The junction areas and perimeters of every MOS were filled in from its w and ng by `tools/junctions.py` (`make junctions`). The rest of each netlist is hand-written. The drawn cells carry no wire-load capacitors, because their extraction supplies those loads. `model/` holds the Python model of the output and its noise (numpy and scipy), whose parameters come from block runs at each corner.
@@ -68,7 +68,7 @@ The top-level ports are these.
 | RANGE | input, static | 0: VOUT 0.85 V, 1: VOUT 0.75 V |
 | TL[1:0] | input | 00 off, 01 0.1 mA, 10 5 mA, 11 10 mA |
 | UV, OV | output | CMOS on VIN, high below 0.97 or above 1.03 times the target |
-| CLK | input | 10 MHz, clocks the retention comparator |
+| CLK | input | from maglo_ctrl (CMP_CLK): clocks the retention comparator, follows the 10 MHz CLK in ENTER, RETAIN and WAKE and is held high otherwise |
 | EN, HOLD | input | from maglo_ctrl: analog side on, pass gate tied to its preset |
 | RC[7:0] | input | from maglo_ctrl: retention code, active low |
 | CMP | output | to maglo_ctrl: FB below the digital threshold at the last falling edge of CLK |
