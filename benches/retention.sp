@@ -51,9 +51,9 @@ XDUT   VIND 0 VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TL0 TL1 UV OV RANGE
 * -----------------------------------------------------------------------------
 * Logic inputs
 * -----------------------------------------------------------------------------
-* 10 MHz clock, 100 ps edges through 50 Ohm, into the DUT and the logic
+* 10 MHz clock, 100 ps edges through 50 Ohm, into the logic
 VCLK   CLKS    0       pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
-RCLK   CLKS    CLK     50
+RCLK   CLKS    SYSCLK  50
 
 * reset, START held low, RET high from t_ret until t_wake, 1 ns edges
 VRST   RSTS    0       pwl(0 0 {t_reset} 0 {t_reset + 1n} {vdd})
@@ -73,29 +73,40 @@ XBCMP  CMPN    CMP     VIN     0       sg13g2_inv_1
 * window flags and CMP come back to their own polarity, and TL goes to the
 * fixture's inverters, through digital inverters, which keep kit cells that
 * never switch in these runs out of the matrix.
-*
-* The logic's outputs are unknown until its first event at 50 ns. Each
-* output bridge reads unknown as the line's reset level, so the operating
-* point has the code off and the analog side on; read as half the supply,
-* the RC lines turned every group on and VOUT took 3 us to come down.
 .model ctrlrtl  d_cosim     simulation="ivlng" sim_args=["$ROOT/build/rtl/maglo_ctrl.vvp"]
 .model tologic  adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model resethigh dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p
-.model resetlow dac_bridge  out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
+.model toanalog dac_bridge  out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model flip     d_inverter  rise_delay=10p fall_delay=10p
+.model either   d_or        rise_delay=10p fall_delay=10p
 
-ALOGIC [CLK RSTA STARTA UVN OVN RETA CMPN]
-+      [d_clk d_rst_n d_start d_uvn d_ovn d_ret d_cmpn] tologic
+* power-up
+*   Icarus runs from the logic's first event at 50 ns, so every output of
+*   the logic top reads low at the operating point. Until 100 ns the lines
+*   that reset sets high (RC, EN and the comparator clock) are held high,
+*   as they are in the product from power-up.
+VPUP   PUPS    0       pwl(0 {vdd} 100n {vdd} 101n 0)
+
+ALOGIC [SYSCLK RSTA STARTA UVN OVN RETA CMPN PUPS]
++      [d_clk d_rst_n d_start d_uvn d_ovn d_ret d_cmpn d_pup] tologic
 AUV    d_uvn   d_uv    flip
 AOV    d_ovn   d_ov    flip
 ACMP   d_cmpn  d_cmp   flip
 ACTRL  [d_clk d_rst_n d_start d_uv d_ov d_ret d_cmp]
-+      [d_tl1 d_tl0 d_sdo d_done d_en d_hold d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_ack] ctrlrtl
++      [d_tl1 d_tl0 d_sdo d_done d_en d_hold d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_ack d_cmp_clk] ctrlrtl
 ATL1   d_tl1   d_tln1  flip
 ATL0   d_tl0   d_tln0  flip
-AHIGH  [d_tln1 d_tln0 d_en d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0]
-+      [TLN1 TLN0 END RCD7 RCD6 RCD5 RCD4 RCD3 RCD2 RCD1 RCD0] resethigh
-ALOW   [d_hold d_ack] [HOLDD ACK] resetlow
+AUPEN  [d_en d_pup]      d_enp   either
+AUPCK  [d_cmp_clk d_pup] d_clkp  either
+AUPRC7 [d_rc7 d_pup]     d_rc7p  either
+AUPRC6 [d_rc6 d_pup]     d_rc6p  either
+AUPRC5 [d_rc5 d_pup]     d_rc5p  either
+AUPRC4 [d_rc4 d_pup]     d_rc4p  either
+AUPRC3 [d_rc3 d_pup]     d_rc3p  either
+AUPRC2 [d_rc2 d_pup]     d_rc2p  either
+AUPRC1 [d_rc1 d_pup]     d_rc1p  either
+AUPRC0 [d_rc0 d_pup]     d_rc0p  either
+AOUT   [d_tln1 d_tln0 d_enp d_hold d_rc7p d_rc6p d_rc5p d_rc4p d_rc3p d_rc2p d_rc1p d_rc0p d_ack d_clkp]
++      [TLN1 TLN0 END HOLDD RCD7 RCD6 RCD5 RCD4 RCD3 RCD2 RCD1 RCD0 ACK CLKD] toanalog
 
 * mode lines and code into the DUT
 *   RC7 and RC6 carry 128 and 64 units, about 1 and 0.5 pF of gate
@@ -109,6 +120,11 @@ XBRC4  RC4     RCD4    VIN     0       sg13g2_buf_1
 XBRC5  RC5     RCD5    VIN     0       sg13g2_buf_1
 XBRC6  RC6     RCD6    VIN     0       sg13g2_buf_2
 XBRC7  RC7     RCD7    VIN     0       sg13g2_buf_4
+
+* comparator clock, held high outside ENTER, RETAIN and WAKE, through
+* 50 Ohm as the bench's clock: from a kit buffer the system bench's
+* operating point failed at ss_cold
+RCCLK  CLKD    CLK     50
 
 .control
 save v(vout) v(xdut.fb) v(ack) v(rc0) v(rc1) v(rc2) v(rc3) v(rc4) v(rc5) v(rc6) v(rc7) vdut#branch
