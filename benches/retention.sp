@@ -76,18 +76,11 @@ XBCMP  CMPN    CMP     VIN     0       sg13g2_inv_1
 .model ctrlrtl  d_cosim     simulation="ivlng" sim_args=["$ROOT/build/rtl/maglo_ctrl.vvp"]
 .model tologic  adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model toanalog dac_bridge  out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.include powerup.sp
 .model flip     d_inverter  rise_delay=10p fall_delay=10p
-.model either   d_or        rise_delay=10p fall_delay=10p
 
-* power-up
-*   Icarus runs from the logic's first event at 50 ns, so every output of
-*   the logic top reads low at the operating point. Until 100 ns the lines
-*   that reset sets high (RC, EN and the comparator clock) are held high,
-*   as they are in the product from power-up.
-VPUP   PUPS    0       pwl(0 {vdd} 100n {vdd} 101n 0)
-
-ALOGIC [SYSCLK RSTA STARTA UVN OVN RETA CMPN PUPS]
-+      [d_clk d_rst_n d_start d_uvn d_ovn d_ret d_cmpn d_pup] tologic
+ALOGIC [SYSCLK RSTA STARTA UVN OVN RETA CMPN]
++      [d_clk d_rst_n d_start d_uvn d_ovn d_ret d_cmpn] tologic
 AUV    d_uvn   d_uv    flip
 AOV    d_ovn   d_ov    flip
 ACMP   d_cmpn  d_cmp   flip
@@ -95,16 +88,6 @@ ACTRL  [d_clk d_rst_n d_start d_uv d_ov d_ret d_cmp]
 +      [d_tl1 d_tl0 d_sdo d_done d_en d_hold d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_ack d_cmp_clk] ctrlrtl
 ATL1   d_tl1   d_tln1  flip
 ATL0   d_tl0   d_tln0  flip
-AUPEN  [d_en d_pup]      d_enp   either
-AUPCK  [d_cmp_clk d_pup] d_clkp  either
-AUPRC7 [d_rc7 d_pup]     d_rc7p  either
-AUPRC6 [d_rc6 d_pup]     d_rc6p  either
-AUPRC5 [d_rc5 d_pup]     d_rc5p  either
-AUPRC4 [d_rc4 d_pup]     d_rc4p  either
-AUPRC3 [d_rc3 d_pup]     d_rc3p  either
-AUPRC2 [d_rc2 d_pup]     d_rc2p  either
-AUPRC1 [d_rc1 d_pup]     d_rc1p  either
-AUPRC0 [d_rc0 d_pup]     d_rc0p  either
 AOUT   [d_tln1 d_tln0 d_enp d_hold d_rc7p d_rc6p d_rc5p d_rc4p d_rc3p d_rc2p d_rc1p d_rc0p d_ack d_clkp]
 +      [TLN1 TLN0 END HOLDD RCD7 RCD6 RCD5 RCD4 RCD3 RCD2 RCD1 RCD0 ACK CLKD] toanalog
 

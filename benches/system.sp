@@ -48,30 +48,12 @@ XBCMP2 CMPB    CMPN    VIN     0       sg13g2_inv_1
 .model ctrlrtl  d_cosim     simulation="ivlng" sim_args=["$ROOT/build/rtl/maglo_ctrl.vvp"]
 .model tologic  adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model toanalog dac_bridge  out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model either   d_or        rise_delay=10p fall_delay=10p
+.include powerup.sp
 
-* power-up
-*   Icarus runs from the logic's first event at 50 ns, so every output of
-*   the logic top reads low at the operating point. Until 100 ns the lines
-*   that reset sets high (RC, EN and the comparator clock) are held high,
-*   as they are in the product from power-up. With the comparator's clock
-*   low there the operating point failed at ss_cold.
-VPUP   PUPS    0       pwl(0 {vdd} 100n {vdd} 101n 0)
-
-ALOGIC [CLKB RSTB STARTB UVB OVB RETB CMPB PUPS]
-+      [d_clk d_rst_n d_start d_uv d_ov d_ret d_cmp d_pup] tologic
+ALOGIC [CLKB RSTB STARTB UVB OVB RETB CMPB]
++      [d_clk d_rst_n d_start d_uv d_ov d_ret d_cmp] tologic
 ACTRL  [d_clk d_rst_n d_start d_uv d_ov d_ret d_cmp]
 +      [d_tl1 d_tl0 d_sdo d_done d_en d_hold d_rc7 d_rc6 d_rc5 d_rc4 d_rc3 d_rc2 d_rc1 d_rc0 d_ack d_cmp_clk] ctrlrtl
-AUPEN  [d_en d_pup]      d_enp   either
-AUPCK  [d_cmp_clk d_pup] d_clkp  either
-AUPRC7 [d_rc7 d_pup]     d_rc7p  either
-AUPRC6 [d_rc6 d_pup]     d_rc6p  either
-AUPRC5 [d_rc5 d_pup]     d_rc5p  either
-AUPRC4 [d_rc4 d_pup]     d_rc4p  either
-AUPRC3 [d_rc3 d_pup]     d_rc3p  either
-AUPRC2 [d_rc2 d_pup]     d_rc2p  either
-AUPRC1 [d_rc1 d_pup]     d_rc1p  either
-AUPRC0 [d_rc0 d_pup]     d_rc0p  either
 AOUT   [d_tl1 d_tl0 d_sdo d_done d_enp d_hold d_rc7p d_rc6p d_rc5p d_rc4p d_rc3p d_rc2p d_rc1p d_rc0p d_clkp]
 +      [TLD1 TLD0 SDOD DONED END HOLDD RCD7 RCD6 RCD5 RCD4 RCD3 RCD2 RCD1 RCD0 CMPCLKD] toanalog
 
