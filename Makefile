@@ -7,7 +7,7 @@ DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tt cases knee crossings window-mismatch range-step-light trim-yield comparator-offset retention-range1 curves flow test unit signoff layout extract rules plot junctions clean
+.PHONY: all tt cases knee crossings window-mismatch range-step-light trim-yield comparator-offset retention-mismatch retention-range1 curves flow test unit signoff layout extract rules plot junctions clean
 
 all: test
 
@@ -42,6 +42,10 @@ window-mismatch: extract
 comparator-offset:
 	signoff sim signoff/maglo.toml comparator --corner tt --samples 30 --out build/comparator_offset/tt
 	signoff sim signoff/maglo.toml comparator --corner ss_cold --samples 30 --out build/comparator_offset/ss_cold
+
+# light retention run under 10 fixed-seed mismatch samples at tt, outside CI
+retention-mismatch: extract build/rtl/maglo_ctrl.vvp
+	signoff sim signoff/maglo.toml retention --corner tt --at run=1 --samples 10 --out build/retention_mismatch
 
 # chained retention run in range 1, every corner, outside CI
 retention-range1: extract build/rtl/maglo_ctrl.vvp
