@@ -61,7 +61,8 @@ The regulator has the following pins.
 +------------+----------------+---------------------------------------------------------------+
 | OV         | output         | CMOS on VIN, high while VOUT is above 0.875 V (0.7725 V)      |
 +------------+----------------+---------------------------------------------------------------+
-| CLK        | input          | from maglo_ctrl's CMP_CLK, clocks the retention comparator    |
+| CLK        | input          | from maglo_ctrl's CMP_CLK, clocks the retention comparator,   |
+|            |                | held low outside ENTER, RETAIN and WAKE                       |
 +------------+----------------+---------------------------------------------------------------+
 | EN         | input          | from maglo_ctrl, high turns the analog side on                |
 +------------+----------------+---------------------------------------------------------------+
@@ -104,7 +105,7 @@ The logic top maglo_ctrl holds the sequencer maglo_seq and the retention control
 | RET_ACK    | output         | high in RETAIN                                                |
 +------------+----------------+---------------------------------------------------------------+
 | CMP_CLK    | output         | comparator clock, to the regulator's CLK, equal to CLK in     |
-|            |                | ENTER, RETAIN and WAKE and held high otherwise                |
+|            |                | ENTER, RETAIN and WAKE and held low otherwise                 |
 +------------+----------------+---------------------------------------------------------------+
 
 4. Operating conditions
@@ -353,7 +354,7 @@ The times were read from the system run at tt, in which START rises at 4.9 us, 5
 
 In retention the clock-recovery and driver blocks only hold their state and draw their leakage, 0.01 to 0.5 mA. Maglo then holds VOUT with a digital loop and turns its analog side off. A clocked comparator (ret_comparator) compares FB with VREF on the falling edge of its clock, and the controller maglo_ret in maglo_ctrl sets the code RC[7:0] of ret_pass, 255 PMOS units of 0.3 um by 2 um from VIN to VOUT in eight binary groups, on the next rising edge. CMP is high while FB lies below VREF by more than the comparator's designed threshold, so the loop holds VOUT about 1.5 % above the analog target. EN low turns the bias off in every branch, and HOLD ties the pass gate to a preset node in the ea, a diode of 64 pass fingers that sits at the array's conduction edge while the bias is on and at VIN while it is off.
 
-maglo_ctrl clocks the comparator through CMP_CLK only while the loop uses CMP. CMP_CLK follows CLK from the edge that enters ENTER to the edge that enters LEAVE, and is held high, in the comparator's sample phase, in ACTIVE, in LEAVE and while reset is asserted. Its first fall comes half a period after the edge that enters ENTER, so the loop's first sample is a new decision. The CMP registered at the entry edge itself is the latch's last decision from before and is ignored.
+maglo_ctrl clocks the comparator through CMP_CLK only while the loop uses CMP. CMP_CLK is CLK gated by an enable that changes on the falling edge of CLK, so every phase lasts at least half a period. It is held low in ACTIVE, in LEAVE and while reset is asserted, with the sample switches open and the latch holding its last decision, so the hold capacitor does not load FB in the analog mode. Its first high phase starts one period after the edge that enters ENTER, and its first decision follows half a period later. The sample registered on the edge where the clock first rises is the latch's old decision and is ignored, and the first new decision is applied on the second edge in ENTER. The last high phase starts on the edge that enters LEAVE, which ignores CMP.
 
 The controller has the following states. RET passes a two-stage synchroniser, and every output is registered.
 

@@ -317,45 +317,53 @@ The first sink switch sat under the output cascode, where the 0.2 uA standing cu
 3.32 Comparator clock gate
 --------------------------
 
-The retention comparator was clocked whenever CLK ran (failure 3.29). maglo_ctrl now drives its clock from the output CMP_CLK, which is CLK ORed with a hold register in maglo_ret. The register is loaded on each rising edge from the next state and is high outside ENTER, RETAIN and WAKE. CMP_CLK therefore first falls half a period after the edge that enters ENTER, rises for the last time on the edge that enters LEAVE, and stays high, in the comparator's sample phase, through ACTIVE, LEAVE and reset. Because the hold changes only just after a rising edge, while CLK is high, the OR cannot shorten a phase. RST_N sets the hold at once and can end a low phase early. That only cuts short a decision that reset discards.
+The retention comparator was clocked whenever CLK ran (failure 3.29). maglo_ctrl now drives its clock from the output CMP_CLK, which is CLK ANDed with a run enable in maglo_ret. The enable is a register clocked on the falling edge of CLK and loaded from the state register, high in ENTER, RETAIN and WAKE and low in ACTIVE and LEAVE. It changes only while CLK is low, so the AND cannot produce a runt pulse. The enable rises on the falling edge after the edge that enters ENTER. CMP_CLK therefore first rises one period after that edge, samples for half a period and makes its first decision 1.5 periods after it. On the edge that enters LEAVE the clock rises once more and makes a last decision, which LEAVE ignores. From the next edge it stays low through LEAVE, ACTIVE and reset. RST_N clears the enable at once and can end a sample phase early, which only cuts short a sample that the next ENTER ignores.
 
-While its clock is held, the comparator's set-reset latch keeps its last decision, from the previous retention or from whatever state the latch took at power-up. The CMP registered on the edge that enters ENTER is therefore old. It is ignored, because the code is zero on that edge and the run of equal samples starts again on the next one. The first new decision is made on the falling edge that follows and is applied on the next rising edge, so the first code step still comes 5 edges after RET. A hold loaded from the state register's output would start the clock one cycle later and would hand the loop the old decision as its first sample.
+The clock is held low rather than high because in the sample phase the comparator's 0.34 pF hold capacitor stays switched onto FB, which has a 15 kOhm source. That cost 4.8 deg of phase margin at 0.1 mA at tt in the loop bench (58.72 against 63.48 deg). Held low, the sample switches are open, FB is free and the set-reset latch keeps its last decision without drawing current.
 
-The controller's Icarus bench follows the loop from the outputs and checks every cycle. In ACTIVE, LEAVE and reset CMP_CLK must stay high without an edge. In ENTER, RETAIN and WAKE it must fall exactly once and read low in the middle of the low phase. No phase may be shorter than half a period at any edge. Two cases preset the bench's latch against the rail before RET is raised, and check that the edge that enters ENTER keeps the code at zero and that the next edge applies the new decision. The bench's reset cases assert RST_N while CLK is high. In the run of 2026-12-26 (``rtl/logic.sh``, 40 cases) the clock ran for 8945 cycles of ENTER, 4856 of RETAIN and 6302 of WAKE and was held for 23462 cycles of ACTIVE, 4887 of LEAVE and 15 of reset, with no failure and no unknown output. fault_ret_handover gave 9454 failures (9447 before the gate). Five variants of the RTL that were built outside the project gave the failure counts below.
+While the clock is held, the latch holds the last decision of the previous retention, made in LEAVE, or whatever state it took at power-up. The CMP registered on the edge that enters ENTER is not used, since the code is zero in ACTIVE. The one registered on the next edge, where the clock first rises, is still the old decision and is ignored. A register (decided) is loaded on every rising edge from the enable and marks whether the cycle that ends carried a decision. An old sample gives no proportional step and is not counted in the run of equal samples, and the law is otherwise unchanged. Exactly one sample is ignored each time ENTER is entered. The first new decision is applied on the second edge after the entry edge, so the first code step comes 6 edges after RET (5 with the clock held high) and 205 edges after the release of reset with RET high.
 
-+-----------------------------------------------+----------+
-| variant                                       | failures |
-+===============================================+==========+
-| CMP_CLK equal to CLK, no gate                 | 74713    |
-+-----------------------------------------------+----------+
-| hold loaded from the state register's output  | 1969     |
-+-----------------------------------------------+----------+
-| hold low in LEAVE, clock running              | 9921     |
-+-----------------------------------------------+----------+
-| hold reset low, clock running in reset        | 66       |
-+-----------------------------------------------+----------+
-| hold delayed by 60 ns                         | 3666     |
-+-----------------------------------------------+----------+
+The controller's Icarus bench follows the loop from the outputs and checks every cycle. The clock must follow the bench's view of the mode one cycle late. A cycle that starts after an edge in ENTER, RETAIN or WAKE must read high in the middle of its high phase and carry exactly one fall. Every other cycle, in ACTIVE, LEAVE and reset, must read low without an edge, and every low phase must read low. No phase may be shorter than half a period, except for a high phase that is ended by RST_N, which the bench asserts only while CLK is high. The law check treats the sample after a cycle without a fall as no decision, and the number of such samples must equal the number of entries to ENTER. Two cases preset the bench's latch against the rail before RET is raised. They check that the code stays at zero on the entry edge and the next one, and that the edge after them applies the new decision. The logic top's reset test checks that CMP_CLK stays low without an edge while reset is asserted and in ACTIVE after it, and that it runs in both retentions.
 
-CMP_CLK leaves the flow as a generated clock on its port. With the output budget of the other ports, the path from CLK through the OR was timed as data, and its rising edge, which takes a shorter branch of the tree than the registers' clock, failed hold against their mean arrival by 0.148 ns (slow) and 0.103 ns (fast). The flow does not time the hold register against CLK at the OR. In the routed design the hold reaches the OR about 0.6 ns (slow) and 0.3 ns (fast) after CLK does, and it has the rest of the high phase before CLK falls. The flow runs of 2026-12-26 (``flow/run.sh``, routed layout) before the gate (commit 378afad) and with it gave the figures below.
+In the run of 2026-12-26 (``rtl/logic.sh``, 40 cases) the clock ran for 8986 cycles of ENTER, 4855 of RETAIN and 6301 of WAKE and was held for 23466 cycles of ACTIVE, 4886 of LEAVE and 15 of reset. 45 samples were ignored in 45 entries to ENTER, and there was no failure and no unknown output. fault_ret_handover gave ret_failures = 9510. Variants of the RTL that were built outside the project gave the counts below (``rtl/logic.sh``, same date).
+
++--------------------------------------------------+--------------+
+| variant                                          | ret_failures |
++==================================================+==============+
+| CMP_CLK equal to CLK, no gate                    | 76323        |
++--------------------------------------------------+--------------+
+| CMP_CLK held high outside the loop (42b86a9)     | 60074        |
++--------------------------------------------------+--------------+
+| enable high in LEAVE, clock running              | 9925         |
++--------------------------------------------------+--------------+
+| enable on the rising edge                        | 3536         |
++--------------------------------------------------+--------------+
+| enable loaded from the next state                | 2915         |
++--------------------------------------------------+--------------+
+| old decision taken as the first sample           | 1769         |
++--------------------------------------------------+--------------+
+| enable not cleared by reset                      | 82           |
++--------------------------------------------------+--------------+
+
+CMP_CLK leaves the flow as a generated clock on its port, since its rising edge takes a shorter branch of the tree than the registers' clock and would fail hold against their mean arrival if it were timed as data. The path from the state register to the enable is timed as a half-cycle path. The timer infers no gating check at the AND, so the enable is not timed against CLK there. In the routed design the enable changes about 0.6 ns (slow) and 0.3 ns (fast) after CLK has fallen at the AND, because its register hangs below the register tree behind an inverter, and it settles about 49 ns before CLK rises again. The flow runs of 2026-12-26 (``flow/run.sh``, routed layout) with the clock held high (commit 42b86a9) and held low gave the figures below.
 
 +--------------------------+--------------------------------+--------------------------------+
-| figure                   | commit 378afad                 | with the gate                  |
+| figure                   | held high, commit 42b86a9      | held low                       |
 +==========================+================================+================================+
-| setup slack              | 23.19 ns slow, 27.05 ns fast   | 22.90 ns slow, 26.89 ns fast   |
+| setup slack              | 22.90 ns slow, 26.89 ns fast   | 22.75 ns slow, 26.83 ns fast   |
 +--------------------------+--------------------------------+--------------------------------+
-| hold slack               | 0.341 ns slow, 0.111 ns fast   | 0.348 ns slow, 0.115 ns fast   |
+| hold slack               | 0.348 ns slow, 0.115 ns fast   | 0.352 ns slow, 0.117 ns fast   |
 +--------------------------+--------------------------------+--------------------------------+
 | violations               | 0                              | 0                              |
 +--------------------------+--------------------------------+--------------------------------+
-| cells, without fill      | 738                            | 731                            |
+| cells, without fill      | 731                            | 730                            |
 +--------------------------+--------------------------------+--------------------------------+
-| power at 10 MHz          | 102 uW slow, 155 uW fast       | 94.8 uW slow, 145 uW fast      |
+| power at 10 MHz          | 94.8 uW slow, 145 uW fast      | 112 uW slow, 170 uW fast       |
 +--------------------------+--------------------------------+--------------------------------+
 
-The power is the logic's own, from the flow's report with its default switching activity, and the comparator's saving in ACTIVE is not part of it.
+The power is the logic's own, from the flow's report with its default switching activity, and the comparator's saving in ACTIVE is not part of it. The rise is an effect of that activity. With decided in the law, the timer propagates more activity into the code, integral and reversal registers. At the slow corner the retention controller's registers rise from 31.7 to 37.0 uW and the combinational cells from 19.2 to 30.4 uW, while the clock tree stays at 30.0 uW (``report_power -instances`` on both routed designs, same date). In ACTIVE these registers are held at zero.
 
-The system bench now clocks the DUT from CMP_CLK through a kit buffer. Its run at tt on 2026-12-26 (``signoff sim``, extracted core) read an error of 0.643 %, the bits 1 1 1 with no bit error and a dip of 73.3 mV, with VOUT at 0.85546, 0.85537 and 0.85534 V at the three samples. A shortened copy of that deck, run to 6 us, showed the DUT's CLK low at the operating point, where the logic top has not been reset yet, and rising at 51 ns. The operating point at ss_cold failed with that clock low in the first clean-clone run with the retention mode (section 4.11), and the bench has not been run with the gate at any corner but tt.
+The system and retention benches drive the DUT's CLK from CMP_CLK through 50 Ohm, and benches/powerup.sp holds it high until the logic's first event. After that the gate holds it low, so the comparator decides once and keeps its latch, as in benches/active.sp. Neither bench has been run with this gate.
 
 4. Characterisation runs
 ========================

@@ -9,12 +9,16 @@ set_clock_uncertainty -setup 0.2  [get_clocks CLK]
 set_clock_uncertainty -hold  0.05 [get_clocks CLK]
 
 # Comparator clock
-# CMP_CLK is CLK through an OR with a registered hold, so it leaves as a
-# clock of its own. Timed as data, its rising edge would count against the
-# registers' mean arrival and fail hold by the depth of their tree. CMP keeps
-# its budget from CLK, since the OR and the output buffer delay the
-# comparator's falling edge by well under a nanosecond.
+# CMP_CLK is CLK through an AND with an enable from a falling-edge register,
+# so it leaves as a clock of its own. Timed as data, its rising edge would
+# count against the registers' mean arrival and fail hold by the depth of
+# their tree. CMP keeps its budget from CLK, since the AND and the output
+# buffer delay the comparator's falling edge by well under a nanosecond.
 create_generated_clock -name CMP_CLK -source [get_ports CLK] -divide_by 1 [get_ports CMP_CLK]
+
+# The timer infers no gating check at the AND. The enable register sits below
+# the register tree and behind an inverter, so its output changes after CLK
+# has fallen at the AND, which hangs from a shorter branch.
 
 # Derate
 set_timing_derate -early 0.95

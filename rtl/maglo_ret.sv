@@ -95,24 +95,31 @@ module maglo_ret (
     logic                  moved, moved_next;
     logic                  rising, rising_next;
 
+    logic                  decided;
+    logic                  sample;
     logic [RUN_WIDTH-1:0]  run_length;
     logic                  step;
     logic [7:0]            stepped;
 
     // Run of equal CMP samples. Past FAST it wraps back to FAST every
-    // FAST_NEXT samples, so the counter stays small.
+    // FAST_NEXT samples, so the counter stays small. A sample that is no
+    // new decision neither steps nor counts.
     always_comb begin
-        if (CMP != last_cmp)         run_length = 1;
+        if (!decided)                run_length = run;
+        else if (CMP != last_cmp)    run_length = 1;
         else if (run == RUN_MAX)     run_length = FAST;
         else                         run_length = run + 1'b1;
-        if (run_length >= FAST)      step = (run_length == FAST);
+        if (!decided)                step = 1'b0;
+        else if (run_length >= FAST) step = (run_length == FAST);
         else                         step = (run_length >= FIRST) && ((run_length - FIRST) % NEXT == 0);
     end
 
+    assign sample = CMP & decided;
+
     always_comb begin
-        if (!step)    stepped = integral;
-        else if (CMP) stepped = (integral == 8'd255) ? integral : integral + 1'b1;
-        else          stepped = (integral == 8'd0)   ? integral : integral - 1'b1;
+        if (!step)       stepped = integral;
+        else if (sample) stepped = (integral == 8'd255) ? integral : integral + 1'b1;
+        else             stepped = (integral == 8'd0)   ? integral : integral - 1'b1;
     end
 
     always_comb begin
@@ -137,7 +144,7 @@ module maglo_ret (
             ENTER, RETAIN, WAKE: begin
                 run_next      = run_length;
                 integral_next = stepped;
-                code_next     = (stepped == 8'd255) ? stepped : stepped + CMP;
+                code_next     = (stepped == 8'd255) ? stepped : stepped + sample;
 
                 case (state)
                     ENTER: begin
@@ -196,10 +203,10 @@ module maglo_ret (
     // CMP is registered on the rising edge. The comparator decides on the
     // falling edge and holds CMP until the next one, so the sample is taken
     // half a period after the decision and the code moves at once.
-    // Outside the loop the comparator's clock is held, so the CMP registered
-    // at the edge that enters ENTER is an old decision. It is ignored, since
-    // the code stays zero on that edge (no proportional step) and the run
-    // starts afresh from the first decision, made on the next falling edge.
+    // Each time ENTER is entered one sample is ignored, the one on the edge
+    // after the entry edge. The comparator's clock first rises on that edge
+    // and decides half a period later, so CMP still holds the decision from
+    // before the clock stopped, or the latch's power-up state.
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             state     <= ACTIVE;
@@ -244,18 +251,25 @@ module maglo_ret (
     // -------------------------------------------------------------------------
     // Comparator clock
     // -------------------------------------------------------------------------
-    // Held high, the sample phase, in ACTIVE, LEAVE and reset, and running
-    // from the edge that enters ENTER to the edge that enters LEAVE.
-    // Glitch-free, because the hold changes only just after a rising edge.
-    // Reset sets the hold at once and can end a low phase early, which only
-    // cuts short a decision that reset discards.
-    logic clock_hold;
+    // Held low in ACTIVE, LEAVE and reset. The enable follows the state on
+    // the falling edge, so the first sample phase starts one edge after the
+    // edge that enters ENTER and the last one on the edge that enters LEAVE.
+    // Reset clears it at once and can end a sample phase early, which only
+    // cuts short a sample that the next ENTER ignores.
+    logic clock_run;
 
-    always_ff @(posedge CLK or negedge reset_n) begin
-        if (!reset_n) clock_hold <= 1'b1;
-        else          clock_hold <= (state_next != ENTER) && (state_next != RETAIN) && (state_next != WAKE);
+    always_ff @(negedge CLK or negedge reset_n) begin
+        if (!reset_n) clock_run <= 1'b0;
+        else          clock_run <= (state == ENTER) || (state == RETAIN) || (state == WAKE);
     end
 
-    assign CMP_CLK = CLK | clock_hold;
+    // The enable changes only while CLK is low, so the AND makes no runt pulse.
+    assign CMP_CLK = CLK & clock_run;
+
+    // CMP is a new decision if the clock ran through the cycle now ending
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) decided <= 1'b0;
+        else          decided <= clock_run;
+    end
 
 endmodule

@@ -28,6 +28,9 @@ module maglo_ctrl_reset_tb;
     int checks   = 0;
     int failures = 0;
 
+    bit held        = 1'b0;
+    int clock_rises = 0;
+
     maglo_ctrl dut (
         .CLK     (clk),
         .RST_N   (rst_n),
@@ -62,6 +65,30 @@ module maglo_ctrl_reset_tb;
         end
     endtask
 
+    // comparator clock, low without an edge while held
+    always @(cmp_clk) begin
+        if (cmp_clk === 1'b1) clock_rises++;
+        if (held) begin
+            failures++;
+            $display("maglo_ctrl_reset_tb: CMP_CLK went to %b while held, at %0t", cmp_clk, $time);
+        end
+    end
+
+    always @(posedge clk) begin
+        #(PERIOD / 4);
+        if (held && cmp_clk !== 1'b0) begin
+            failures++;
+            $display("maglo_ctrl_reset_tb: CMP_CLK %b while held, at %0t", cmp_clk, $time);
+        end
+    end
+
+    task automatic check_running(input string when);
+        if (clock_rises == 0) begin
+            failures++;
+            $display("maglo_ctrl_reset_tb: %s: CMP_CLK did not run, at %0t", when, $time);
+        end
+    endtask
+
     task automatic watch(input string when, input int cycles);
         repeat (cycles) begin
             @(negedge clk);
@@ -86,6 +113,7 @@ module maglo_ctrl_reset_tb;
         // power-up, every input unknown until reset is asserted
         #20 rst_n = 1'b0;
         #1 count_unknown("power-up, before the first clock");
+        held = 1'b1;
         watch("power-up, reset held", 4);
         start = 1'b0;
         uv    = 1'b0;
@@ -97,9 +125,11 @@ module maglo_ctrl_reset_tb;
         watch("power-up, after release", 10);
 
         // RET high from release, through ENTER into RETAIN
-        ret = 1'b1;
+        held = 1'b0;
+        ret  = 1'b1;
         watch("power-up, waiting for retention", 210);
         settle_code("ENTER");
+        check_running("ENTER");
         if (ret_ack !== 1'b1) begin
             failures++;
             $display("maglo_ctrl_reset_tb: RETAIN not reached, at %0t", $time);
@@ -108,6 +138,7 @@ module maglo_ctrl_reset_tb;
         // reset in RETAIN, inputs unknown while it is held
         #30 rst_n = 1'b0;
         #1 count_unknown("RETAIN, at assertion");
+        held = 1'b1;
         ret   = 1'bx;
         cmp   = 1'bx;
         start = 1'bx;
@@ -137,7 +168,9 @@ module maglo_ctrl_reset_tb;
         watch("sequence after reset", 4);
         start = 1'b0;
         watch("sequence after reset", 400);
-        ret = 1'b1;
+        held        = 1'b0;
+        clock_rises = 0;
+        ret         = 1'b1;
         watch("retention after reset", 10);
         settle_code("retention after reset");
         cmp = 1'b0;
@@ -146,6 +179,7 @@ module maglo_ctrl_reset_tb;
             failures++;
             $display("maglo_ctrl_reset_tb: RETAIN not reached after reset, at %0t", $time);
         end
+        check_running("retention after reset");
         ret = 1'b0;
         watch("retention after reset", 400);
         if (ret_ack !== 1'b0 || rc !== 8'hFF) begin

@@ -34,8 +34,8 @@ module maglo_ret_tb;
     localparam real PASS_OFF = 1e-6;
 
     // controller timing, in clock edges
-    localparam int ENTRY_EDGES = 5;
-    localparam int RESET_ENTRY = 204;
+    localparam int ENTRY_EDGES = 6;
+    localparam int RESET_ENTRY = 205;
     localparam int LOW_EDGES   = 3;
     localparam int WAKE_EDGES  = 200;
     localparam int SLOW_CODE   = 16;
@@ -191,47 +191,64 @@ module maglo_ret_tb;
 
     // comparator clock
     //   clocked is the bench's own view of the loop, set on the edge that
-    //   leaves ACTIVE and cleared on the edge that enters LEAVE. Each cycle
-    //   must then hold CMP_CLK high or carry exactly one fall, read back in
-    //   the middle of the low phase. Reset is asserted only while CLK is high.
+    //   leaves ACTIVE and cleared on the edge that enters LEAVE. The clock
+    //   follows that view one cycle late. A cycle that runs must carry
+    //   exactly one fall and read high in the middle of its high phase.
+    //   Every other cycle must read low without an edge, and every low phase
+    //   must read low. Reset is asserted only while CLK is high, where it may
+    //   end a high phase early.
     typedef enum {ENTER_RUNS, RETAIN_RUNS, WAKE_RUNS, ACTIVE_HELD, LEAVE_HELD, RESET_HELD} clock_case_t;
 
     bit          clocked       = 1'b0;
     bit          cycle_runs    = 1'b0;
     clock_case_t cycle_case    = ACTIVE_HELD;
+    clock_case_t next_case     = ACTIVE_HELD;
     int          clock_cycles [6];
     int          cmp_clk_falls = 0;
     int          falls_seen    = 0;
     realtime     cmp_clk_edge  = 0.0;
+    realtime     reset_edge    = -1.0;
 
     // code law, with FIRST, NEXT, FAST and FAST_NEXT as the controller holds
     // them, and the run counted without bound
+    //   A sample after a cycle without a fall is no new decision. It must
+    //   leave the code alone and is not counted in the run.
     bit         was_active   = 1'b1;
     bit         law          = 1'b0;
     int         law_integral = 0;
     int         law_run      = 0;
     logic       law_last     = 1'b0;
+    int         entries      = 0;
+    int         ignored      = 0;
 
-    task automatic check_law();
-        int expected;
-        bit step;
-        law_run  = (cmp != law_last) ? 1 : law_run + 1;
-        law_last = cmp;
-        if (law_run >= dut.retention.FAST)
-            step = ((law_run - dut.retention.FAST) % dut.retention.FAST_NEXT == 0);
-        else
-            step = (law_run >= dut.retention.FIRST) &&
-                   ((law_run - dut.retention.FIRST) % dut.retention.NEXT == 0);
+    task automatic check_law(input bit decision);
+        int   expected;
+        bit   step;
+        logic sample;
+        step   = 1'b0;
+        sample = cmp & decision;
+        if (decision) begin
+            law_run  = (cmp != law_last) ? 1 : law_run + 1;
+            law_last = cmp;
+            if (law_run >= dut.retention.FAST)
+                step = ((law_run - dut.retention.FAST) % dut.retention.FAST_NEXT == 0);
+            else
+                step = (law_run >= dut.retention.FIRST) &&
+                       ((law_run - dut.retention.FIRST) % dut.retention.NEXT == 0);
+        end else begin
+            ignored++;
+        end
         if (step && cmp && law_integral < 255) law_integral++;
         if (step && !cmp && law_integral > 0)  law_integral--;
-        expected = (law_integral + cmp > 255) ? 255 : law_integral + cmp;
+        expected = (law_integral + sample > 255) ? 255 : law_integral + sample;
         if (code != expected) begin
             fail("code law", $sformatf("code %0d, expected %0d", code, expected));
-            law_integral = (code > cmp) ? code - cmp : 0;
+            law_integral = (code > sample) ? code - sample : 0;
         end
     endtask
 
     always @(posedge clk) begin
+        bit decision;
         #1;
         edges++;
         mode = {en, hold, ret_ack};
@@ -241,7 +258,8 @@ module maglo_ret_tb;
                 if ($isunknown({tl, sdo, done, en, hold, rc, ret_ack, cmp_clk} >> index & 16'd1)) unknown++;
 
             // the cycle that ends at this edge
-            if (cmp_clk_falls - falls_seen != ((cycle_runs && rst_n) ? 1 : 0))
+            decision = (cmp_clk_falls != falls_seen);
+            if (cmp_clk_falls - falls_seen != (cycle_runs ? 1 : 0))
                 fail("comparator clock", $sformatf("%0d falls in a cycle of %s", cmp_clk_falls - falls_seen,
                                                    cycle_case.name()));
             clock_cycles[cycle_case]++;
@@ -288,8 +306,9 @@ module maglo_ret_tb;
                     law     = 1'b0;
                     clocked = 1'b0;
                 end
-                if (law) check_law();
+                if (law) check_law(decision);
                 if (was_active && !dut.retention.ACTIVE_MODE) begin
+                    entries++;
                     law          = 1'b1;
                     clocked      = 1'b1;
                     law_integral = 0;
@@ -303,32 +322,44 @@ module maglo_ret_tb;
                 last_code  = code;
             end
 
-            // the cycle that starts at this edge
-            if (!rst_n)                         cycle_case = RESET_HELD;
-            else if (dut.retention.ACTIVE_MODE) cycle_case = ACTIVE_HELD;
-            else if (mode == MODE_R)            cycle_case = RETAIN_RUNS;
-            else if (mode == MODE_W)            cycle_case = WAKE_RUNS;
-            else if (clocked)                   cycle_case = ENTER_RUNS;
-            else                                cycle_case = LEAVE_HELD;
+            // the cycle that starts at this edge, and the next one
+            if (rst_n) cycle_case = next_case;
+            else       cycle_case = RESET_HELD;
+            if (!rst_n)                         next_case = ACTIVE_HELD;
+            else if (dut.retention.ACTIVE_MODE) next_case = ACTIVE_HELD;
+            else if (mode == MODE_R)            next_case = RETAIN_RUNS;
+            else if (mode == MODE_W)            next_case = WAKE_RUNS;
+            else if (clocked)                   next_case = ENTER_RUNS;
+            else                                next_case = LEAVE_HELD;
             cycle_runs = (cycle_case == ENTER_RUNS) || (cycle_case == RETAIN_RUNS) || (cycle_case == WAKE_RUNS);
             falls_seen = cmp_clk_falls;
         end
         ->sampled;
     end
 
+    always @(posedge clk) begin
+        #(PERIOD / 4);
+        if (monitoring && cmp_clk !== ((cycle_runs && rst_n) ? 1'b1 : 1'b0))
+            fail("comparator clock", $sformatf("CMP_CLK %b in the high phase of a cycle of %s", cmp_clk,
+                                               cycle_case.name()));
+    end
+
     always @(negedge clk) begin
-        #1;
-        if (monitoring && cmp_clk !== ((cycle_runs && rst_n) ? 1'b0 : 1'b1))
+        #(PERIOD / 4);
+        if (monitoring && cmp_clk !== 1'b0)
             fail("comparator clock", $sformatf("CMP_CLK %b in the low phase of a cycle of %s", cmp_clk,
                                                cycle_case.name()));
     end
 
-    // every phase at least half a period long
+    always @(negedge rst_n) reset_edge = $realtime;
+
+    // every phase at least half a period long, but for a fall as reset is
+    // asserted
     always @(cmp_clk) begin
-        if (monitoring && $realtime - cmp_clk_edge < PERIOD / 2)
+        if (monitoring && $realtime - cmp_clk_edge < PERIOD / 2 && !(cmp_clk === 1'b0 && $realtime == reset_edge))
             fail("comparator clock", $sformatf("phase of %.1f ns", $realtime - cmp_clk_edge));
         cmp_clk_edge = $realtime;
-        if (cmp_clk === 1'b0) cmp_clk_falls++;
+        if (monitoring && cmp_clk === 1'b0) cmp_clk_falls++;
     end
 
     task automatic samples(input int count);
@@ -547,9 +578,10 @@ module maglo_ret_tb;
         if (ret_ack !== 1'b0) fail(name, "RET_ACK rose");
     endtask
 
-    // first sample in ENTER, the latch preset against the rail in ACTIVE
-    //   The edge that leaves ACTIVE must keep the code at zero whatever the
-    //   latch holds, and the next edge must apply the first new decision.
+    // first samples in ENTER, the latch preset against the rail in ACTIVE
+    //   The edge that leaves ACTIVE and the next one must keep the code at
+    //   zero whatever the latch holds, and the edge after them must apply
+    //   the first new decision.
     task automatic first_sample(input string name, input logic stale);
         int count;
         cases++;
@@ -566,6 +598,9 @@ module maglo_ret_tb;
         end
         if (code != 8'd0 || cmp !== stale)
             fail(name, $sformatf("code %0d with CMP %b on leaving ACTIVE", code, cmp));
+        @(sampled);
+        if (code != 8'd0 || cmp !== stale)
+            fail(name, $sformatf("code %0d with CMP %b one edge after leaving ACTIVE", code, cmp));
         @(sampled);
         if (cmp !== !stale || code != {7'd0, !stale})
             fail(name, $sformatf("first code %0d with CMP %b, expected %0d", code, cmp, !stale));
@@ -616,10 +651,10 @@ module maglo_ret_tb;
             counting  = 1'b1;
             reversals = 0;
             moved     = 1'b0;
-            samples(2);
-            if (code != 8'd0) fail(name, $sformatf("code %0d two edges after LEAVE ended", code));
+            samples(3);
+            if (code != 8'd0) fail(name, $sformatf("code %0d three edges after LEAVE ended", code));
             @(sampled);
-            if (code == 8'd0) fail(name, "no new ENTER three edges after LEAVE ended");
+            if (code == 8'd0) fail(name, "no new ENTER four edges after LEAVE ended");
             await_retain({name, ", again"});
             samples(100);
             drop_ret(name, MODE_R);
@@ -853,6 +888,9 @@ module maglo_ret_tb;
         $display("maglo_ret_tb: %0d cases, %0d edges, FIRST %0d, NEXT %0d, FAST %0d, FAST_NEXT %0d",
                  cases, edges, dut.retention.FIRST, dut.retention.NEXT, dut.retention.FAST,
                  dut.retention.FAST_NEXT);
+        $display("maglo_ret_tb: %0d samples ignored in %0d entries to ENTER", ignored, entries);
+        if (ignored != entries)
+            fail("code law", $sformatf("%0d samples ignored in %0d entries to ENTER", ignored, entries));
         $display("maglo_ret_tb: comparator clock runs %0d cycles of ENTER, %0d of RETAIN and %0d of WAKE, held %0d of ACTIVE, %0d of LEAVE and %0d of reset",
                  clock_cycles[ENTER_RUNS], clock_cycles[RETAIN_RUNS], clock_cycles[WAKE_RUNS],
                  clock_cycles[ACTIVE_HELD], clock_cycles[LEAVE_HELD], clock_cycles[RESET_HELD]);

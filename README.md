@@ -68,7 +68,7 @@ The top-level ports are these.
 | RANGE | input, static | 0: VOUT 0.85 V, 1: VOUT 0.75 V |
 | TL[1:0] | input | 00 off, 01 0.1 mA, 10 5 mA, 11 10 mA |
 | UV, OV | output | CMOS on VIN, high below 0.97 or above 1.03 times the target |
-| CLK | input | from maglo_ctrl (CMP_CLK): clocks the retention comparator, follows the 10 MHz CLK in ENTER, RETAIN and WAKE and is held high otherwise |
+| CLK | input | from maglo_ctrl (CMP_CLK): clocks the retention comparator, follows the 10 MHz CLK in ENTER, RETAIN and WAKE and is held low otherwise |
 | EN, HOLD | input | from maglo_ctrl: analog side on, pass gate tied to its preset |
 | RC[7:0] | input | from maglo_ctrl: retention code, active low |
 | CMP | output | to maglo_ctrl: FB below the digital threshold at the last falling edge of CLK |
