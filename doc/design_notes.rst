@@ -319,7 +319,7 @@ The first sink switch sat under the output cascode, where the 0.2 uA standing cu
 
 The retention comparator was clocked whenever CLK ran (failure 3.29). maglo_ctrl now drives its clock from the output CMP_CLK, which is CLK ANDed with a run enable in maglo_ret. The enable is a register clocked on the falling edge of CLK and loaded from the state register, high in ENTER, RETAIN and WAKE and low in ACTIVE and LEAVE. It changes only while CLK is low, so the AND cannot produce a runt pulse. The enable rises on the falling edge after the edge that enters ENTER. CMP_CLK therefore first rises one period after that edge, samples for half a period and makes its first decision 1.5 periods after it. On the edge that enters LEAVE the clock rises once more and makes a last decision, which LEAVE ignores. From the next edge it stays low through LEAVE, ACTIVE and reset. RST_N clears the enable at once and can end a sample phase early, which only cuts short a sample that the next ENTER ignores.
 
-The clock is held low rather than high because in the sample phase the comparator's 0.34 pF hold capacitor stays switched onto FB, which has a 15 kOhm source. That cost 4.8 deg of phase margin at 0.1 mA at tt in the loop bench (58.72 against 63.48 deg). Held low, the sample switches are open, FB is free and the set-reset latch keeps its last decision without drawing current.
+The clock is held low rather than high because in the sample phase the comparator's 0.34 pF hold capacitor stays switched onto FB, which has a 15 kOhm source. That cost 4.8 deg of phase margin at 0.1 mA at tt (loop bench on the extracted core, 2026-12-26, 58.72 deg with the comparator held in its sample phase against 63.48 deg with it held after a decision). Held low, the sample switches are open, FB is free and the set-reset latch keeps its last decision without drawing current.
 
 While the clock is held, the latch holds the last decision of the previous retention, made in LEAVE, or whatever state it took at power-up. The CMP registered on the edge that enters ENTER is not used, since the code is zero in ACTIVE. The one registered on the next edge, where the clock first rises, is still the old decision and is ignored. A register (decided) is loaded on every rising edge from the enable and marks whether the cycle that ends carried a decision. An old sample gives no proportional step and is not counted in the run of equal samples, and the law is otherwise unchanged. Exactly one sample is ignored each time ENTER is entered. The first new decision is applied on the second edge after the entry edge, so the first code step comes 6 edges after RET (5 with the clock held high) and 205 edges after the release of reset with RET high.
 
