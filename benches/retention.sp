@@ -20,7 +20,7 @@ whole circuit through retention, driven by the logic top
 .param t_ramp  = {run == 0 ? 40u : 1}
 .param t_wake  = {run == 0 ? 100u : 40u}
 .param t_bias  = {run == 1 ? 31u : 1}
-.param t_back  = {run == 1 ? 38.5u : 1}
+.param t_back  = {run == 1 ? 38.5u : 2}
 .param t_stop  = {run == 0 ? 190u : 95u}
 .csparam t_ret   = {t_ret}
 .csparam t_ramp  = {t_ramp}
@@ -115,9 +115,11 @@ save v(vout) v(xdut.fb) v(ack) v(rc0) v(rc1) v(rc2) v(rc3) v(rc4) v(rc5) v(rc6) 
 * ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is
 * present, and xtrtol gives back 7. Gear steps at a relative tolerance of
 * 1e-3 held VOUT within 0.24 mV of trapezoidal steps at 1e-4 over the first
-* 8 us at tt, in less than two thirds of the time.
+* 8 us at tt, but stopped with 'timestep too small' about 23 ns after a
+* comparator decision in the chained run at tt and the light run at
+* ss_cold. At 5e-4 the chained run at tt ran through.
 set xtrtol=7
-option method=gear reltol=1e-3
+option method=gear reltol=5e-4
 tran 20n $&t_stop
 
 * -----------------------------------------------------------------------------
