@@ -302,7 +302,30 @@ A START already inside the sequencer's own synchroniser when RET was honoured st
 3.28 Time of the retention runs
 -------------------------------
 
-The retention bench runs the whole circuit with the logic top through d_cosim. At tt a microsecond of it took about 36 CPU seconds with the comparator clocked, against 4.5 in the plan and about 8 for the system bench. ngspice's statistics of a 2 us run (``rusage all``) gave 2859 time points on 2672 equations, about 12 ms of device evaluation a Newton iteration. Two causes were found. Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"), and ``set xtrtol=7`` restores it, which saved about a fifth of the time points with the comparator's clock held. The clocked comparator then adds about 65 time points after each clock edge, so a clock period takes about 178 points, against about 78 with the comparator's clock held. A larger charge tolerance (chgtol of 1e-13) halved the points in a 1.2 us trial, but was not kept, because it loosens the step control on every small node. At these rates the chained, light and short runs would take about 11 CPU hours at the four corners, so they are not in CI. The runs are kept as ``make retention`` and their rows stand in signoff/pending (ret_rows). The figures above come from trial decks at tt on 2026-12-25, not from a full run.
+The retention bench runs the whole circuit with the logic top through d_cosim. In the first trial decks (2026-12-25) a microsecond took about 36 CPU seconds at tt with the comparator clocked, about 178 time points a clock period, so the runs of four corners would have taken about 11 CPU hours. The following changes bring them into CI. The rates come from trial decks at tt on 2026-12-26, each run alone on one core.
+
++----------------------------------------------------------+------------------------------------------------+
+| change                                                   | effect                                         |
++==========================================================+================================================+
+| ``set xtrtol=7``: ngspice lowers trtol from 7 to 1 for   | 3 us of the start: 79 against 122 CPU s        |
+| the whole circuit once an XSPICE device is present       |                                                |
++----------------------------------------------------------+------------------------------------------------+
+| Gear steps at a relative tolerance of 1e-3 instead of    | 3 us: 65 against 122 CPU s (with xtrtol of 1)  |
+| trapezoidal steps at 1e-4                                |                                                |
++----------------------------------------------------------+------------------------------------------------+
+| The ea's extracted fingers merged (176 MOS to 38), as    | 3 us: 109 against 122 CPU s; every whole-      |
+| the pass array's are                                     | circuit bench gains about as much              |
++----------------------------------------------------------+------------------------------------------------+
+| Kit cells that never switch in these runs (the input     | 3 us of the light run: 30.9 CPU s with every   |
+| buffers, the window and test-load inverters) replaced by | change above                                   |
+| digital inverters                                        |                                                |
++----------------------------------------------------------+------------------------------------------------+
+| The comparator's clock held outside ENTER, RETAIN and    | 3 us with the comparator held: 10.5 CPU s      |
+| WAKE (section 3.32)                                      | against 30.9 clocked; the light run at tt fell |
+|                                                          | from 963 to 622 CPU s                          |
++----------------------------------------------------------+------------------------------------------------+
+
+Over the first 8 us at tt, VOUT with Gear steps at 1e-3 stayed within 0.24 mV of trapezoidal steps at 1e-4, and 22 uV apart at 8 us. The light run at ss_cold gave a ripple of 13.38 mV and a hold band of +1.377 to +2.951 % at 1e-3 (645 CPU s), and 13.37 mV and +1.380 to +2.953 % at 1e-4 (1343 CPU s). Trapezoidal steps at 1e-3 stopped with 'timestep too small' at 4.8 us. With these changes a microsecond with the comparator clocked still costs about three times one with it held, so the comparator's own time points (about 65 after each clock edge) set most of the runs' time. The short run of the plan is no longer made: ret_iq is read in the light run, with IBIAS taken away in RETAIN and back 0.5 us before RET falls, and ret_short comes from an operating point of RETAIN with the code at its ceiling (benches/ret_short.sp), the state that a short reaches about 51 us after it closes.
 
 3.29 Comparator latches at an operating point
 ---------------------------------------------

@@ -273,7 +273,10 @@ def test_fixture_includes_the_analog_mode(monkeypatch):
     text = active.read_text()
     assert re.search(r"(?m)^REN\s+VIN\s+EN\s+1k$", text)
     assert re.search(r"(?m)^RHOLD\s+HOLD\s+0\s+1k$", text)
-    assert len(re.findall(r"(?m)^RRC\d\s+VIN\s+RC\d\s+1k$", text)) == 8
+    # every group's line is pulled up through 1 kOhm unless a bench sets rcode
+    assert re.search(r"(?m)^\.param rcode=0$", text)
+    assert len(re.findall(r"(?m)^RRC\d\s+VIN\s+RC\d\s+\{.*\? 1e12 : 1k\}$", text)) == 8
+    assert len(re.findall(r"(?m)^RRC\dL\s+RC\d\s+0\s+\{.*\? 1k : 1e12\}$", text)) == 8
 
 
 def test_fixture_wires_every_port_of_maglo(monkeypatch):
