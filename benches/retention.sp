@@ -114,12 +114,10 @@ save v(vout) v(xdut.fb) v(ack) v(rc0) v(rc1) v(rc2) v(rc3) v(rc4) v(rc5) v(rc6) 
 
 * ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is
 * present, and xtrtol gives back 7. Gear steps at a relative tolerance of
-* 1e-3 held VOUT within 0.24 mV of trapezoidal steps at 1e-4 over the first
-* 8 us at tt, but stopped with 'timestep too small' about 23 ns after a
-* comparator decision in the chained run at tt and the light run at
-* ss_cold. At 5e-4 the chained run at tt ran through.
+* 1e-3 and 5e-4 stopped with 'timestep too small' 23 to 31 ns after a
+* comparator decision at tt and ss_cold, so the runs take 1e-4.
 set xtrtol=7
-option method=gear reltol=5e-4
+option method=gear reltol=1e-4
 tran 20n $&t_stop
 
 * -----------------------------------------------------------------------------

@@ -310,8 +310,8 @@ The retention bench runs the whole circuit with the logic top through d_cosim. I
 | ``set xtrtol=7``: ngspice lowers trtol from 7 to 1 for   | 3 us of the start: 79 against 122 CPU s        |
 | the whole circuit once an XSPICE device is present       |                                                |
 +----------------------------------------------------------+------------------------------------------------+
-| Gear steps at a relative tolerance of 1e-3 instead of    | 3 us: 65 against 122 CPU s (with xtrtol of 1)  |
-| trapezoidal steps at 1e-4                                |                                                |
+| Gear steps at a relative tolerance of 5e-4 instead of    | 3 us at 1e-3: 65 against 122 CPU s (with       |
+| trapezoidal steps at 1e-4                                | xtrtol of 1)                                   |
 +----------------------------------------------------------+------------------------------------------------+
 | The ea's extracted fingers merged (176 MOS to 38), as    | 3 us: 109 against 122 CPU s; every whole-      |
 | the pass array's are                                     | circuit bench gains about as much              |
@@ -321,23 +321,23 @@ The retention bench runs the whole circuit with the logic top through d_cosim. I
 | digital inverters                                        |                                                |
 +----------------------------------------------------------+------------------------------------------------+
 | The comparator's clock held outside ENTER, RETAIN and    | 3 us with the comparator held: 10.5 CPU s      |
-| WAKE (section 3.32)                                      | against 30.9 clocked; the light run at tt fell |
+| WAKE (section 3.31)                                      | against 30.9 clocked; the light run at tt fell |
 |                                                          | from 963 to 622 CPU s                          |
 +----------------------------------------------------------+------------------------------------------------+
 
-Over the first 8 us at tt, VOUT with Gear steps at 1e-3 stayed within 0.24 mV of trapezoidal steps at 1e-4, and 22 uV apart at 8 us. The light run at ss_cold gave a ripple of 13.38 mV and a hold band of +1.377 to +2.951 % at 1e-3 (645 CPU s), and 13.37 mV and +1.380 to +2.953 % at 1e-4 (1343 CPU s). Trapezoidal steps at 1e-3 stopped with 'timestep too small' at 4.8 us. With these changes a microsecond with the comparator clocked still costs about three times one with it held, so the comparator's own time points (about 65 after each clock edge) set most of the runs' time. The short run of the plan is no longer made: ret_iq is read in the light run, with IBIAS taken away in RETAIN and back 0.5 us before RET falls, and ret_short comes from an operating point of RETAIN with the code at its ceiling (benches/ret_short.sp), the state that a short reaches about 51 us after it closes.
+Over the first 8 us at tt, VOUT with Gear steps at 1e-3 stayed within 0.24 mV of trapezoidal steps at 1e-4, and 22 uV apart at 8 us. The light run at ss_cold gave a ripple of 13.38 mV and a hold band of +1.377 to +2.951 % at 1e-3 (645 CPU s, with 1 TOhm from every node to ground), and 13.37 mV and +1.380 to +2.953 % at 1e-4 (1343 CPU s). At 1e-3, however, the chained run at tt stopped with 'timestep too small' at 115.52 us, and again at 113.12 us with the 1 TOhm shunts, and the light run at ss_cold without them at 39.72 us, each about 23 ns after the comparator's clock fell, in the slow phases of its decision. At 5e-4 the chained run at tt ran through in 1608 CPU s and read the same figures as at 1e-3 without the gate (hold band +1.796 to +2.355 % against +1.796 to +2.355 %, ramp +0.217 against +0.217 %), so the bench runs at 5e-4. Trapezoidal steps at 1e-3 stopped at 4.8 us. With these changes a microsecond with the comparator clocked still costs about three times one with it held, so the comparator's own time points (about 65 after each clock edge) set most of the runs' time. The short run of the plan is no longer made: ret_iq is read in the light run, with IBIAS taken away in RETAIN and back 0.5 us before RET falls, and ret_short comes from an operating point of RETAIN with the code at its ceiling (benches/ret_short.sp), the state that a short reaches about 51 us after it closes.
 
 3.29 Comparator latches at an operating point
 ---------------------------------------------
 
-With the clock held low the comparator's hold capacitors float at DC, and with it held high its set-reset latch holds. Either way an operating point can settle on a balanced latch, which draws through both halves: the quiescent current read 196.7 uA at ff_hot and 115.0 uA at tt with the clock held high, and the off current with EN low 7.6 uA at ss_cold and 117.7 uA at ff_hot with it held low. A wider pull-down on one side of the latch did not help, since the balanced state stays a solution, and a ``.nodeset`` did not move it. The analog-mode benches (benches/active.sp) now clock the comparator once at 20 ns, so it samples FB and VREF and decides, and then hold CLK low. The quiescent current is then 79 to 88 uA over the four corners. The gate that holds the comparator's clock outside the loop is described in section 3.32.
+With the clock held low the comparator's hold capacitors float at DC, and with it held high its set-reset latch holds. Either way an operating point can settle on a balanced latch, which draws through both halves: the quiescent current read 196.7 uA at ff_hot and 115.0 uA at tt with the clock held high, and the off current with EN low 7.6 uA at ss_cold and 117.7 uA at ff_hot with it held low. A wider pull-down on one side of the latch did not help, since the balanced state stays a solution, and a ``.nodeset`` did not move it. The analog-mode benches (benches/active.sp) now clock the comparator once at 20 ns, so it samples FB and VREF and decides, and then hold CLK low. The quiescent current is then 79 to 88 uA over the four corners. The gate that holds the comparator's clock outside the loop is described in section 3.31.
 
 3.30 Hold switches in the ea
 ----------------------------
 
 The first sink switch sat under the output cascode, where the 0.2 uA standing current gives the cascode's source a high impedance, and cost 1.1 deg of phase margin on the schematic and 1.6 deg extracted. A transmission gate above the cascode cost 0.5 deg, and 0.13 um switches 0.1 to 0.2 deg (loop bench at tt, extracted core). A pull-down on the servo node leaked 13 nA into the 78 nA servo reference at ff_hot and lowered the no-load gain from 45.25 to 44.57 dB, so the node now discharges into EN, which leaves the off switch at a negative gate voltage. The preset's copy of IBIAS at 1 um by 10 um read 0.66 uA instead of 0.5 uA and was made 13 um long.
 
-3.32 Comparator clock gate
+3.31 Comparator clock gate
 --------------------------
 
 The retention comparator was clocked whenever CLK ran (failure 3.29). maglo_ctrl now drives its clock from the output CMP_CLK, which is CLK ANDed with a run enable in maglo_ret. The enable is a register clocked on the falling edge of CLK and loaded from the state register, high in ENTER, RETAIN and WAKE and low in ACTIVE and LEAVE. It changes only while CLK is low, so the AND cannot produce a runt pulse. The enable rises on the falling edge after the edge that enters ENTER. CMP_CLK therefore first rises one period after that edge, samples for half a period and makes its first decision 1.5 periods after it. On the edge that enters LEAVE the clock rises once more and makes a last decision, which LEAVE ignores. From the next edge it stays low through LEAVE, ACTIVE and reset. RST_N clears the enable at once and can end a sample phase early, which only cuts short a sample that the next ENTER ignores.
@@ -387,6 +387,16 @@ CMP_CLK leaves the flow as a generated clock on its port, since its rising edge 
 The power is the logic's own, from the flow's report with its default switching activity, and the comparator's saving in ACTIVE is not part of it. The rise is an effect of that activity. With decided in the law, the timer propagates more activity into the code, integral and reversal registers. At the slow corner the retention controller's registers rise from 31.7 to 37.0 uW and the combinational cells from 19.2 to 30.4 uW, while the clock tree stays at 30.0 uW (``report_power -instances`` on both routed designs, same date). In ACTIVE these registers are held at zero.
 
 The system and retention benches drive the DUT's CLK from CMP_CLK through 50 Ohm, and benches/powerup.sp holds it high until the logic's first event. After that the gate holds it low, so the comparator decides once and keeps its latch, as in benches/active.sp. Neither bench has been run with this gate.
+
+3.32 Logic outputs at the operating point
+-----------------------------------------
+
+Icarus runs from the logic's first event at 50 ns, so at the operating point of the system and retention benches every output of maglo_ctrl reads low. The RC lines then turned every ret_pass group on and EN turned the analog side off, so VOUT started at VIN and took about 3 us to come down, and with the comparator's clock from CMP_CLK the system bench's operating point failed at ss_cold ('timestep too small' in the transient operating point). A dac bridge that reads unknown as the reset level did not help, since the outputs are low rather than unknown. With the clock taken from a kit buffer the operating point still failed, and through 50 Ohm, as the bench's own clock, it converged. benches/powerup.sp now ORs the reset-high lines (RC, EN and CMP_CLK) with a pulse that ends at 100 ns, so the operating point sees the product's reset state. The system bench at ss_cold then ran through (2026-12-26) with the same error, bits and samples as before.
+
+3.33 Retention ripple on fast devices in the cold
+-------------------------------------------------
+
+The light run on fast devices at -20 C and 1.32 V (``signoff sim`` of the retention bench at ff_hot with temp=-20, 2026-12-26, relative tolerance 1e-3, the comparator's clock held high outside the loop) gave a limit cycle of 30.4 mV peak to peak in RETAIN against 25 mV, with the hold band at +0.34 to +3.91 %. The same run gave 8.3 mV at ss_hot and 23.5 mV at ff_hot. The cycle grows with a unit's current, which is largest on fast devices in the cold. A unit long enough to cut the step by a fifth would take the full code below the 0.6 mA that ss_cold needs, so the step alone cannot close the gap, and the fix has to come from the code law or the comparator's timing. The model gave 4.5 mV at ss_cold where the transistor run gives 13.4 mV, so it does not yet follow the loop's timing closely enough to choose a new law. Row ret_ripple_fast_cold stands in signoff/pending, with no attempt recorded yet.
 
 4. Characterisation runs
 ========================
@@ -644,7 +654,7 @@ On this machine the runs in the table fall from 154 to 89 CPU minutes. The clean
 
 The clean-clone run of commit 22bcb37 (2026-12-25, all these changes in) took 28 min 3 s of wall time and 202 CPU minutes, and ended SIGNOFF FAIL on two numerical stops (failure 3.24). At ss the trim runs had fallen back to ngspice's transient operating point 291 times, which the estimate above, taken at tt, did not see, and every ngspice run had taken two threads. With the fixes of failure 3.24 the clean-clone run of commit 63d9b7c took 17 min 58 s of wall time and 120 CPU minutes (user and system time of /usr/bin/time over .ci/run), and every configuration ended SIGNOFF PASS. That run was not broken down by bench; the 20 ss_cold trim runs alone fell from 2512 to 392 CPU seconds (failure 3.24).
 
-The first clean-clone run with the retention mode (commit 7e86f72, 2026-12-26) took 34 min 22 s of wall time and 193 CPU minutes and ended SIGNOFF FAIL: the system bench's operating point at ss_cold failed ('timestep too small' in the transient operating point) with the DUT's CLK held low from the start. The system bench then started that clock high and let it fall once at 20 ns (failure 3.29), and the whole-circuit figures at ss_cold and tt ran through in ``signoff sim``. It has since taken the DUT's clock from the logic top (section 3.32). The clean-clone run of commit add91bf then took 41 min 27 s and 215 CPU minutes, with other simulations sharing the machine. The system bench takes about 520 CPU seconds a run at tt against 355 before, from the larger circuit and the logic top's bridges.
+The first clean-clone run with the retention mode (commit 7e86f72, 2026-12-26) took 34 min 22 s of wall time and 193 CPU minutes and ended SIGNOFF FAIL: the system bench's operating point at ss_cold failed ('timestep too small' in the transient operating point) with the DUT's CLK held low from the start. The system bench then started that clock high and let it fall once at 20 ns (failure 3.29), and the whole-circuit figures at ss_cold and tt ran through in ``signoff sim``. It has since taken the DUT's clock from the logic top (sections 3.31 and 3.32). The clean-clone run of commit add91bf then took 41 min 27 s and 215 CPU minutes, with other simulations sharing the machine. The system bench takes about 520 CPU seconds a run at tt against 355 before, from the larger circuit and the logic top's bridges.
 
 4.12 Retention mode
 -------------------
