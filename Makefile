@@ -2,12 +2,12 @@
 # Makefile                  Maglo benches, tests and sign-off
 # =============================================================================
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := untrimmed trim span loop equaliser servo step psrr short limit startup iq noise window no_load range_step system retention ret_short model retention_model comparator logic
+BENCHES  := untrimmed trim span loop equaliser servo step psrr short limit startup iq noise window no_load range_step system ret_short model retention_model comparator logic
 DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tt cases knee crossings window-mismatch range-step-light trim-yield comparator-offset retention-mismatch retention-range1 curves flow test unit signoff layout extract rules plot junctions clean
+.PHONY: all tt cases knee crossings window-mismatch range-step-light trim-yield comparator-offset retention retention-mismatch retention-range1 curves flow test unit signoff layout extract rules plot junctions clean
 
 all: test
 
@@ -42,6 +42,12 @@ window-mismatch: extract
 comparator-offset:
 	signoff sim signoff/maglo.toml comparator --corner tt --samples 30 --out build/comparator_offset/tt
 	signoff sim signoff/maglo.toml comparator --corner ss_cold --samples 30 --out build/comparator_offset/ss_cold
+
+# chained and light retention runs of the whole circuit, every corner, and
+# the light run at the fast, cold, high-supply crossing, outside CI
+retention: extract build/rtl/maglo_ctrl.vvp
+	signoff sim signoff/maglo.toml retention --at run=0,1 --out build/retention
+	signoff sim signoff/maglo.toml retention --corner ff_hot --at run=1 --at temp=-20 --out build/retention_fast_cold
 
 # light retention run under 10 fixed-seed mismatch samples at tt, outside CI
 retention-mismatch: extract build/rtl/maglo_ctrl.vvp

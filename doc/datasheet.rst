@@ -383,7 +383,13 @@ While the loop runs, the code applied is an integral code plus one step while CM
 
 Retention needs the following conditions. CLK runs at 10 MHz while RET or RET_ACK is high, since with a stopped clock the code freezes and the fall of RET is never seen. IBIAS may be removed in RETAIN and must be back before RET falls. RANGE, TRIM[2:0] and START do not change while RET or RET_ACK is high, and START is ignored outside ACTIVE. RST_N low in retention restarts the regulator as at power-up, and the rail is not held.
 
-The retention rows of the plan (hold, ripple, ramp, entry, exit, the output 20 us after LEAVE, the current into a short and the retention quiescent current) are not signed off yet. The retention bench runs the whole circuit with the logic top through d_cosim, but at tt it takes about 36 CPU seconds a simulated microsecond with the comparator clocked, so the runs stay outside CI (``make retention``) and stand in signoff/pending. The following table gives the retention loop of the model at each corner in range 0 (``retention_model`` bench, discrete-time model on the ret_pass, divider and cout runs of the corner, schematic cells), beside the figures of the plan.
+The retention rows come from two whole-circuit runs a corner with the logic top in Icarus through d_cosim (benches/retention.sp, @RUN@). The chained run enters at 0.01 mA, holds 10 us, ramps the load to 0.5 mA over 50 us, holds 10 us more and leaves. The light run enters, holds 10 us and leaves at 0.01 mA, with IBIAS taken away in RETAIN and back 0.5 us before RET falls. The current into a short comes from an operating point of RETAIN with the code at its ceiling, which a short reaches about 51 us after it closes (benches/ret_short.sp). Bands are in % of the target, and the following table gives the worst figure of each run at each corner in range 0.
+
+@RETTABLE@
+
+On fast devices at -20 C and 1.32 V the light run's limit cycle reaches @CROSS@ mV peak to peak, beyond the 25 mV of the row, and that row stands open in signoff/pending. With the pass carrying the divider and 10 uA beside 128 ret_pass units, as at the end of ENTER and the start of LEAVE, the analog loop keeps @HANDOVER@ deg of phase margin (loop bench, printed only).
+
+The following table gives the retention loop of the model at each corner in range 0 (``retention_model`` bench, discrete-time model on the ret_pass, divider and cout runs of the corner, schematic cells), beside the figures of the plan.
 
 +---------+-----------+---------------+-------------------+-------------------+---------------+-------------------+
 | corner  | unit (uA) | full code     | 0.01 mA, peak to  | 0.01 mA, band (%) | ramp, lowest  | 0.5 mA, peak to   |
@@ -401,7 +407,7 @@ The retention rows of the plan (hold, ripple, ramp, entry, exit, the output 20 u
 | ff_hot  | 4.63      | 1.17          | 23.3              | 0.74 to 3.47      | 0.31          | 2.4               |
 +---------+-----------+---------------+-------------------+-------------------+---------------+-------------------+
 
-The unit and full-code currents are read at the digital threshold, about 0.868 V. The comparator's threshold lies 10.1 to 11.1 mV above VREF at FB over the four corners (designed 10.5 mV, set by a capacitor ratio and so following VIN rather than temperature), and it draws 3.2 to 5.8 uA at 10 MHz (comparator bench, schematic). The logic's own power at 10 MHz is 91 uW at the slow and 141 uW at the fast corner of the flow's power report, with the flow's default switching activity, and is not part of the regulator's quiescent current.
+The unit and full-code currents are read at the digital threshold, about 0.868 V. The comparator's threshold lies 10.1 to 11.1 mV above VREF at FB over the four corners (designed 10.5 mV, set by a capacitor ratio and so following VIN rather than temperature), and it draws 3.2 to 5.8 uA at 10 MHz (comparator bench, schematic). The logic's own power at 10 MHz is 112 uW at the slow and 170 uW at the fast corner of the flow's power report, with the flow's default switching activity, and is not part of the regulator's quiescent current.
 
 11. Production test
 ===================

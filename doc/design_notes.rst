@@ -656,10 +656,12 @@ The clean-clone run of commit 22bcb37 (2026-12-25, all these changes in) took 28
 
 The first clean-clone run with the retention mode (commit 7e86f72, 2026-12-26) took 34 min 22 s of wall time and 193 CPU minutes and ended SIGNOFF FAIL: the system bench's operating point at ss_cold failed ('timestep too small' in the transient operating point) with the DUT's CLK held low from the start. The system bench then started that clock high and let it fall once at 20 ns (failure 3.29), and the whole-circuit figures at ss_cold and tt ran through in ``signoff sim``. It has since taken the DUT's clock from the logic top (sections 3.31 and 3.32). The clean-clone run of commit add91bf then took 41 min 27 s and 215 CPU minutes, with other simulations sharing the machine. The system bench takes about 520 CPU seconds a run at tt against 355 before, from the larger circuit and the logic top's bridges.
 
+With the retention rows in CI the whole-circuit benches were made cheaper as well. The ea's extracted fingers are merged as the pass array's are (176 devices into 38), which took the loop bench at tt from 117.7 to 98.4 CPU s and the system bench from about 520 to 455 CPU s, and moved the phase margin at 0.1 mA from 62.74 to 63.48 deg. A merged device is the form the schematic uses, since the kit hands ng to the model's finger count, where Magic's netlist gives every finger a device of its own. The system bench also takes ``set xtrtol=7``, which took it to 289 CPU s with every figure unchanged but the worst dip, 14 uV higher (``signoff sim`` at tt, 2026-12-26, each run alone). @CI_RUN@
+
 4.12 Retention mode
 -------------------
 
-The retention cells and the controller were characterised by the following runs on 2026-12-25, none of them a whole-circuit retention run. Those runs (``make retention``) have not been run to their end (failure 3.28).
+The retention rows run in CI on the whole circuit with the logic top, from a chained and a light run at each corner (datasheet, section 10). @RET_NOTES@ The cell and controller runs below were made on 2026-12-25 unless they name another date.
 
 The comparator bench at the four corners (schematic) puts the threshold 10.1 to 11.1 mV above VREF at FB, designed 10.5 mV, and gives a kick of about 2 mV into FB and 1 mV into VREF at each clock edge, and 3.2 to 5.8 uA of supply at 10 MHz. Under 30 fixed-seed mismatch samples (the runs of ``make comparator-offset``) the threshold has a mean of 10.20 mV and a sigma of 0.75 mV at tt, and 9.98 mV and 0.71 mV at ss_cold, with every sample between 8.55 and 11.65 mV.
 
@@ -667,7 +669,7 @@ The ret_pass unit (0.3 um by 2 um) carries 3.65 uA at tt, 3.12 uA at ss_cold, 2.
 
 The controller's Icarus bench (38 cases) enters and leaves at 0.01 and 0.5 mA with units of 2.8 and 6.5 uA on its integrating rail model. With the code law of failure 3.25 it holds the rail between 0.8575 and 0.8684 V at 0.01 mA with the slow unit and between 0.8612 and 0.8639 V at 0.5 mA, enters RETAIN 27 to 396 cycles after ENTER begins, and follows the 50 us ramp with a lowest rail of 0.8462 V. A threshold below the analog target and a load beyond the full code each keep ENTER for the 2000 cycles of the case, with the rail held by the analog loop. The planted fault (HOLD asserted on entering ENTER) gives 9447 failures.
 
-The flow takes maglo_ctrl (694 cells) with a setup slack of 23.5 ns and a hold slack of 0.11 ns, and its power report gives 91 uW at the slow and 141 uW at the fast corner at 10 MHz with the flow's default switching activity (``signoff sim`` of the flow bench before the code law of failure 3.25 was set; the law changed no port).
+The flow takes maglo_ctrl (730 cells) with a setup slack of 22.75 ns and a hold slack of 0.117 ns, and its power report gives 112 uW at the slow and 170 uW at the fast corner at 10 MHz with the flow's default switching activity (flow bench of the clean-clone run of commit d956288, 2026-12-26).
 
 5. Open points
 ==============

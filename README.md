@@ -120,11 +120,11 @@ The faults check reports all seven planted faults caught: fault_replica_drain by
 
 The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 68 to 96 mA and stays above 30 mA for 60 to 117 ns, against an aim of 50 ns. The corner crossings, the mismatch runs, the model's trim yield and the range change at 0.1 mA are recorded in `doc/design_notes.rst`, section 4.
 
-`signoff/pending`, which CI prints, holds the design cases of the plan that are still open, the parts of the retention mode not yet signed off and the undrawn cells. The retention rows are not in CI: the whole-circuit retention runs take about 36 CPU seconds a simulated microsecond at tt with the comparator clocked, about eight times the plan's rate, and run by `make retention` (`doc/design_notes.rst`, failure 3.28). `.ci/run` on the clean clone of commit add91bf took 41 min 27 s of wall time on 8 cores and 215 CPU minutes (user and system time of all its processes), against 220 CPU minutes for CI before the drawing and the aim of 30 minutes, while other simulations shared the machine. The run before it, at commit 7e86f72, ended SIGNOFF FAIL because the system bench's operating point failed at ss_cold with the comparator's clock held low from the start (design notes, section 4.11).
+`signoff/pending`, which CI prints, holds the design cases of the plan that are still open, the retention items not yet met or not yet run and the undrawn cells. The retention rows run in CI from the chained and light whole-circuit runs at each corner (`doc/design_notes.rst`, failure 3.28). The light run's limit cycle on fast devices at -20 C and 1.32 V, @CROSS@ mV against 25 mV, is open there (failure 3.33), as are the comparator's supply current against its budget, the retention runs under mismatch and the chained run in range 1. @CI_TIME@
 
 ## 4. Layout
 
-`make layout` draws the ea, the pass and the divider from SG13_dev PCells into `build/gds/` (`layout/core.py`, with one module a cell). Each device's size is read from the cell's netlist in `ip/`. The GDS files are built, never committed. `make extract` then writes their extracted netlists, and merges the pass array's 640 extracted fingers into multi-finger devices (`tools/merge_fingers.py`), which signoff checks against the schematic and simulates in the whole-circuit configuration. The pass configuration simulates the same merged netlist; Magic's finger-by-finger one stalls its step bench at ss_hot (`doc/design_notes.rst`, failure 3.13).
+`make layout` draws the ea, the pass and the divider from SG13_dev PCells into `build/gds/` (`layout/core.py`, with one module a cell). Each device's size is read from the cell's netlist in `ip/`. The GDS files are built, never committed. `make extract` then writes their extracted netlists, and merges the extracted fingers of the pass array (640 fingers) and of the ea (176 devices into 38) into multi-finger devices (`tools/merge_fingers.py`), which signoff checks against the schematic and simulates in the whole-circuit configuration. A merged device is the form the schematic uses, since the kit hands ng to the model's finger count; at tt the phase margin at 0.1 mA moved from 62.74 to 63.48 deg with the ea merged (loop bench, 2026-12-26). The pass configuration simulates the same merged netlist; Magic's finger-by-finger one stalls its step bench at ss_hot (`doc/design_notes.rst`, failure 3.13).
 
 ![Drawn core: ea with its Miller capacitor, pass array, divider](doc/core.png)
 
