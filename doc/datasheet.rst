@@ -150,39 +150,39 @@ The figures of section 5 are taken at the following corners.
 5. Electrical characteristics
 =============================
 
-The following table gives every row of the specification with its limit and its worst figure in each output range over the four corners of section 4, and over the mismatch samples where the row has them. The range 1 rows and the no-load row are held with the specification's limits, and the rows under mismatch, at the fast, cold, high-supply crossing and of the servo with the plan's. The figures come from the clean-clone run of ``.ci/run`` (``make test``) of commit add91bf on 2026-12-26. "Extracted core" means the ea, the pass and the divider simulated from their extracted layout with bias, limit_sense, limit_clamp, trim_decode, window, testload and cout as schematics. Because those seven cells are schematics, signoff reports these rows as "met on the schematic". The output noise is an estimate by .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The following table gives every row of the specification with its limit and its worst figure in each output range over the four corners of section 4, and over the mismatch samples where the row has them. The range 1 rows and the no-load row are held with the specification's limits, and the rows under mismatch, at the fast, cold, high-supply crossing and of the servo with the plan's. The figures come from the clean-clone run of ``.ci/run`` (``make test``) of commit 36de747 on 2026-12-26. "Extracted core" means the ea, the pass and the divider simulated from their extracted layout with bias, limit_sense, limit_clamp, trim_decode, window, testload and cout as schematics. Because those seven cells are schematics, signoff reports these rows as "met on the schematic". The output noise is an estimate by .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | parameter                  | conditions                     | limit          | range 0, worst     | range 1, worst     | source         |
 +============================+================================+================+====================+====================+================+
-| Untrimmed output error,    | reset code, 1.14 V, 5 mA, 30   | -3 to 3 %      | 0.02 to 1.43 %     | 0.03 to 1.43 %     | extracted core |
+| Untrimmed output error,    | reset code, 1.14 V, 5 mA, 30   | -3 to 3 %      | 0.37 to 1.02 %     | 0.37 to 1.03 %     | extracted core |
 | mean and 3 sigma           | mismatch samples               |                | (ff_hot)           | (ff_hot)           |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Trim span up               | mean of codes 3 and 4 to code  | 4 % or more    | 4.0831 % (ss_cold) | 4.0871 % (ss_cold) | extracted core |
+| Trim span up               | mean of codes 3 and 4 to code  | 4 % or more    | 4.0838 % (ss_cold) | 4.0846 % (ss_cold) | extracted core |
 |                            | 7, 1.2 V, 27 C, 5 mA, 10       |                |                    |                    |                |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Trim span down             | mean of codes 3 and 4 to code  | 4 % or more    | 4.0859 % (ss_cold) | 4.0904 % (ss_cold) | extracted core |
+| Trim span down             | mean of codes 3 and 4 to code  | 4 % or more    | 4.0829 % (ss_cold) | 4.0844 % (ss_cold) | extracted core |
 |                            | 0, as above                    |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Output error after trim    | code held, 0.1 to 10 mA, 1.14  | 1.5 % or less  | 0.72 % (ff_hot)    | 0.71 % (ff_hot)    | extracted core |
+| Output error after trim    | code held, 0.1 to 10 mA, 1.14  | 1.5 % or less  | 0.74 % (ff_hot)    | 0.69 % (ff_hot)    | extracted core |
 |                            | to 1.32 V, -20 to 105 C, 10    |                |                    |                    |                |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Output change to no load   | reset code, 5 mA to the        | 0.5 % or less  | 0.050 % (ff_hot)   | 0.055 % (ff_hot)   | extracted core |
 |                            | divider alone                  |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Phase margin               | 0.1, 1 and 10 mA               | 45 deg or more | 62.7 deg (tt, 0.1  | 63.7 deg (tt, 0.1  | extracted core |
+| Phase margin               | 0.1, 1 and 10 mA               | 45 deg or more | 63.5 deg (tt, 0.1  | 64.5 deg (tt, 0.1  | extracted core |
 |                            |                                |                | mA)                | mA)                |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Phase margin under         | 0.1 mA, 10 mismatch samples    | 45 deg or more | 61.0 deg (tt)      |                    | extracted core |
+| Phase margin under         | 0.1 mA, 10 mismatch samples    | 45 deg or more | 61.8 deg (tt)      |                    | extracted core |
 | mismatch                   |                                |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Undershoot                 | 0.1 to 10 mA in 1 us, 1.14 V   | 150 mV or less | 107.9 mV (ss_hot)  | 100.8 mV (ss_hot)  | extracted core |
+| Undershoot                 | 0.1 to 10 mA in 1 us, 1.14 V   | 150 mV or less | 107.7 mV (ss_hot)  | 100.6 mV (ss_hot)  | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | PSRR                       | 10 kHz, 5 mA                   | 40 dB or more  | 43.5 dB (ss_hot)   | 44.9 dB (ss_hot)   | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| PSRR under mismatch        | 10 kHz, 5 mA, 30 mismatch      | 40 dB or more  | 43.0 dB (ss_hot)   |                    | extracted core |
+| PSRR under mismatch        | 10 kHz, 5 mA, 30 mismatch      | 40 dB or more  | 42.9 dB (ss_hot)   |                    | extracted core |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | PSRR, fast and cold        | 10 kHz, 5 mA, ff devices and   | 40 dB or more  | 49.6 dB            | 50.6 dB            | extracted core |
@@ -217,9 +217,9 @@ The following table gives every row of the specification with its limit and its 
 | Model against transistors  | reset code, 5 mA               | 3 mV or less   | 0.056 mV (ff_hot)  | 0.048 mV (ff_hot)  | model and      |
 |                            |                                |                |                    |                    | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Output noise (stretch)     | 10 Hz to 10 MHz, 5 mA, .noise  | 150 uV or less | 71.3 uV (ss_hot)   |                    | extracted core |
+| Output noise (stretch)     | 10 Hz to 10 MHz, 5 mA, .noise  | 150 uV or less | 71.1 uV (ss_hot)   |                    | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| UV trip, falling (stretch) | VOUT forced and swept          | within 8 mV of | 0.8250 to 0.8251 V | 0.7275 to 0.7277 V | extracted core |
+| UV trip, falling (stretch) | VOUT forced and swept          | within 8 mV of | 0.8250 to 0.8251 V | 0.7275 to 0.7276 V | extracted core |
 |                            |                                | 0.825 or       |                    |                    |                |
 |                            |                                | 0.7275 V       |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
@@ -241,7 +241,7 @@ RANGE may change while the output is loaded. The range_step bench moves it from 
 | RANGE 1 to 0, settling to 1.5 % of 0.85  | 1 mA                           | 20 us or less  | 0.28 us (ss_hot)               |
 | V                                        |                                |                |                                |
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
-| Peak input current, both moves           | 1 mA                           | 30 mA or less  | 1.37 mA (ff_hot)               |
+| Peak input current, both moves           | 1 mA                           | 30 mA or less  | 1.48 mA (ff_hot)               |
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
 | Excursion beyond 1.5 % once settled      | 1 mA, both moves               | 0 mV           | 0 mV                           |
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
@@ -383,11 +383,31 @@ While the loop runs, the code applied is an integral code plus one step while CM
 
 Retention needs the following conditions. CLK runs at 10 MHz while RET or RET_ACK is high, since with a stopped clock the code freezes and the fall of RET is never seen. IBIAS may be removed in RETAIN and must be back before RET falls. RANGE, TRIM[2:0] and START do not change while RET or RET_ACK is high, and START is ignored outside ACTIVE. RST_N low in retention restarts the regulator as at power-up, and the rail is not held.
 
-The retention rows come from two whole-circuit runs a corner with the logic top in Icarus through d_cosim (benches/retention.sp, @RUN@). The chained run enters at 0.01 mA, holds 10 us, ramps the load to 0.5 mA over 50 us, holds 10 us more and leaves. The light run enters, holds 10 us and leaves at 0.01 mA, with IBIAS taken away in RETAIN and back 0.5 us before RET falls. The current into a short comes from an operating point of RETAIN with the code at its ceiling, which a short reaches about 51 us after it closes (benches/ret_short.sp). Bands are in % of the target, and the following table gives the worst figure of each run at each corner in range 0.
+The retention rows of the plan (hold, limit cycle, ramp, entry, exit, the output 20 us after LEAVE and the retention quiescent current) are not signed off yet. They come from two whole-circuit runs a corner with the logic top in Icarus through d_cosim (benches/retention.sp, ``make retention``). The chained run enters at 0.01 mA, holds 10 us, ramps the load to 0.5 mA over 50 us, holds 10 us more and leaves. The light run enters, holds 10 us and leaves at 0.01 mA, with IBIAS taken away in RETAIN and back 0.5 us before RET falls. With the present comparator some of these runs stop in ngspice with 'timestep too small' during a comparator decision, so they stay outside CI (signoff/pending, ret_rows). The current into a short is signed off in CI from an operating point of RETAIN with the code at its ceiling, which a short reaches about 51 us after it closes (benches/ret_short.sp): 1.36 mA at tt and 1.64 mA at worst (ff_hot) against 30 mA, in the clean-clone run of commit 36de747.
 
-@RETTABLE@
+The following table gives the runs that ran to their end (trial runs on the extracted core on 2026-12-26, with the comparator's clock then held high outside the loop, Gear steps at a relative tolerance of 1e-3, 5e-4 for the chained run and 1e-4 at ss_cold). Bands are in % of the target. The ramp's lowest output in the chained run at tt was +0.22 %. The chained runs at ss_cold, ss_hot and ff_hot did not finish.
 
-On fast devices at -20 C and 1.32 V the light run's limit cycle reaches @CROSS@ mV peak to peak, beyond the 25 mV of the row, and that row stands open in signoff/pending. With the pass carrying the divider and 10 uA beside 128 ret_pass units, as at the end of ENTER and the start of LEAVE, the analog loop keeps @HANDOVER@ deg of phase margin (loop bench, printed only).
++-----------------+-------------------+----------------+------------+----------------+----------------+-----------+------------+
+| run             | corner            | hold band (%)  | limit      | entry band (%) | exit band (%)  | after     | IBIAS away |
+|                 |                   |                | cycle (mV) |                |                | LEAVE (%) | (uA)       |
++=================+===================+================+============+================+================+===========+============+
+| light, 0.01 mA  | tt                | +0.96 to +3.15 | 18.6       | +0.64 to +3.23 | -0.74 to +3.20 | 0.65      | 14.69      |
++-----------------+-------------------+----------------+------------+----------------+----------------+-----------+------------+
+| light, 0.01 mA  | ss_cold           | +1.38 to +2.95 | 13.4       | +0.59 to +2.65 | -0.55 to +2.79 | 0.60      | 13.10      |
++-----------------+-------------------+----------------+------------+----------------+----------------+-----------+------------+
+| light, 0.01 mA  | ss_hot            | +1.55 to +2.52 | 8.3        | +0.68 to +2.57 | -0.27 to +2.58 | 0.68      | 12.48      |
++-----------------+-------------------+----------------+------------+----------------+----------------+-----------+------------+
+| light, 0.01 mA  | ff_hot            | +0.77 to +3.53 | 23.5       | +0.50 to +2.90 | -0.21 to +3.39 | 0.82      | 17.99      |
++-----------------+-------------------+----------------+------------+----------------+----------------+-----------+------------+
+| light, 0.01 mA  | ff, -20 C, 1.32 V | +0.34 to +3.91 | 30.4       | +0.64 to +3.99 | -0.55 to +3.84 | 0.65      | 17.10      |
++-----------------+-------------------+----------------+------------+----------------+----------------+-----------+------------+
+| chained, 0.5 mA | tt                | +1.80 to +2.35 | 4.7        | +0.64 to +3.23 | -0.77 to +2.49 | 0.64      |            |
++-----------------+-------------------+----------------+------------+----------------+----------------+-----------+------------+
+| limit           |                   | -5 to 5        | 25 or less | -5 to 5        | -5 to 5        | 1.5 or    | 15 or less |
+|                 |                   |                |            |                |                | less      | at tt      |
++-----------------+-------------------+----------------+------------+----------------+----------------+-----------+------------+
+
+On fast devices at -20 C and 1.32 V the limit cycle exceeds the 25 mV of the row (signoff/pending, ret_ripple_fast_cold). With the pass carrying the divider and 10 uA beside 128 ret_pass units, as at the end of ENTER and the start of LEAVE, the analog loop keeps 69.7 to 74.4 deg of phase margin (loop bench, printed only).
 
 The following table gives the retention loop of the model at each corner in range 0 (``retention_model`` bench, discrete-time model on the ret_pass, divider and cout runs of the corner, schematic cells), beside the figures of the plan.
 

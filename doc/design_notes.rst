@@ -302,7 +302,7 @@ A START already inside the sequencer's own synchroniser when RET was honoured st
 3.28 Time of the retention runs
 -------------------------------
 
-The retention bench runs the whole circuit with the logic top through d_cosim. In the first trial decks (2026-12-25) a microsecond took about 36 CPU seconds at tt with the comparator clocked, about 178 time points a clock period, so the runs of four corners would have taken about 11 CPU hours. The following changes bring them into CI. The rates come from trial decks at tt on 2026-12-26, each run alone on one core.
+The retention bench runs the whole circuit with the logic top through d_cosim. In the first trial decks (2026-12-25) a microsecond took about 36 CPU seconds at tt with the comparator clocked, about 178 time points a clock period, so the runs of four corners would have taken about 11 CPU hours. The following changes cut that time, although the runs are still outside CI, for the reason given below. The rates come from trial decks at tt on 2026-12-26, each run alone on one core.
 
 +----------------------------------------------------------+------------------------------------------------+
 | change                                                   | effect                                         |
@@ -310,8 +310,8 @@ The retention bench runs the whole circuit with the logic top through d_cosim. I
 | ``set xtrtol=7``: ngspice lowers trtol from 7 to 1 for   | 3 us of the start: 79 against 122 CPU s        |
 | the whole circuit once an XSPICE device is present       |                                                |
 +----------------------------------------------------------+------------------------------------------------+
-| Gear steps at a relative tolerance of 5e-4 instead of    | 3 us at 1e-3: 65 against 122 CPU s (with       |
-| trapezoidal steps at 1e-4                                | xtrtol of 1)                                   |
+| Gear steps instead of trapezoidal ones, at a relative    | 3 us at 1e-3: 65 against 122 CPU s (with       |
+| tolerance of 1e-4 in the bench (see below)               | xtrtol of 1)                                   |
 +----------------------------------------------------------+------------------------------------------------+
 | The ea's extracted fingers merged (176 MOS to 38), as    | 3 us: 109 against 122 CPU s; every whole-      |
 | the pass array's are                                     | circuit bench gains about as much              |
@@ -325,7 +325,7 @@ The retention bench runs the whole circuit with the logic top through d_cosim. I
 |                                                          | from 963 to 622 CPU s                          |
 +----------------------------------------------------------+------------------------------------------------+
 
-Over the first 8 us at tt, VOUT with Gear steps at 1e-3 stayed within 0.24 mV of trapezoidal steps at 1e-4, and 22 uV apart at 8 us. The light run at ss_cold gave a ripple of 13.38 mV and a hold band of +1.377 to +2.951 % at 1e-3 (645 CPU s, with 1 TOhm from every node to ground), and 13.37 mV and +1.380 to +2.953 % at 1e-4 (1343 CPU s). At 1e-3, however, the chained run at tt stopped with 'timestep too small' at 115.52 us, and again at 113.12 us with the 1 TOhm shunts, and the light run at ss_cold without them at 39.72 us, each about 23 ns after the comparator's clock fell, in the slow phases of its decision. At 5e-4 the chained run at tt ran through in 1608 CPU s and read the same figures as at 1e-3 without the gate (hold band +1.796 to +2.355 % against +1.796 to +2.355 %, ramp +0.217 against +0.217 %), so the bench runs at 5e-4. Trapezoidal steps at 1e-3 stopped at 4.8 us. With these changes a microsecond with the comparator clocked still costs about three times one with it held, so the comparator's own time points (about 65 after each clock edge) set most of the runs' time. The short run of the plan is no longer made: ret_iq is read in the light run, with IBIAS taken away in RETAIN and back 0.5 us before RET falls, and ret_short comes from an operating point of RETAIN with the code at its ceiling (benches/ret_short.sp), the state that a short reaches about 51 us after it closes.
+Over the first 8 us at tt, VOUT with Gear steps at 1e-3 stayed within 0.24 mV of trapezoidal steps at 1e-4, and 22 uV apart at 8 us. The light run at ss_cold gave a ripple of 13.38 mV and a hold band of +1.377 to +2.951 % at 1e-3 (645 CPU s, with 1 TOhm from every node to ground), and 13.37 mV and +1.380 to +2.953 % at 1e-4 (1343 CPU s). At 1e-3, however, the chained run at tt stopped with 'timestep too small' at 115.52 us, and again at 113.12 us with the 1 TOhm shunts, and the light run at ss_cold without them at 39.72 us, each about 23 ns after the comparator's clock fell, in the slow phases of its decision. At 5e-4 the chained run at tt ran through in 1608 CPU s and read the same figures as at 1e-3 without the gate (hold band +1.796 to +2.355 % against +1.796 to +2.355 %, ramp +0.217 against +0.217 %). In the clean-clone run of commit 407cc66, at 5e-4, the chained run at ss_cold then stopped at 51.63 us, and in that of commit d956288, at 1e-4 and with the clock held low outside the loop, both runs at tt stopped at 29.83 us, 'trouble with node vref', 30 ns after the clock fell. Every stop falls in the slow phases of the present comparator's decision (its delay chain of 2 um inverters, the offset step onto the hold capacitor and the latch's 5 um input pair), so no tolerance makes these runs safe for CI. The bench runs at 1e-4 by ``make retention``, its rows stand in signoff/pending (ret_rows), and the fix belongs in the comparator, whose decision should take fewer and faster phases. Trapezoidal steps at 1e-3 stopped at 4.8 us. With these changes a microsecond with the comparator clocked still costs about three times one with it held, so the comparator's own time points (about 65 after each clock edge) set most of the runs' time. The short run of the plan is no longer made: ret_iq is read in the light run, with IBIAS taken away in RETAIN and back 0.5 us before RET falls, and ret_short comes from an operating point of RETAIN with the code at its ceiling (benches/ret_short.sp), the state that a short reaches about 51 us after it closes.
 
 3.29 Comparator latches at an operating point
 ---------------------------------------------
@@ -386,7 +386,7 @@ CMP_CLK leaves the flow as a generated clock on its port, since its rising edge 
 
 The power is the logic's own, from the flow's report with its default switching activity, and the comparator's saving in ACTIVE is not part of it. The rise is an effect of that activity. With decided in the law, the timer propagates more activity into the code, integral and reversal registers. At the slow corner the retention controller's registers rise from 31.7 to 37.0 uW and the combinational cells from 19.2 to 30.4 uW, while the clock tree stays at 30.0 uW (``report_power -instances`` on both routed designs, same date). In ACTIVE these registers are held at zero.
 
-The system and retention benches drive the DUT's CLK from CMP_CLK through 50 Ohm, and benches/powerup.sp holds it high until the logic's first event. After that the gate holds it low, so the comparator decides once and keeps its latch, as in benches/active.sp. Neither bench has been run with this gate.
+The system and retention benches drive the DUT's CLK from CMP_CLK through 50 Ohm, and benches/powerup.sp holds it high until the logic's first event. After that the gate holds it low, so the comparator decides once and keeps its latch, as in benches/active.sp. With this gate the system bench at ss_cold read an error of 0.595 %, the bits 1 1 1 and a dip of 59.1 mV (``signoff sim``, 2026-12-26), and the retention runs at tt stopped at 29.83 us (failure 3.28).
 
 3.32 Logic outputs at the operating point
 -----------------------------------------
@@ -396,7 +396,7 @@ Icarus runs from the logic's first event at 50 ns, so at the operating point of 
 3.33 Retention ripple on fast devices in the cold
 -------------------------------------------------
 
-The light run on fast devices at -20 C and 1.32 V (``signoff sim`` of the retention bench at ff_hot with temp=-20, 2026-12-26, relative tolerance 1e-3, the comparator's clock held high outside the loop) gave a limit cycle of 30.4 mV peak to peak in RETAIN against 25 mV, with the hold band at +0.34 to +3.91 %. The same run gave 8.3 mV at ss_hot and 23.5 mV at ff_hot. The cycle grows with a unit's current, which is largest on fast devices in the cold. A unit long enough to cut the step by a fifth would take the full code below the 0.6 mA that ss_cold needs, so the step alone cannot close the gap, and the fix has to come from the code law or the comparator's timing. The model gave 4.5 mV at ss_cold where the transistor run gives 13.4 mV, so it does not yet follow the loop's timing closely enough to choose a new law. Row ret_ripple_fast_cold stands in signoff/pending, with no attempt recorded yet.
+The light run on fast devices at -20 C and 1.32 V (``signoff sim`` of the retention bench at ff_hot with temp=-20, 2026-12-26, relative tolerance 1e-3, the comparator's clock held high outside the loop) gave a limit cycle of 30.4 mV peak to peak in RETAIN against 25 mV, with the hold band at +0.34 to +3.91 %. The same run gave 8.3 mV at ss_hot and 23.5 mV at ff_hot. The cycle grows with a unit's current, which is largest on fast devices in the cold. A unit long enough to cut the step by a fifth would take the full code below the 0.6 mA that ss_cold needs, so the step alone cannot close the gap, and the fix has to come from the code law or the comparator's timing. The model gave 4.5 mV at ss_cold where the transistor run gives 13.4 mV, so it does not yet follow the loop's timing closely enough to choose a new law. The case stands in signoff/pending (ret_ripple_fast_cold), with no attempt recorded yet.
 
 4. Characterisation runs
 ========================
@@ -656,18 +656,18 @@ The clean-clone run of commit 22bcb37 (2026-12-25, all these changes in) took 28
 
 The first clean-clone run with the retention mode (commit 7e86f72, 2026-12-26) took 34 min 22 s of wall time and 193 CPU minutes and ended SIGNOFF FAIL: the system bench's operating point at ss_cold failed ('timestep too small' in the transient operating point) with the DUT's CLK held low from the start. The system bench then started that clock high and let it fall once at 20 ns (failure 3.29), and the whole-circuit figures at ss_cold and tt ran through in ``signoff sim``. It has since taken the DUT's clock from the logic top (sections 3.31 and 3.32). The clean-clone run of commit add91bf then took 41 min 27 s and 215 CPU minutes, with other simulations sharing the machine. The system bench takes about 520 CPU seconds a run at tt against 355 before, from the larger circuit and the logic top's bridges.
 
-With the retention rows in CI the whole-circuit benches were made cheaper as well. The ea's extracted fingers are merged as the pass array's are (176 devices into 38), which took the loop bench at tt from 117.7 to 98.4 CPU s and the system bench from about 520 to 455 CPU s, and moved the phase margin at 0.1 mA from 62.74 to 63.48 deg. A merged device is the form the schematic uses, since the kit hands ng to the model's finger count, where Magic's netlist gives every finger a device of its own. The system bench also takes ``set xtrtol=7``, which took it to 289 CPU s with every figure unchanged but the worst dip, 14 uV higher (``signoff sim`` at tt, 2026-12-26, each run alone). @CI_RUN@
+For the retention runs the whole-circuit benches were made cheaper as well. The ea's extracted fingers are merged as the pass array's are (176 devices into 38), which took the loop bench at tt from 117.7 to 98.4 CPU s and the system bench from about 520 to 455 CPU s, and moved the phase margin at 0.1 mA from 62.74 to 63.48 deg. A merged device is the form the schematic uses, since the kit hands ng to the model's finger count, where Magic's netlist gives every finger a device of its own. In the clean-clone run of commit 36de747 the untrimmed error's mean and 3-sigma band at ff_hot narrowed from 0.02 to 1.43 % (commit add91bf) to 0.37 to 1.02 % in range 0, and likewise in range 1, while the mean moved by 0.03 %. The merged ea has 38 devices where Magic's netlist had 176, and with a spread that scales with each device's area both netlists should spread alike. The cause was not traced, and the case stands in signoff/pending (untrimmed_spread_merge). The system bench also takes ``set xtrtol=7``, which took it to 289 CPU s with every figure unchanged but the worst dip, 14 uV higher (``signoff sim`` at tt, 2026-12-26, each run alone). The clean-clone run of commit 36de747 (2026-12-26), with these changes in and the whole-circuit retention rows outside CI, took 25 min 51 s of wall time and 142 CPU minutes (user and system time of /usr/bin/time over .ci/run), against 220 CPU minutes for CI before the drawing.
 
 4.12 Retention mode
 -------------------
 
-The retention rows run in CI on the whole circuit with the logic top, from a chained and a light run at each corner (datasheet, section 10). @RET_NOTES@ The cell and controller runs below were made on 2026-12-25 unless they name another date.
+The retention rows run in CI on the whole circuit with the logic top, from a chained and a light run at each corner (datasheet, section 10). They are not in CI yet, because with the present comparator some of them stop in ngspice during a comparator decision (failure 3.28). The runs that finished (trial runs of 2026-12-26, datasheet section 10) give a limit cycle in RETAIN of 8.3 to 23.5 mV peak to peak at 0.01 mA over the four corners and 4.7 mV at 0.5 mA at tt, against 4.5 to 23.3 mV and 4.2 mV in the model, which runs low at ss_cold (13.4 mV in the transistor run, failure 3.33). The cell and controller runs below were made on 2026-12-25 unless they name another date.
 
 The comparator bench at the four corners (schematic) puts the threshold 10.1 to 11.1 mV above VREF at FB, designed 10.5 mV, and gives a kick of about 2 mV into FB and 1 mV into VREF at each clock edge, and 3.2 to 5.8 uA of supply at 10 MHz. Under 30 fixed-seed mismatch samples (the runs of ``make comparator-offset``) the threshold has a mean of 10.20 mV and a sigma of 0.75 mV at tt, and 9.98 mV and 0.71 mV at ss_cold, with every sample between 8.55 and 11.65 mV.
 
 The ret_pass unit (0.3 um by 2 um) carries 3.65 uA at tt, 3.12 uA at ss_cold, 2.21 uA at ss_hot and 4.63 uA at ff_hot at the digital threshold in range 0, and the full code 0.93, 0.79, 0.56 and 1.17 mA there (ret_pass run of the retention_model bench). In range 1 a unit carries up to 5.27 uA (ff_hot), so one unit moves VOUT by at most 5.8 mV in one period on the 91 pF of cout at ff_hot, within the 10 mV of the plan.
 
-The controller's Icarus bench (38 cases) enters and leaves at 0.01 and 0.5 mA with units of 2.8 and 6.5 uA on its integrating rail model. With the code law of failure 3.25 it holds the rail between 0.8575 and 0.8684 V at 0.01 mA with the slow unit and between 0.8612 and 0.8639 V at 0.5 mA, enters RETAIN 27 to 396 cycles after ENTER begins, and follows the 50 us ramp with a lowest rail of 0.8462 V. A threshold below the analog target and a load beyond the full code each keep ENTER for the 2000 cycles of the case, with the rail held by the analog loop. The planted fault (HOLD asserted on entering ENTER) gives 9447 failures.
+The controller's Icarus bench (38 cases) enters and leaves at 0.01 and 0.5 mA with units of 2.8 and 6.5 uA on its integrating rail model. With the code law of failure 3.25 it holds the rail between 0.8575 and 0.8684 V at 0.01 mA with the slow unit and between 0.8612 and 0.8639 V at 0.5 mA, enters RETAIN 27 to 396 cycles after ENTER begins, and follows the 50 us ramp with a lowest rail of 0.8462 V. A threshold below the analog target and a load beyond the full code each keep ENTER for the 2000 cycles of the case, with the rail held by the analog loop. The planted fault (HOLD asserted on entering ENTER) gave 9447 failures then, and 9510 with the clock gate of failure 3.31 and its 40 cases in the clean-clone run of commit 36de747.
 
 The flow takes maglo_ctrl (730 cells) with a setup slack of 22.75 ns and a hold slack of 0.117 ns, and its power report gives 112 uW at the slow and 170 uW at the fast corner at 10 MHz with the flow's default switching activity (flow bench of the clean-clone run of commit d956288, 2026-12-26).
 
@@ -679,4 +679,5 @@ The flow takes maglo_ctrl (730 cells) with a setup slack of 22.75 ns and a hold 
 - ``make trim-yield`` (model/trim_yield.py) predicts the trim yield of range 0 only.
 - The model's divider run in range 1 prints ngspice's singular-matrix and pivot warnings during its operating point at some codes, which the range 0 run does not. Its ratios agree with the span bench and the model with the loop (section 4.6), so the warnings were not traced further.
 - Mismatch of the test load and of the divider ratio has been run only inside the untrimmed and trim rows and the model's block runs, not block by block on the transistors.
-- The system run takes about 5 CPU minutes a corner, two and a half times the plan's estimate.
+- The system run takes 289 CPU s at tt (section 4.11), still about two and a half times the plan's estimate.
+- The whole-circuit retention runs stop in ngspice during some decisions of the present comparator, so their rows are outside CI (failure 3.28), and on fast devices in the cold the limit cycle exceeds 25 mV (failure 3.33).

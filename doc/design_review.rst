@@ -214,32 +214,35 @@ The following table lists the findings on the ea's standing current and on CI's 
 4. Findings on the retention mode
 =================================
 
-The retention mode was built with the controller's Icarus bench and the model's retention loop before the whole-circuit runs. The following table gives what covers the findings of section 2 and section 3 on the mode, and the findings of that work (M14 to M17). No requirement was eased.
+The retention mode was built with the controller's Icarus bench and the model's retention loop before the whole-circuit runs. The following table gives what covers the findings of section 2 and section 3 on the mode, and the findings of that work (M14 to M19). No requirement was eased.
 
 +-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | id    | failing case                  | severity          | fix or reason for none                      | covered by                                 |
 +=======+===============================+===================+=============================================+============================================+
-| M1    | RETAIN at 0.01 mA with a      | breaks ret_hold   | Proportional-integral law with one step     | retention_model bench: 4.5 to 23.3 mV peak |
-|       | plain up/down code: the swing | and ret_ripple    | switched by CMP, and the retention loop of  | to peak at 0.01 mA over the four corners   |
-|       | grows until the code hits     |                   | the model stepped in discrete time (M14 for | in range 0 (model). Controller bench: 10   |
-|       | zero.                         |                   | the law as built).                          | to 11 mV on its rail model. The transistor |
-|       |                               |                   |                                             | runs stand open (ret_rows in               |
-|       |                               |                   |                                             | signoff/pending).                          |
+| M1    | RETAIN at 0.01 mA with a      | breaks ret_hold   | Proportional-integral law with one step     | Light runs (trial retention runs of        |
+|       | plain up/down code: the swing | and ret_ripple    | switched by CMP, and the retention loop of  | 2026-12-26 (extracted core, comparator     |
+|       | grows until the code hits     |                   | the model stepped in discrete time (M14 for | clock then held high outside the loop)):   |
+|       | zero.                         |                   | the law as built).                          | limit cycle 8.3 to 23.5 mV peak to peak at |
+|       |                               |                   |                                             | 0.01 mA over the four corners, 4.7 mV at   |
+|       |                               |                   |                                             | 0.5 mA at tt (chained run), against 4.5 to |
+|       |                               |                   |                                             | 23.3 mV in the model (retention_model      |
+|       |                               |                   |                                             | bench). 30.4 mV at ff, -20 C, 1.32 V       |
+|       |                               |                   |                                             | (M19). Not in CI (ret_rows).               |
 +-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | M2    | LEAVE at 0.01 mA, ss_cold:    | breaks ret_leave  | HOLD ties GATE to PRESET, a diode of 64     | PRESET at 0.79 to 1.24 V, the array at 5.3 |
 |       | the gate starts at VIN and Cc |                   | pass fingers fed 0.52 uA from IBIAS,        | to 6.4 uA over four corners (schematic, ea |
-|       | kicks VOUT down.              |                   | through a PMOS switch in the ea, and series | with its bias). The switches cost the loop |
-|       |                               |                   | switches cut the ea's output devices from   | 0.1 to 0.2 deg (loop bench at tt). The     |
-|       |                               |                   | GATE while HOLD is high. LEAVE steps the    | light run at ss_cold stands open           |
-|       |                               |                   | code down every 16 cycles at code 16 and    | (ret_rows).                                |
-|       |                               |                   | below.                                      |                                            |
+|       | kicks VOUT down.              |                   | through a PMOS switch in the ea, and series | with its bias). Light run at ss_cold       |
+|       |                               |                   | switches cut the ea's output devices from   | (trial retention runs of 2026-12-26        |
+|       |                               |                   | GATE while HOLD is high. LEAVE steps the    | (extracted core, comparator clock then     |
+|       |                               |                   | code down every 16 cycles at code 16 and    | held high outside the loop)): exit band    |
+|       |                               |                   | below.                                      | -0.55 to +2.79 %. Not in CI (ret_rows).    |
 +-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | M4    | The top of the retention band | risk to ret_hold  | Threshold 10.5 mV above VREF at FB, set by  | comparator bench: threshold 10.1 to 11.1   |
-|       | reached +5.7 % with a 17 mV   |                   | a capacitor ratio in ret_comparator, input  | mV over four corners; make comparator-     |
-|       | designed offset.              |                   | pair of 120 um2 a side.                     | offset: sigma 0.75 mV at tt and 0.71 mV at |
-|       |                               |                   |                                             | ss_cold over 30 samples (schematic). Model |
-|       |                               |                   |                                             | band 0.7 to 3.5 % above the target at 0.01 |
-|       |                               |                   |                                             | mA.                                        |
+|       | reached +5.7 % with a 17 mV   |                   | a capacitor ratio in ret_comparator, input  | mV over four corners; make                 |
+|       | designed offset.              |                   | pair of 120 um2 a side.                     | comparator-offset: sigma 0.75 mV at tt and |
+|       |                               |                   |                                             | 0.71 mV at ss_cold over 30 samples         |
+|       |                               |                   |                                             | (schematic). Model band 0.7 to 3.5 % above |
+|       |                               |                   |                                             | the target at 0.01 mA.                     |
 +-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | M11   | The integral of M1 steps once | breaks ret_ramp   | Faster steps while a run of equal samples   | retention_model bench: lowest output -1.16 |
 |       | every 8 samples and loses the |                   | lasts (the form built is given in M14).     | % during the ramp (model). Controller      |
@@ -249,9 +252,9 @@ The retention mode was built with the controller's Icarus bench and the model's 
 |       | cycles takes 82 to 340 us     | budget            |                                             | the step rule and the exact WAKE of 200    |
 |       | from 0.5 mA.                  |                   |                                             | cycles.                                    |
 +-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| M13   | The retention cells signed    | breaks the CI     | The light run (run 1 of                     | benches/retention.sp. Not in CI yet (M17). |
-|       | off on the chained run.       | budget            | benches/retention.sp) gives ret_hold_light  |                                            |
-|       |                               |                   | alone.                                      |                                            |
+| M13   | The retention cells signed    | breaks the CI     | The light run (run 1 of                     | Light run (run 1 of benches/retention.sp), |
+|       | off on the chained run.       | budget            | benches/retention.sp) gives ret_hold_light  | apart from the chained run; make           |
+|       |                               |                   | alone.                                      | retention. Not in CI (M17).                |
 +-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 | M14   | The law of M11, a step every  | breaks            | Steps at run lengths 2, 5, 8, 11 and 14,    | retention_model bench and the controller   |
 |       | sample once a run passes 8,   | ret_hold_light    | then every second sample from 16, chosen by | bench's law check; ret_logic.              |
@@ -270,20 +273,32 @@ The retention mode was built with the controller's Icarus bench and the model's 
 |       | mA at ss_hot and ff_hot in    |                   |                                             |                                            |
 |       | the model.                    |                   |                                             |                                            |
 +-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| M16   | With its clock held, the      | risk to quiescent | The analog-mode benches take one sample and | iq bench: 79 to 88 uA over four corners    |
-|       | comparator's latches settle   | (196.7 uA at      | one decision at 20 ns and then hold CLK     | (extracted core). comparator_clock_gate in |
-|       | balanced at an operating      | ff_hot)           | low. The gate that holds the clock in       | signoff/pending.                           |
-|       | point and draw 8 to 118 uA,   |                   | ACTIVE is not built.                        |                                            |
-|       | which the quiescent rows      |                   |                                             |                                            |
-|       | read.                         |                   |                                             |                                            |
+| M16   | With its clock held, the      | risk to quiescent | maglo_ctrl holds the comparator's clock low | iq bench (extracted core); controller      |
+|       | comparator's latches settle   | (196.7 uA at      | outside ENTER, RETAIN and WAKE (CMP_CLK),   | bench checks of CMP_CLK in every state     |
+|       | balanced at an operating      | ff_hot)           | so the latch keeps a decision and draws     | (design notes 3.31).                       |
+|       | point and draw 8 to 118 uA,   |                   | nothing; the analog-mode benches take one   |                                            |
+|       | which the quiescent rows      |                   | decision at 20 ns and hold CLK low, as the  |                                            |
+|       | read.                         |                   | product does.                               |                                            |
 +-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
-| M17   | The whole circuit with the    | breaks the CI     | None yet. The retention runs stay outside   | ret_rows in signoff/pending.               |
-|       | comparator clocked takes      | budget            | CI (make retention) and their rows in       |                                            |
-|       | about 36 CPU s a simulated    |                   | signoff/pending (design notes 3.28).        |                                            |
-|       | microsecond at tt, 178 time   |                   |                                             |                                            |
-|       | points a clock period,        |                   |                                             |                                            |
-|       | against the 4.5 of the plan;  |                   |                                             |                                            |
-|       | the retention runs would take |                   |                                             |                                            |
-|       | about 11 CPU hours at four    |                   |                                             |                                            |
+| M17   | The whole circuit with the    | breaks the CI     | xtrtol of 7, Gear steps, the ea's fingers   | ret_rows in signoff/pending; make          |
+|       | comparator clocked takes      | budget            | merged, kit cells that never switch         | retention. The light run at tt took 622    |
+|       | about 36 CPU s a simulated    |                   | replaced by digital inverters, and the      | CPU s at a relative tolerance of 1e-3 with |
+|       | microsecond at tt, 178 time   |                   | comparator's clock held outside the loop    | the clock held outside the loop, against   |
+|       | points a clock period,        |                   | (design notes 3.28). The runs still stop in | 963 s with it running.                     |
+|       | against the 4.5 of the plan;  |                   | ngspice during some comparator decisions at |                                            |
+|       | the retention runs would take |                   | every tolerance tried, so they stay outside |                                            |
+|       | about 11 CPU hours at four    |                   | CI.                                         |                                            |
 |       | corners.                      |                   |                                             |                                            |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M18   | Holding the comparator in its | costs 4.8 deg of  | The clock is held low, in the decision      | Loop bench at tt: 63.48 deg held low       |
+|       | sample phase outside the loop | phase margin      | phase, with a falling-edge enable so that   | against 58.72 deg held high at 0.1 mA      |
+|       | leaves its 0.34 pF hold       |                   | no runt pulse reaches the comparator        | (extracted core, 2026-12-26); controller   |
+|       | capacitor on FB, behind 15    |                   | (design notes 3.31).                        | bench and its mutation counts.             |
+|       | kOhm.                         |                   |                                             |                                            |
++-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| M19   | On fast devices at -20 C and  | breaks ret_ripple | None yet. A longer unit misses the full     | ret_ripple_fast_cold in signoff/pending;   |
+|       | 1.32 V a unit carries most,   | at the crossing   | code at ss_cold (design notes 3.33).        | make retention runs the crossing.          |
+|       | and the light run's limit     |                   |                                             |                                            |
+|       | cycle reaches 30.4 mV peak to |                   |                                             |                                            |
+|       | peak.                         |                   |                                             |                                            |
 +-------+-------------------------------+-------------------+---------------------------------------------+--------------------------------------------+

@@ -75,23 +75,23 @@ The top-level ports are these.
 
 ## 3. Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit add91bf on 2026-12-26, which calls `make test`. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and over the mismatch samples where the row has them. Every configuration in `signoff/` ended in SIGNOFF PASS. The range 0 rows are the specification's own, locked in `signoff/maglo.limits.toml`. The range 1 rows, the no-load row, the range-change rows, the rows of the ea's standing current and the retention controller's row are the project's own, with the specification's limits or those of the plan, in `signoff/maglo.toml`. `doc/datasheet.rst` gives the same figures with their conditions.
+The figures below come from the run of `.ci/run` on a clean clone of commit 36de747 on 2026-12-26, which calls `make test`. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and over the mismatch samples where the row has them. Every configuration in `signoff/` ended in SIGNOFF PASS. The range 0 rows are the specification's own, locked in `signoff/maglo.limits.toml`. The range 1 rows, the no-load row, the range-change rows, the rows of the ea's standing current and the retention controller's row are the project's own, with the specification's limits or those of the plan, in `signoff/maglo.toml`. `doc/datasheet.rst` gives the same figures with their conditions.
 
 The ea, the pass and the divider are simulated from their extracted layout. bias, limit_sense, limit_clamp, trim_decode, window, testload and cout are still schematics, so signoff reports every row of `signoff/maglo.toml` as "met on the schematic", although the drawn cells in those runs are extracted. The drawn cells' own configurations (section 4), in which every other cell comes from an extracted netlist or is not on the row's path, report "met". In the table, "extracted core" means the three drawn cells extracted and the seven others as schematics.
 
 | row | limit | range 0 (0.85 V) | range 1 (0.75 V) | source |
 |---|---|---|---|---|
-| untrimmed error, mean and 3 sigma of 30 samples, 1.14 V | within 3 % | 0.02 to 1.43 % (ff_hot) | 0.03 to 1.43 % (ff_hot) | extracted core |
-| trim span up, 10 samples | 4 % or more | 4.0831 % (ss_cold) | 4.0871 % (ss_cold) | extracted core |
-| trim span down, 10 samples | 4 % or more | 4.0859 % (ss_cold) | 4.0904 % (ss_cold) | extracted core |
+| untrimmed error, mean and 3 sigma of 30 samples, 1.14 V | within 3 % | 0.37 to 1.02 % (ff_hot) | 0.37 to 1.03 % (ff_hot) | extracted core |
+| trim span up, 10 samples | 4 % or more | 4.0838 % (ss_cold) | 4.0846 % (ss_cold) | extracted core |
+| trim span down, 10 samples | 4 % or more | 4.0829 % (ss_cold) | 4.0844 % (ss_cold) | extracted core |
 | trim span up and down, span bench | 4 % or more | 4.093 % (drawn divider alone) | 4.090 % (ss_hot) | extracted divider, extracted core |
-| output after trim, held over supply, temperature and load, 10 samples | 1.5 % or less | 0.72 % (ff_hot) | 0.71 % (ff_hot) | extracted core |
+| output after trim, held over supply, temperature and load, 10 samples | 1.5 % or less | 0.74 % (ff_hot) | 0.69 % (ff_hot) | extracted core |
 | output from 5 mA to no load | 0.5 % or less | 0.050 % (ff_hot) | 0.055 % (ff_hot) | extracted core |
-| phase margin, 0.1 to 10 mA | 45 deg or more | 62.7 deg (tt, 0.1 mA) | 63.7 deg (tt, 0.1 mA) | extracted core |
-| phase margin at 0.1 mA, 10 samples | 45 deg or more | 61.0 deg (tt) | | extracted core |
-| undershoot, 0.1 to 10 mA in 1 us at 1.14 V | 150 mV or less | 107.9 mV (ss_hot) | 100.8 mV (ss_hot) | extracted core |
+| phase margin, 0.1 to 10 mA | 45 deg or more | 63.5 deg (tt, 0.1 mA) | 64.5 deg (tt, 0.1 mA) | extracted core |
+| phase margin at 0.1 mA, 10 samples | 45 deg or more | 61.8 deg (tt) | | extracted core |
+| undershoot, 0.1 to 10 mA in 1 us at 1.14 V | 150 mV or less | 107.7 mV (ss_hot) | 100.6 mV (ss_hot) | extracted core |
 | PSRR at 10 kHz, 5 mA | 40 dB or more | 43.5 dB (ss_hot) | 44.9 dB (ss_hot) | extracted core |
-| PSRR at 10 kHz, 5 mA, 30 samples | 40 dB or more | 43.0 dB (ss_hot) | | extracted core |
+| PSRR at 10 kHz, 5 mA, 30 samples | 40 dB or more | 42.9 dB (ss_hot) | | extracted core |
 | PSRR at 10 kHz, 5 mA, ff at -20 C and 1.32 V | 40 dB or more | 49.6 dB | 50.6 dB | extracted core |
 | servo phase margin, 0.1 and 10 mA | 45 deg or more | 89.2 deg (tt, 10 mA) | | extracted core |
 | current into a shorted output | 15 to 30 mA | 21.64 to 22.35 mA | 21.63 to 22.34 mA | extracted core |
@@ -106,21 +106,23 @@ The ea, the pass and the divider are simulated from their extracted layout. bias
 | model against the transistors at 5 mA | 3 mV or less | 0.056 mV (ff_hot) | 0.048 mV (ff_hot) | model and extracted core |
 | sequencer bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL, Icarus |
 | retention controller bench failures and unknown outputs | 0 | 0 | | RTL, Icarus |
-| setup and hold slack of maglo_ctrl, slow and fast, 5 % derate | 0 ns or more | 23.19 ns and 0.111 ns | | routed layout |
+| current into a short in RETAIN, code at its ceiling | 30 mA or less | 1.64 mA (ff_hot) | | extracted core |
+| phase margin at the hand-over, 128 units on (stretch, printed) | 45 deg or more | 69.7 deg (ss_cold) | | extracted core |
+| setup and hold slack of maglo_ctrl, slow and fast, 5 % derate | 0 ns or more | 22.75 ns and 0.117 ns | | routed layout |
 | routing DRC, antenna and unrouted nets | 0 | 0 | | routed layout |
 | RANGE 0 to 1 at 1 mA, settling to 1.5 % | 20 us or less | | 0.37 us (ss_hot) | extracted core |
 | RANGE 1 to 0 at 1 mA, settling to 1.5 % | 20 us or less | 0.28 us (ss_hot) | | extracted core |
-| input current during the range moves | 30 mA or less | 1.37 mA (ff_hot), both moves | | extracted core |
+| input current during the range moves | 30 mA or less | 1.48 mA (ff_hot), both moves | | extracted core |
 | excursion beyond 1.5 % once settled | 0 mV | 0 mV at every corner, both moves | | extracted core |
-| output noise, 10 Hz to 10 MHz (stretch, .noise) | 150 uV or less | 71.3 uV (ss_hot) | | extracted core |
-| UV trip (stretch) | within 8 mV of 0.825 V or 0.7275 V | 0.8250 to 0.8251 V | 0.7275 to 0.7277 V | extracted core |
+| output noise, 10 Hz to 10 MHz (stretch, .noise) | 150 uV or less | 71.1 uV (ss_hot) | | extracted core |
+| UV trip (stretch) | within 8 mV of 0.825 V or 0.7275 V | 0.8250 to 0.8251 V | 0.7275 to 0.7276 V | extracted core |
 | OV trip (stretch) | within 8 mV of 0.875 V or 0.7725 V | 0.8747 to 0.8749 V | 0.7723 to 0.7724 V | extracted core |
 
-The faults check reports all seven planted faults caught: fault_replica_drain by the current into an output shorted from the start (57 to 116 mA), fault_divider_width by the start-up error at 20 us (4.07 to 4.26 %), fault_feedback_tap by the model's agreement (29.97 to 30.08 mV), fault_range_tap by the range 1 span up (2.92 %), fault_sequencer_settle by the sequencer bench (11 failures), fault_ret_handover by the retention controller's bench (9447 failures) and fault_replica_contact by the LVS of the pass.
+The faults check reports all seven planted faults caught: fault_replica_drain by the current into an output shorted from the start (57 to 116 mA), fault_divider_width by the start-up error at 20 us (4.07 to 4.26 %), fault_feedback_tap by the model's agreement (29.97 to 30.08 mV), fault_range_tap by the range 1 span up (2.92 %), fault_sequencer_settle by the sequencer bench (11 failures), fault_ret_handover by the retention controller's bench (9510 failures) and fault_replica_contact by the LVS of the pass.
 
 The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 68 to 96 mA and stays above 30 mA for 60 to 117 ns, against an aim of 50 ns. The corner crossings, the mismatch runs, the model's trim yield and the range change at 0.1 mA are recorded in `doc/design_notes.rst`, section 4.
 
-`signoff/pending`, which CI prints, holds the design cases of the plan that are still open, the retention items not yet met or not yet run and the undrawn cells. The retention rows run in CI from the chained and light whole-circuit runs at each corner (`doc/design_notes.rst`, failure 3.28). The light run's limit cycle on fast devices at -20 C and 1.32 V, @CROSS@ mV against 25 mV, is open there (failure 3.33), as are the comparator's supply current against its budget, the retention runs under mismatch and the chained run in range 1. @CI_TIME@
+`signoff/pending`, which CI prints, holds the design cases of the plan that are still open, the retention items not yet met or not yet run and the undrawn cells. The whole-circuit retention rows are not in CI: with the present comparator some of the chained and light runs stop in ngspice with 'timestep too small' during a comparator decision, at every tolerance tried, and `make retention` runs them (`doc/design_notes.rst`, failure 3.28). The runs that finished met every retention row at the four corners, and the light run's limit cycle on fast devices at -20 C and 1.32 V, 30.4 mV against 25 mV, is open (failure 3.33; datasheet, section 10). `.ci/run` on the clean clone of commit 36de747 took 25 min 51 s of wall time on 8 cores and 142 CPU minutes (user and system time of all its processes), against 220 CPU minutes for CI before the drawing and the aim of 30 minutes, while other simulations shared the machine.
 
 ## 4. Layout
 
