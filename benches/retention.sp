@@ -113,9 +113,9 @@ RCCLK  CLKD    CLK     50
 save v(vout) v(xdut.fb) v(ack) v(rc0) v(rc1) v(rc2) v(rc3) v(rc4) v(rc5) v(rc6) v(rc7) vdut#branch
 
 * ngspice lowers trtol to 1 for the whole circuit once an XSPICE device is
-* present, and xtrtol gives back 7. Gear steps at a relative tolerance of
-* 1e-3 and 5e-4 stopped with 'timestep too small' 23 to 31 ns after a
-* comparator decision at tt and ss_cold, so the runs take 1e-4.
+* present, and xtrtol gives back 7. Some runs stop with 'timestep too small'
+* 23 to 31 ns after a comparator decision at every tolerance tried (1e-3,
+* 5e-4 and 1e-4), so these runs are kept outside CI.
 set xtrtol=7
 option method=gear reltol=1e-4
 tran 20n $&t_stop

@@ -152,7 +152,7 @@ The tests (unit tests of the measurement scripts and the model, the drawn core a
 
     make test
 
-`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make trim-yield`, `make range-step-light`, `make knee`, `make cases`, `make comparator-offset`, and the whole-circuit retention runs `make retention` and `make retention-range1`. `make curves` draws the datasheet's typical curves from the benches' own data, `make flow` runs the sequencer through the stock flow by hand, and `make plot` draws the core.
+`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make trim-yield`, `make range-step-light`, `make knee`, `make cases`, `make comparator-offset`, and the whole-circuit retention runs `make retention`, `make retention-mismatch` and `make retention-range1`. `make curves` draws the datasheet's typical curves from the benches' own data, `make flow` runs the sequencer through the stock flow by hand, and `make plot` draws the core.
 
 ## 6. Tools
 
