@@ -122,7 +122,7 @@ The faults check reports all seven planted faults caught: fault_replica_drain by
 
 The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 68 to 96 mA and stays above 30 mA for 60 to 117 ns, against an aim of 50 ns. The corner crossings, the mismatch runs, the model's trim yield and the range change at 0.1 mA are recorded in `doc/design_notes.rst`, section 4.
 
-`signoff/pending`, which CI prints, holds the design cases of the plan that are still open, the retention items not yet met or not yet run and the undrawn cells. The whole-circuit retention rows are not in CI: with the present comparator some of the chained and light runs stop in ngspice with 'timestep too small' during a comparator decision, at every tolerance tried, and `make retention` runs them (`doc/design_notes.rst`, failure 3.28). The runs that finished met every retention row at the four corners, and the light run's limit cycle on fast devices at -20 C and 1.32 V, 30.4 mV against 25 mV, is open (failure 3.33; datasheet, section 10). `.ci/run` on the clean clone of commit 36de747 took 25 min 51 s of wall time on 8 cores and 142 CPU minutes (user and system time of all its processes), against 220 CPU minutes for CI before the drawing and the aim of 30 minutes, while other simulations shared the machine.
+`signoff/pending`, which CI prints, holds the design cases of the plan that are still open, the retention items not yet met or not yet run and the undrawn cells. The whole-circuit retention rows are not in CI: with the present comparator some of the chained and light runs stop in ngspice with 'timestep too small' during a comparator decision, at every tolerance tried, and `make retention` runs them (`doc/design_notes.rst`, failure 3.28). The runs that finished (the light run at the four corners, the chained run at tt) met every retention row that they measure, and the light run's limit cycle on fast devices at -20 C and 1.32 V, 30.4 mV against 25 mV, is open (failure 3.33; datasheet, section 10). `.ci/run` on the clean clone of commit 36de747 took 25 min 51 s of wall time on 8 cores and 142 CPU minutes (user and system time of all its processes), against 220 CPU minutes for CI before the drawing and the aim of 30 minutes, while other simulations shared the machine.
 
 ## 4. Layout
 
