@@ -385,7 +385,7 @@ Retention needs the following conditions. CLK runs at 10 MHz while RET or RET_AC
 
 The retention rows of the plan (hold, limit cycle, ramp, entry, exit, the output 20 us after LEAVE and the retention quiescent current) are not signed off yet. They come from two whole-circuit runs a corner with the logic top in Icarus through d_cosim (benches/retention.sp, ``make retention``). The chained run enters at 0.01 mA, holds 10 us, ramps the load to 0.5 mA over 50 us, holds 10 us more and leaves. The light run enters, holds 10 us and leaves at 0.01 mA, with IBIAS taken away in RETAIN and back 0.5 us before RET falls. With the present comparator some of these runs stop in ngspice with 'timestep too small' during a comparator decision, so they stay outside CI (signoff/pending, ret_rows). The current into a short is signed off in CI from an operating point of RETAIN with the code at its ceiling, which a short reaches about 51 us after it closes (benches/ret_short.sp): 1.36 mA at tt and 1.64 mA at worst (ff_hot) against 30 mA, in the clean-clone run of commit 36de747.
 
-The following table gives the runs that ran to their end (trial runs on the extracted core on 2026-12-26, with the comparator's clock then held high outside the loop, Gear steps at a relative tolerance of 1e-3, 5e-4 for the chained run and 1e-4 at ss_cold). Bands are in % of the target. The ramp's lowest output in the chained run at tt was +0.22 %. The chained runs at ss_cold, ss_hot and ff_hot did not finish. With the clock held low outside the loop, as built, the light runs at tt and ss_hot at 1e-3 read within 0.1 of these figures in every band and limit cycle, and 14.78 uA at tt (exit bands +0.05 to +3.10 % and +0.07 to +2.58 %).
+The following table gives the runs that ran to their end (trial runs on the extracted core on 2026-12-26, with the comparator's clock then held high outside the loop, Gear steps at a relative tolerance of 1e-3, 5e-4 for the chained run and 1e-4 at ss_cold). Bands are in % of the target. The ramp's lowest output in the chained run at tt was +0.22 %. The chained runs at ss_cold, ss_hot and ff_hot did not finish. With the clock held low outside the loop, as built, the light runs at tt and ss_hot at 1e-3 read the same hold and entry bands and limit cycles within 0.01 % and 0.01 mV, exit bands of +0.05 to +3.10 % and +0.07 to +2.58 % (the lowest point higher than with the clock held high), and 14.78 uA at tt.
 
 +-----------------+-------------------+----------------+------------+----------------+----------------+-----------+------------+
 | run             | corner            | hold band (%)  | limit      | entry band (%) | exit band (%)  | after     | IBIAS away |

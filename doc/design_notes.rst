@@ -661,7 +661,7 @@ For the retention runs the whole-circuit benches were made cheaper as well. The 
 4.12 Retention mode
 -------------------
 
-The retention rows run in CI on the whole circuit with the logic top, from a chained and a light run at each corner (datasheet, section 10). They are not in CI yet, because with the present comparator some of them stop in ngspice during a comparator decision (failure 3.28). The runs that finished (trial runs of 2026-12-26, datasheet section 10) give a limit cycle in RETAIN of 8.3 to 23.5 mV peak to peak at 0.01 mA over the four corners and 4.7 mV at 0.5 mA at tt, against 4.5 to 23.3 mV and 4.2 mV in the model, which runs low at ss_cold (13.4 mV in the transistor run, failure 3.33). With the clock held low outside the loop, as built, the light run ran through at tt and ss_hot at a relative tolerance of 1e-3 (``signoff sim`` of a copy of the bench at 1e-3, 2026-12-26). It read a hold band of +0.96 to +3.15 % and +1.55 to +2.52 %, a limit cycle of 18.6 and 8.3 mV, exit bands of +0.05 to +3.10 % and +0.07 to +2.58 %, errors of 0.65 and 0.68 % 20 us after LEAVE, and ret_iq 14.78 uA at tt, within 0.1 of the runs with the clock held high. The cell and controller runs below were made on 2026-12-25 unless they name another date.
+The retention rows run in CI on the whole circuit with the logic top, from a chained and a light run at each corner (datasheet, section 10). They are not in CI yet, because with the present comparator some of them stop in ngspice during a comparator decision (failure 3.28). The runs that finished (trial runs of 2026-12-26, datasheet section 10) give a limit cycle in RETAIN of 8.3 to 23.5 mV peak to peak at 0.01 mA over the four corners and 4.7 mV at 0.5 mA at tt, against 4.5 to 23.3 mV and 4.2 mV in the model, which runs low at ss_cold (13.4 mV in the transistor run, failure 3.33). With the clock held low outside the loop, as built, the light run ran through at tt and ss_hot at a relative tolerance of 1e-3 (``signoff sim`` of a copy of the bench at 1e-3, 2026-12-26). It read a hold band of +0.96 to +3.15 % and +1.55 to +2.52 %, a limit cycle of 18.6 and 8.3 mV, exit bands of +0.05 to +3.10 % and +0.07 to +2.58 %, errors of 0.65 and 0.68 % 20 us after LEAVE, and ret_iq 14.78 uA at tt. The hold and entry bands and the limit cycles agree with the runs with the clock held high within 0.01 % and 0.01 mV, while the exit band's lowest point rose from -0.74 to +0.05 % at tt and from -0.27 to +0.07 % at ss_hot, and ret_iq from 14.69 to 14.78 uA. The cell and controller runs below were made on 2026-12-25 unless they name another date.
 
 The comparator bench at the four corners (schematic) puts the threshold 10.1 to 11.1 mV above VREF at FB, designed 10.5 mV, and gives a kick of about 2 mV into FB and 1 mV into VREF at each clock edge, and 3.2 to 5.8 uA of supply at 10 MHz. Under 30 fixed-seed mismatch samples (the runs of ``make comparator-offset``) the threshold has a mean of 10.20 mV and a sigma of 0.75 mV at tt, and 9.98 mV and 0.71 mV at ss_cold, with every sample between 8.55 and 11.65 mV.
 
