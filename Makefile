@@ -2,7 +2,7 @@
 # Makefile                  Maglo benches, tests and sign-off
 # =============================================================================
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := untrimmed trim span loop equaliser servo step psrr short limit startup iq noise window no_load range_step system ret_short model retention_model comparator logic
+BENCHES  := untrimmed trim span loop equaliser servo step psrr short limit startup iq noise window no_load load_steps range_step system ret_short model retention_model comparator logic
 DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
