@@ -7,7 +7,7 @@ DRAWN    := ea pass divider
 PYTHON   ?= python3
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all tt cases knee crossings window-mismatch range-step-light trim-yield comparator-offset retention retention-mismatch retention-range1 curves flow test unit signoff layout extract rules plot junctions clean
+.PHONY: all tt cases knee crossings window-mismatch load-steps-mismatch range-step-light trim-yield comparator-offset retention retention-mismatch retention-range1 curves flow test unit signoff layout extract rules plot junctions clean
 
 all: test
 
@@ -36,6 +36,14 @@ crossings: extract build/rtl/maglo_seq.vvp build/rtl/maglo_ctrl.vvp
 window-mismatch: extract
 	signoff sim signoff/maglo.toml window --corner tt --samples 30
 	signoff sim signoff/maglo.toml window --corner ss_cold --samples 30
+
+# test load steps under 30 fixed-seed mismatch samples at each corner and at
+# the fast, cold, high-supply crossing, outside CI
+load-steps-mismatch: extract
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim signoff/maglo.toml load_steps --corner $$corner --samples 30 --at range=0,1 --out build/load_steps_mismatch/$$corner || exit 1; \
+	done
+	signoff sim signoff/maglo.toml load_steps --corner ff_hot --samples 30 --at temp=-20 --at vdd=1.32 --at range=0,1 --out build/load_steps_mismatch/fast_cold
 
 # retention comparator's threshold under 30 fixed-seed mismatch samples,
 # outside CI

@@ -43,8 +43,9 @@ XMD18  CY   EN   VSS  VSS  sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.251
 * bias
 * -----------------------------------------------------------------------------
 * IB diode, 0.5 uA a finger
-*   L = 4 um holds the Vds error of the reference leg near 10 %, so the
-*   load currents move by about 5 % over the corners
+*   L = 4 um holds the Vds error of the reference leg to 3 to 11 %. Fed by
+*   the bias cell, the steps lie within 7 % of 0.1, 5 and 10 mA at the four
+*   corners and within 9 % on fast devices at -20 C and 1.32 V.
 XMR1   IB   IB   VSS  VSS  sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 
 * PMOS reference, 1 uA, 0.2 uA a finger
