@@ -11,7 +11,7 @@ Maglo, capacitor-less 0.85 V LDO with replica limit
 
 Maglo is a low-dropout regulator on IHP SG13G2 that turns the 1.2 V core supply into a quiet 0.85 V rail of up to 10 mA for the clock-recovery and driver blocks of an optical-link transceiver. A static input RANGE selects a 0.75 V rail instead for the transceiver's low-rate mode. Its only output capacitance is 100 pF of cap_cmim on chip. A PMOS common-source pass device of 640 fingers is driven by an NMOS-input error amplifier whose push-pull output keeps its gain with the pass gate close to VIN, so the output holds its level from no load to 10 mA. A servo inside the amplifier holds the standing current of the nodes that drive that output, so its bandwidth and supply rejection do not rest on the matching of its load sources. The Miller capacitor carries a series resistor whose zero sets the loop's phase margin. One finger of the pass array is a replica whose drain is held at the potential of VOUT, so it carries a fixed fraction of the load current in saturation and in triode alike. Above about 22 mA a clamp pulls the pass gate toward VIN, so a short, an overload or a heavy load at start-up cannot drag down the shared core grid.
 
-A 3-bit trim of eight codes, 1.17 % apart, sets the output after a single measurement in production, and each range has its own eight taps. Two continuous-time comparators flag VOUT below 0.97 times its target (UV, 0.825 or 0.7275 V) and above 1.03 times it (OV, 0.875 or 0.7725 V). A switched test load sinks 0.1, 5 or 10 mA, and a test-mode sequencer on sg13g2_stdcell steps it, samples the flags and shifts out one pass bit for each step.
+A 3-bit trim of eight codes, 1.17 % apart, sets the output after a single measurement in production, and each range has its own eight taps. Two continuous-time comparators flag VOUT below 0.97 times its target (UV, 0.825 or 0.7275 V) and above 1.03 times it (OV, 0.875 or 0.7725 V). A switched test load sinks 0.1, 5 or 10 mA, each within 7 % at every corner, and a test-mode sequencer on sg13g2_stdcell steps it, samples the flags and shifts out one pass bit for each step.
 
 In retention, requested by RET, a clocked comparator and a controller on sg13g2_stdcell hold VOUT through 255 small PMOS units while the analog side is off, so the regulator's own draw falls to the divider and the comparator (section 10).
 
@@ -55,7 +55,8 @@ The regulator has the following pins.
 +------------+----------------+---------------------------------------------------------------+
 | RANGE      | input, static  | output range, 0 for 0.85 V and 1 for 0.75 V                   |
 +------------+----------------+---------------------------------------------------------------+
-| TL[1:0]    | input          | test load, 00 off, 01 0.1 mA, 10 5 mA, 11 10 mA               |
+| TL[1:0]    | input          | test load, 00 off, 01 0.1 mA, 10 5 mA, 11 10 mA, each within  |
+|            |                | 7 % at every corner (section 5)                               |
 +------------+----------------+---------------------------------------------------------------+
 | UV         | output         | CMOS on VIN, high while VOUT is below 0.825 V (0.7275 V)      |
 +------------+----------------+---------------------------------------------------------------+
@@ -150,22 +151,22 @@ The figures of section 5 are taken at the following corners.
 5. Electrical characteristics
 =============================
 
-The following table gives every row of the specification with its limit and its worst figure in each output range over the four corners of section 4, and over the mismatch samples where the row has them. The range 1 rows and the no-load row are held with the specification's limits, and the rows under mismatch, at the fast, cold, high-supply crossing and of the servo with the plan's. The figures come from the clean-clone run of ``.ci/run`` (``make test``) of commit 36de747 on 2026-12-26. "Extracted core" means the ea, the pass and the divider simulated from their extracted layout with bias, limit_sense, limit_clamp, trim_decode, window, testload and cout as schematics. Because those seven cells are schematics, signoff reports these rows as "met on the schematic". The output noise is an estimate by .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The following table gives every row of the specification with its limit and its worst figure in each output range over the four corners of section 4, and over the mismatch samples where the row has them. The range 1 rows and the no-load row are held with the specification's limits, and the rows under mismatch, at the fast, cold, high-supply crossing and of the servo with the plan's. The figures come from the clean-clone run of ``.ci/run`` (``make test``) of commit 6250058 on 2026-12-26. "Extracted core" means the ea, the pass and the divider simulated from their extracted layout with bias, limit_sense, limit_clamp, trim_decode, window, testload and cout as schematics. Because those seven cells are schematics, signoff reports these rows as "met on the schematic". The output noise is an estimate by .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | parameter                  | conditions                     | limit          | range 0, worst     | range 1, worst     | source         |
 +============================+================================+================+====================+====================+================+
-| Untrimmed output error,    | reset code, 1.14 V, 5 mA, 30   | -3 to 3 %      | 0.37 to 1.02 %     | 0.37 to 1.03 %     | extracted core |
+| Untrimmed output error,    | reset code, 1.14 V, 5 mA, 30   | -3 to 3 %      | 0.44 to 1.22 %     | 0.43 to 1.24 %     | extracted core |
 | mean and 3 sigma           | mismatch samples               |                | (ff_hot)           | (ff_hot)           |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Trim span up               | mean of codes 3 and 4 to code  | 4 % or more    | 4.0838 % (ss_cold) | 4.0846 % (ss_cold) | extracted core |
+| Trim span up               | mean of codes 3 and 4 to code  | 4 % or more    | 4.0869 % (ss_cold) | 4.0877 % (ss_cold) | extracted core |
 |                            | 7, 1.2 V, 27 C, 5 mA, 10       |                |                    |                    |                |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Trim span down             | mean of codes 3 and 4 to code  | 4 % or more    | 4.0829 % (ss_cold) | 4.0844 % (ss_cold) | extracted core |
+| Trim span down             | mean of codes 3 and 4 to code  | 4 % or more    | 4.0873 % (ss_cold) | 4.0889 % (ss_cold) | extracted core |
 |                            | 0, as above                    |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Output error after trim    | code held, 0.1 to 10 mA, 1.14  | 1.5 % or less  | 0.74 % (ff_hot)    | 0.69 % (ff_hot)    | extracted core |
+| Output error after trim    | code held, 0.1 to 10 mA, 1.14  | 1.5 % or less  | 0.70 % (ff_hot)    | 0.73 % (ff_hot)    | extracted core |
 |                            | to 1.32 V, -20 to 105 C, 10    |                |                    |                    |                |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
@@ -175,14 +176,14 @@ The following table gives every row of the specification with its limit and its 
 | Phase margin               | 0.1, 1 and 10 mA               | 45 deg or more | 63.5 deg (tt, 0.1  | 64.5 deg (tt, 0.1  | extracted core |
 |                            |                                |                | mA)                | mA)                |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Phase margin under         | 0.1 mA, 10 mismatch samples    | 45 deg or more | 61.8 deg (tt)      |                    | extracted core |
+| Phase margin under         | 0.1 mA, 10 mismatch samples    | 45 deg or more | 61.0 deg (tt)      |                    | extracted core |
 | mismatch                   |                                |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Undershoot                 | 0.1 to 10 mA in 1 us, 1.14 V   | 150 mV or less | 107.7 mV (ss_hot)  | 100.6 mV (ss_hot)  | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | PSRR                       | 10 kHz, 5 mA                   | 40 dB or more  | 43.5 dB (ss_hot)   | 44.9 dB (ss_hot)   | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| PSRR under mismatch        | 10 kHz, 5 mA, 30 mismatch      | 40 dB or more  | 42.9 dB (ss_hot)   |                    | extracted core |
+| PSRR under mismatch        | 10 kHz, 5 mA, 30 mismatch      | 40 dB or more  | 43.0 dB (ss_hot)   |                    | extracted core |
 |                            | samples                        |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | PSRR, fast and cold        | 10 kHz, 5 mA, ff devices and   | 40 dB or more  | 49.6 dB            | 50.6 dB            | extracted core |
@@ -201,12 +202,12 @@ The following table gives every row of the specification with its limit and its 
 | Equaliser loop phase       | 0.1 and 10 mA                  | 45 deg or more | 56.5 deg (ff_hot,  |                    | extracted core |
 | margin                     |                                |                | 0.1 mA)            |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Start-up peak input        | VIN 0 to 1.2 V in 10 us, 10 mA | 30 mA or less  | 10.44 mA (ff_hot)  | 10.35 mA (ff_hot)  | extracted core |
+| Start-up peak input        | VIN 0 to 1.2 V in 10 us, 10 mA | 30 mA or less  | 10.45 mA (ff_hot)  | 10.36 mA (ff_hot)  | extracted core |
 | current                    | load                           |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Start-up error at 20 us    | as above                       | 1.5 % or less  | 0.77 % (ff_hot)    | 0.78 % (ff_hot)    | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
-| Quiescent current          | 0.1 mA, test load off, tt      | 200 uA or less | 83.3 uA            | 82.1 uA            | extracted core |
+| Quiescent current          | 0.1 mA, test load off, tt      | 200 uA or less | 94.4 uA            | 93.2 uA            | extracted core |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Whole-circuit error at the | sequencer in the run, tt and   | 3 % or less    | 0.64 % (tt), 0.81  |                    | extracted core |
 | test-load steps            | every corner                   |                | % (ff_hot)         |                    | and RTL        |
@@ -241,7 +242,7 @@ RANGE may change while the output is loaded. The range_step bench moves it from 
 | RANGE 1 to 0, settling to 1.5 % of 0.85  | 1 mA                           | 20 us or less  | 0.28 us (ss_hot)               |
 | V                                        |                                |                |                                |
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
-| Peak input current, both moves           | 1 mA                           | 30 mA or less  | 1.48 mA (ff_hot)               |
+| Peak input current, both moves           | 1 mA                           | 30 mA or less  | 1.49 mA (ff_hot)               |
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
 | Excursion beyond 1.5 % once settled      | 1 mA, both moves               | 0 mV           | 0 mV                           |
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
@@ -249,6 +250,21 @@ RANGE may change while the output is loaded. The range_step bench moves it from 
 +------------------------------------------+--------------------------------+----------------+--------------------------------+
 
 Under 30 fixed-seed mismatch samples at tt and ss_cold (``make window-mismatch``, 2026-12-25, extracted core with the servo ea, range 0) the UV trip lay between 0.8216 and 0.8285 V and the OV trip between 0.8725 and 0.8781 V, with sigmas of 1.4 to 1.6 mV. One ss_cold sample did not run, because its first operating point stopped (design notes, section 4.4). Range 1 was not run under mismatch.
+
+The test load is read behind the bias cell with VOUT held at the target of the range (load_steps bench). The following table gives its steps over the four corners in the same run, with bias and testload as schematics, and on fast devices at -20 C and 1.32 V.
+
++---------+-----------+----------------+--------------------+--------------------+---------------------+
+| TL      | nominal   | limit          | range 0            | range 1            | ff, -20 C, 1.32 V,  |
+|         |           |                |                    |                    | range 0 and 1       |
++=========+===========+================+====================+====================+=====================+
+| 01      | 0.1 mA    | within 10 %    | 94.9 to 105.2 uA   | 93.3 to 103.8 uA   | 108.2 and 106.5 uA  |
++---------+-----------+----------------+--------------------+--------------------+---------------------+
+| 10      | 5 mA      | within 10 %    | 4.78 to 5.32 mA    | 4.72 to 5.26 mA    | 5.44 and 5.37 mA    |
++---------+-----------+----------------+--------------------+--------------------+---------------------+
+| 11      | 10 mA     | within 10 %    | 9.55 to 10.62 mA   | 9.43 to 10.50 mA   | 10.87 and 10.74 mA  |
++---------+-----------+----------------+--------------------+--------------------+---------------------+
+
+The lowest step of each row is at ss_cold and the highest at ff_hot. Under 30 fixed-seed mismatch samples at each corner and at the crossing (``make load-steps-mismatch``, 2026-12-26, schematic) the steps spread with a sigma of 3.5 to 5.2 %, and 116 of 900 steps fall outside 10 %, between 8.46 and 11.79 mA for the 10 mA step. The spread is not met and stands in signoff/pending (design notes, section 4.13).
 
 6. Current limit
 ================
@@ -260,13 +276,13 @@ A short that arrives in 1 ns from a 10 mA load briefly draws more, because Cc pu
 +---------+--------------------+----------------------+--------------------+----------------------+
 | corner  | peak, range 0 (mA) | above 30 mA, range 0 | peak, range 1 (mA) | above 30 mA, range 1 |
 +=========+====================+======================+====================+======================+
-| tt      | 91                 | 80 ns                | 73                 | 77 ns                |
+| tt      | 90                 | 80 ns                | 73                 | 77 ns                |
 +---------+--------------------+----------------------+--------------------+----------------------+
-| ss_cold | 96                 | 103 ns               | 77                 | 99 ns                |
+| ss_cold | 95                 | 103 ns               | 77                 | 99 ns                |
 +---------+--------------------+----------------------+--------------------+----------------------+
 | ss_hot  | 87                 | 117 ns               | 72                 | 110 ns               |
 +---------+--------------------+----------------------+--------------------+----------------------+
-| ff_hot  | 80                 | 63 ns                | 68                 | 60 ns                |
+| ff_hot  | 80                 | 63 ns                | 67                 | 60 ns                |
 +---------+--------------------+----------------------+--------------------+----------------------+
 
 The design aims at 50 ns or less above 30 mA, which is not met at any corner. The shared core grid must carry about 100 mA for about 0.12 us when the rail is shorted in operation.
@@ -327,7 +343,7 @@ The VIN and VOUT straps of the pass add 0.25 Ohm (0.34 Ohm at the high corner), 
 
 The sequencer maglo_seq runs one self-test of the regulator through its own test load. Reset is asserted at once by RST_N low and released on the second rising edge of CLK after RST_N rises. While idle, TL is 00, SDO is low and DONE keeps its last level.
 
-A sequence starts when START has been high through its two-stage synchroniser. TL then takes the codes 01, 10 and 11 in turn for 128 cycles each (12.8 us at 10 MHz). Each step is judged in its last cycle from the synchronised flags, as pass = not UV and not OV, so the flags are read about 12.6 us after the load change. The 0.1 to 5 mA step dips VOUT below the UV trip (to 0.792 V at tt in the system run of section 5, and UV was high for about 0.3 us in a waveform of an earlier ea), and the wait lets it recover before the flags are read. After the third step TL returns to 00 and SDO carries the three pass bits, one a cycle, the 0.1 mA step first. DONE rises in the cycle after the third bit and stays high until the next START. A new sequence needs START low once after DONE. When the test load turns off after the third step, VOUT overshoots (0.892 V at tt in the waveform of an earlier ea) and OV is high for about 0.6 us while the bits are shifted out. The flags are not judged then.
+A sequence starts when START has been high through its two-stage synchroniser. TL then takes the codes 01, 10 and 11 in turn for 128 cycles each (12.8 us at 10 MHz). Each step is judged in its last cycle from the synchronised flags, as pass = not UV and not OV, so the flags are read about 12.6 us after the load change. The 0.1 to 5 mA step dips VOUT below the UV trip (to 0.797 V at tt in the system run of section 5, and UV was high for about 0.3 us in a waveform of an earlier ea), and the wait lets it recover before the flags are read. After the third step TL returns to 00 and SDO carries the three pass bits, one a cycle, the 0.1 mA step first. DONE rises in the cycle after the third bit and stays high until the next START. A new sequence needs START low once after DONE. When the test load turns off after the third step, VOUT overshoots (0.892 V at tt in the waveform of an earlier ea) and OV is high for about 0.6 us while the bits are shifted out. The flags are not judged then.
 
 The following table gives the timing from the rising edge of START, at 10 MHz.
 
@@ -383,7 +399,7 @@ While the loop runs, the code applied is an integral code plus one step while CM
 
 Retention needs the following conditions. CLK runs at 10 MHz while RET or RET_ACK is high, since with a stopped clock the code freezes and the fall of RET is never seen. IBIAS may be removed in RETAIN and must be back before RET falls. RANGE, TRIM[2:0] and START do not change while RET or RET_ACK is high, and START is ignored outside ACTIVE. RST_N low in retention restarts the regulator as at power-up, and the rail is not held.
 
-The retention rows of the plan (hold, limit cycle, ramp, entry, exit, the output 20 us after LEAVE and the retention quiescent current) are not signed off yet. They come from two whole-circuit runs a corner with the logic top in Icarus through d_cosim (benches/retention.sp, ``make retention``). The chained run enters at 0.01 mA, holds 10 us, ramps the load to 0.5 mA over 50 us, holds 10 us more and leaves. The light run enters, holds 10 us and leaves at 0.01 mA, with IBIAS taken away in RETAIN and back 0.5 us before RET falls. With the present comparator some of these runs stop in ngspice with 'timestep too small' during a comparator decision, so they stay outside CI (signoff/pending, ret_rows). The current into a short is signed off in CI from an operating point of RETAIN with the code at its ceiling, which a short reaches about 51 us after it closes (benches/ret_short.sp): 1.36 mA at tt and 1.64 mA at worst (ff_hot) against 30 mA, in the clean-clone run of commit 36de747.
+The retention rows of the plan (hold, limit cycle, ramp, entry, exit, the output 20 us after LEAVE and the retention quiescent current) are not signed off yet. They come from two whole-circuit runs a corner with the logic top in Icarus through d_cosim (benches/retention.sp, ``make retention``). The chained run enters at 0.01 mA, holds 10 us, ramps the load to 0.5 mA over 50 us, holds 10 us more and leaves. The light run enters, holds 10 us and leaves at 0.01 mA, with IBIAS taken away in RETAIN and back 0.5 us before RET falls. With the present comparator some of these runs stop in ngspice with 'timestep too small' during a comparator decision, so they stay outside CI (signoff/pending, ret_rows). The current into a short is signed off in CI from an operating point of RETAIN with the code at its ceiling, which a short reaches about 51 us after it closes (benches/ret_short.sp): 1.36 mA at tt and 1.64 mA at worst (ff_hot) against 30 mA, in the clean-clone run of commit 6250058.
 
 The following table gives the runs that ran to their end (trial runs on the extracted core on 2026-12-26, with the comparator's clock then held high outside the loop, Gear steps at a relative tolerance of 1e-3, 5e-4 for the chained run and 1e-4 at ss_cold). Bands are in % of the target. The ramp's lowest output in the chained run at tt was +0.22 %. The chained runs at ss_cold, ss_hot and ff_hot did not finish. With the clock held low outside the loop, as built, the light runs at tt and ss_hot at 1e-3 read the same hold and entry bands and limit cycles within 0.01 % and 0.01 mV, exit bands of +0.05 to +3.10 % and +0.07 to +2.58 % (the lowest point higher than with the clock held high), and 14.78 uA at tt.
 
@@ -440,7 +456,7 @@ The part is powered with VIN at 1.2 V, VREF at 0.7 V, IBIAS at 10 uA, TRIM[2:0] 
 11.2 Trim
 ---------
 
-A trim code is chosen once for each range, at 1.2 V, 27 C and a 5 mA load (the test load at TL = 10). With RANGE at 0, VOUT is measured at each of the eight codes, and the code whose output is nearest 0.85 V is kept, the lower code on a tie. RANGE is then set to 1 and the search repeated against 0.75 V. The two ranges use separate taps, so the two codes can differ. The code steps VOUT by about 1.17 %, so the residual is 0.59 % at most. Both codes are written into the part's own trim store, which drives TRIM[2:0] with the code of the selected range as a static level. Maglo holds no trim state, and the code is never searched again over supply, temperature or load. The trim bench runs the same search on the transistors and holds its code over VIN 1.14 to 1.32 V, -20 to 105 C and 0.1 to 10 mA (row trimmed_output, section 5).
+A trim code is chosen once for each range, at 1.2 V, 27 C and a 5 mA load (the test load at TL = 10, which sinks 5.07 mA at tt in range 0 and 5.01 mA in range 1, section 5). With RANGE at 0, VOUT is measured at each of the eight codes, and the code whose output is nearest 0.85 V is kept, the lower code on a tie. RANGE is then set to 1 and the search repeated against 0.75 V. The two ranges use separate taps, so the two codes can differ. The code steps VOUT by about 1.17 %, so the residual is 0.59 % at most. Both codes are written into the part's own trim store, which drives TRIM[2:0] with the code of the selected range as a static level. Maglo holds no trim state, and the code is never searched again over supply, temperature or load. The trim bench runs the same search on the transistors and holds its code over VIN 1.14 to 1.32 V, -20 to 105 C and 0.1 to 10 mA (row trimmed_output, section 5).
 
 11.3 Test-mode sequence
 -----------------------
@@ -450,7 +466,7 @@ With the code held, the tester raises START and waits for DONE (39.1 us at 10 MH
 11.4 Quiescent current
 ----------------------
 
-With TL at 00 and a 0.1 mA load on VOUT, the input current less the load current must be below 200 uA at 1.2 V and 27 C (82.8 uA in the iq bench at tt, section 5). The current is averaged over 10 us once VOUT has settled, as in the iq bench (30 to 40 us after its start).
+With TL at 00 and a 0.1 mA load on VOUT, the input current less the load current must be below 200 uA at 1.2 V and 27 C (94.4 uA in the iq bench at tt, section 5). The current is averaged over 10 us once VOUT has settled, as in the iq bench (30 to 40 us after its start).
 
 11.5 Short-circuit current
 --------------------------
@@ -515,4 +531,4 @@ The model also predicts the trim yield, which is too long a record for the trans
 | parts trimmed away from code 4               | 54.3 %                   |
 +----------------------------------------------+--------------------------+
 
-The prediction covers the trim residual and the load at 1.2 V and 27 C, not supply or temperature, which the trim bench covers on the transistors. The untrimmed bench on the transistors at tt and 1.14 V gave a 3-sigma range of 0.01 to 1.18 % under its own 30 samples in the run of section 5.
+The prediction covers the trim residual and the load at 1.2 V and 27 C, not supply or temperature, which the trim bench covers on the transistors. The untrimmed bench on the transistors at tt and 1.14 V gave a 3-sigma range of 0.31 to 1.06 % under its own 30 samples in the run of section 5.

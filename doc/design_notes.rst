@@ -158,7 +158,7 @@ With 1 um PMOS switches the FB source resistance was 28.5 kOhm at ss_cold. The s
 3.6 Test load leakage and accuracy
 ----------------------------------
 
-The sinks leaked 17 uA at ff_hot with their gates at 0 V, and the leakage of the 5 mA segments added 55 % to the 0.1 mA code. Each segment group now has a source switch whose gate falls over 3 to 5 us, so it opens only after the sinks have ramped down. The load currents were 24 % high at tt from the Vds error of the reference leg in weak inversion, which L = 4 um cut to within 5 %. Diodes narrower than the sink fingers read up to 35 % off at ss_cold from the narrow-width effect, so each diode is now one finger of its sink.
+The sinks leaked 17 uA at ff_hot with their gates at 0 V, and the leakage of the 5 mA segments added 55 % to the 0.1 mA code. Each segment group now has a source switch whose gate falls over 3 to 5 us, so it opens only after the sinks have ramped down. The load currents were 24 % high at tt from the Vds error of the reference leg in weak inversion, which L = 4 um cut to 3 to 11 % over the corners. Diodes narrower than the sink fingers read up to 35 % off at ss_cold from the narrow-width effect, so each diode is now one finger of its sink. Fed with an exact 1 uA, TL = 11 sinks 9.54 mA at ss_cold, 10.06 mA at tt and 10.48 mA at ff_hot (block test deck, 2026-12-26). Fed from the bias cell, every step lies within 7 % of 0.1, 5 and 10 mA at the four corners in both ranges, and within 9 % on fast devices at -20 C and 1.32 V (failure 3.34).
 
 3.7 Testbench traps
 -------------------
@@ -398,6 +398,17 @@ Icarus runs from the logic's first event at 50 ns, so at the operating point of 
 
 The light run on fast devices at -20 C and 1.32 V (``signoff sim`` of the retention bench at ff_hot with temp=-20, 2026-12-26, relative tolerance 1e-3, the comparator's clock held high outside the loop) gave a limit cycle of 30.4 mV peak to peak in RETAIN against 25 mV, with the hold band at +0.34 to +3.91 %. The same run gave 8.3 mV at ss_hot and 23.5 mV at ff_hot. The cycle grows with a unit's current, which is largest on fast devices in the cold. A unit long enough to cut the step by a fifth would take the full code below the 0.6 mA that ss_cold needs, so the step alone cannot close the gap, and the fix has to come from the code law or the comparator's timing. The model gave 4.5 mV at ss_cold where the transistor run gives 13.4 mV, so it does not yet follow the loop's timing closely enough to choose a new law. The case stands in signoff/pending (ret_ripple_fast_cold), with no attempt recorded yet.
 
+3.34 Test load reference current
+--------------------------------
+
+Behind the bias cell the test load sank 0.115, 5.80 and 11.58 mA at tt, and 0.125, 6.31 and 12.60 mA at ff_hot, for its 0.1, 5 and 10 mA steps (load_steps bench, schematic, range 0, 2026-12-26). The self-test's last step therefore loaded the regulator above its rating, and the production trim ran at 5.8 to 6.3 mA. The test load had been characterised on block decks with an ideal reference (3.6), and no bench read it behind the bias cell, while the system bench only checks that the bits agree with VOUT. Its reference ITL was a copy of PB. PB runs 7 to 15 % high over the corners, because XMN1 copies the IBIAS diode XMN0 with about 0.4 V more on its drain, and a 4u/2u device carries about 3 % more for every 100 mV there. XMPT added 3 to 6 % from its narrower finger and its drain voltage, so ITL was 1.10 to 1.22 uA (block test deck).
+
+ITL now comes from a leg of its own. XMN4, the twin of XMN0 at 10 uA, is held at the diode's drain voltage by a cascode. The cascode's gate is two diodes fed from PB, at the current densities of XMN0 and of the cascode. A 10:1 PMOS mirror in equal fingers, with low-voltage cascodes on PC, gives its diode and its output the same drain voltage. PB, PC, NC, IWIN and IBIAS carry the currents that they carried before, and the new devices only add gates to them. Three other routes were tried on block test decks. A cascode on NC holds XMN4's drain at about 0.2 V, where it carries 7 % less than XMN0 at tt. Single copies of XMN0 at other sizes (1u/2u, 2u/4u, 4u/8u, 1u/4u, 1u/5u) read 4.5 to 51 % off at their worst corner. Series stacks of two to ten 4u/2u units read 1 to 8 % low. The twin costs 10 uA, so the quiescent current rose from 83.3 to 94.4 uA at tt (iq bench). L = 2 um in the PMOS mirror cuts the sigma of ITL under 30 mismatch samples at tt from 2.7 to 2.3 %, against 2.8 % for the old copy.
+
+ITL is now 1.00 to 1.02 uA at the four corners, on fast devices at -20 C and at tt from 1.14 to 1.32 V, of which 0.8 % comes from the 10 MOhm beside the bench's IBIAS source. XMN4's drain sits within 20 mV of XMN0's, and the two PMOS drains within 10 mV of each other. What is left of the steps' spread over the corners is the test load's own (3.6). The gate ramps take 0.7 to 1.2 us from 10 to 90 %, up to 0.09 us longer than before (transient of a block test deck at tt, ss_cold and ff_hot). Under mismatch the steps spread further (section 4.13).
+
+The new devices take mismatch draws of their own, and every row under mismatch now sees another set of samples, while the circuit on those rows' paths is unchanged. The nominal untrimmed output at ff_hot and 1.14 V reads 0.7778 % on both commits (``signoff sim`` with no samples, 2026-12-26), and in the clean-clone run of commit 6250058 the phase margin under mismatch moved from 61.8 to 61.0 deg, the PSRR under mismatch from 42.9 to 43.0 dB and the untrimmed band at ff_hot from 0.37 to 1.02 % to 0.44 to 1.22 % (range 0).
+
 4. Characterisation runs
 ========================
 
@@ -533,22 +544,22 @@ Under fault_divider_width, on a copy built with ``make layout extract`` with the
 
 ``rtl/logic.sh`` runs two Icarus benches. The self-checking bench runs twelve sequences back to back around a model of the analog side that holds UV high for 100 cycles after every change of TL and holds UV or OV through a failing step. They cover all eight pass and fail patterns, a step failing on both flags, START held past DONE, a START pulse inside a sequence and a reset inside a sequence. Five variants of the RTL that were built outside the project (reversed bit order, a 127-cycle step, DONE cleared while idle, OV ignored, a restart while START is held) gave 5, 23, 347, 5 and 35 failures. The reset test starts every input at X, asserts RST_N at power-up and again inside a step, and counts every X or Z output bit over 429 checks. An SDO without reset gave 412 unknown bits and a synchronous reset 4.
 
-The system bench runs the whole circuit with the RTL in Icarus through d_cosim. The figures below come from the clean-clone run of commit 63d9b7c (2026-12-25) at each corner, on the extracted core with the ea of failure 3.21.
+The system bench runs the whole circuit with the RTL in Icarus through d_cosim. The figures below come from the clean-clone run of commit 6250058 (2026-12-26) at each corner, on the extracted core with the test load reference of failure 3.34.
 
 +---------+-------------+-------------+-------------+------------+-----------------------------+
 | corner  | error (%)   | dip (mV)    | bit errors  | bits       | VOUT at the three samples   |
 |         |             |             |             |            | (V)                         |
 +=========+=============+=============+=============+============+=============================+
-| tt      | 0.643       | 63.7        | 0           | 1 1 1      | 0.85546, 0.85537, 0.85534   |
+| tt      | 0.643       | 58.6        | 0           | 1 1 1      | 0.85547, 0.85538, 0.85535   |
 +---------+-------------+-------------+-------------+------------+-----------------------------+
-| ss_cold | 0.595       | 58.9        | 0           | 1 1 1      | 0.85506, 0.85497, 0.85494   |
+| ss_cold | 0.595       | 55.4        | 0           | 1 1 1      | 0.85506, 0.85499, 0.85498   |
 +---------+-------------+-------------+-------------+------------+-----------------------------+
-| ss_hot  | 0.674       | 76.0        | 0           | 1 1 1      | 0.85573, 0.85560, 0.85555   |
+| ss_hot  | 0.674       | 71.9        | 0           | 1 1 1      | 0.85573, 0.85561, 0.85556   |
 +---------+-------------+-------------+-------------+------------+-----------------------------+
-| ff_hot  | 0.807       | 71.1        | 0           | 1 1 1      | 0.85686, 0.85668, 0.85661   |
+| ff_hot  | 0.808       | 65.1        | 0           | 1 1 1      | 0.85687, 0.85669, 0.85663   |
 +---------+-------------+-------------+-------------+------------+-----------------------------+
 
-Each run took about 6 CPU minutes on two ngspice threads before failure 3.24 (section 4.11), against the plan's estimate of 2. The same deck with VOUT held by a source took 15 to 19 s, so the regulator's transistors set the time, not the clock or the bridges. The dip is taken from the level before the first step. With the folded-cascode ea that level sat at 0.880 V at ff_hot with only the 0.1 uA keeper as load, and the dip read 76 mV there. Now the output holds its level without load, so the three samples of each corner lie within 0.25 mV of each other. A run at tt of the earlier design with the waveform written out (a copy of the deck with one wrdata line, 2026-12-25) showed the expected sequence: UV pulsed for about 0.3 us as the 5 mA step dipped VOUT to 0.808 V, the bits left SDO in the three cycles before DONE, and when the 10 mA load was removed VOUT overshot to 0.892 V and OV was high from 43.66 to 44.24 us, after the last sample. That waveform was not written out again for this release.
+Each run took about 6 CPU minutes on two ngspice threads before failure 3.24 (section 4.11), against the plan's estimate of 2. The same deck with VOUT held by a source took 15 to 19 s, so the regulator's transistors set the time, not the clock or the bridges. The dip is taken from the level before the first step. With the folded-cascode ea that level sat at 0.880 V at ff_hot with only the 0.1 uA keeper as load, and the dip read 76 mV there. Now the output holds its level without load, so the three samples of each corner lie within 0.25 mV of each other. With the steps at their nominal currents (failure 3.34) the dip is 3.5 to 6.0 mV smaller than with the old reference (63.7, 58.9, 76.0 and 71.1 mV in the clean-clone run of commit 63d9b7c), and the samples move by 0.04 mV at most. A run at tt of the earlier design with the waveform written out (a copy of the deck with one wrdata line, 2026-12-25) showed the expected sequence: UV pulsed for about 0.3 us as the 5 mA step dipped VOUT to 0.808 V, the bits left SDO in the three cycles before DONE, and when the 10 mA load was removed VOUT overshot to 0.892 V and OV was high from 43.66 to 44.24 us, after the last sample. That waveform was not written out again for this release.
 
 Under fault_sequencer_settle the logic bench reports 11 failures. The system bench at tt on the same patch still reads the bits 1 1 1 with no bit error, as finding R13 of the design review predicts. The patched sampler judges each step 0.3 us after the load change, before the test load's 1 us ramp has moved VOUT, so the flags are still low and the bits match those of a correct sampler. Only the logic bench catches that fault.
 
@@ -658,6 +669,8 @@ The first clean-clone run with the retention mode (commit 7e86f72, 2026-12-26) t
 
 For the retention runs the whole-circuit benches were made cheaper as well. The ea's extracted fingers are merged as the pass array's are (176 devices into 38), which took the loop bench at tt from 117.7 to 98.4 CPU s and the system bench from about 520 to 455 CPU s, and moved the phase margin at 0.1 mA from 62.74 to 63.48 deg. A merged device is the form the schematic uses, since the kit hands ng to the model's finger count, where Magic's netlist gives every finger a device of its own. In the clean-clone run of commit 36de747 the untrimmed error's mean and 3-sigma band at ff_hot narrowed from 0.02 to 1.43 % (commit add91bf) to 0.37 to 1.02 % in range 0, and likewise in range 1, while the mean moved by 0.03 %. The merged ea has 38 devices where Magic's netlist had 176, and with a spread that scales with each device's area both netlists should spread alike. The cause was not traced, and the case stands in signoff/pending (untrimmed_spread_merge). The system bench also takes ``set xtrtol=7``, which took it to 289 CPU s with every figure unchanged but the worst dip, 14 uV higher (``signoff sim`` at tt, 2026-12-26, each run alone). The clean-clone run of commit 36de747 (2026-12-26), with these changes in and the whole-circuit retention rows outside CI, took 25 min 51 s of wall time and 142 CPU minutes (user and system time of /usr/bin/time over .ci/run), against 220 CPU minutes for CI before the drawing.
 
+The clean-clone run of commit 6250058 (2026-12-26), with the test load reference of failure 3.34 and the load_steps rows in, took 60 min 52 s of wall time and 422 CPU minutes (user and system time of /usr/bin/time over .ci/run), and every configuration ended SIGNOFF PASS. The spec check of signoff/maglo.toml took 3046 s of wall time. Summed over the runs of that check (each run's wall time, read from its files while eight ran at once), the trim bench took 111 minutes, the system bench 64, the short bench 41, the untrimmed bench 33, the window bench 29, the loop and step benches 22 each and the load_steps bench 0.3. Run side by side later that day, the system bench at tt took 567 CPU s on commit c5e0cc6 and 560 s on commit 6250058, where 289 s had been recorded for it above, and three trim samples at ss_cold in each range took 578 and 631 CPU s. The benches thus ran about twice as slow on the machine that day with or without the change, and CI missed the plan's 240 CPU minutes and its 30 minute aim (signoff/pending, ci_time). No bench was made cheaper in this change.
+
 4.12 Retention mode
 -------------------
 
@@ -671,6 +684,48 @@ The controller's Icarus bench (38 cases) enters and leaves at 0.01 and 0.5 mA wi
 
 The flow takes maglo_ctrl (730 cells) with a setup slack of 22.75 ns and a hold slack of 0.117 ns, and its power report gives 112 uW at the slow and 170 uW at the fast corner at 10 MHz with the flow's default switching activity (flow bench of the clean-clone run of commit d956288, 2026-12-26).
 
+4.13 Test load under mismatch
+-----------------------------
+
+``make load-steps-mismatch`` runs the load_steps bench under 30 fixed-seed mismatch samples at each corner in both ranges and on fast devices at -20 C and 1.32 V. The following table gives its run of 2026-12-26 (schematic bias and testload, commit 6250058). The sigma is taken over the samples of each step and given in % of their mean, and the last column counts the steps, of 90, that fall outside 10 % of 0.1, 5 and 10 mA.
+
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+| corner                | range | 0.1 mA step     | 5 mA step       | 10 mA step      | sigma (%) | outside   |
+|                       |       | (uA)            | (mA)            | (mA)            |           |           |
++=======================+=======+=================+=================+=================+===========+===========+
+| tt                    | 0     | 90.7 to 106.9   | 4.53 to 5.41    | 9.21 to 10.88   | 4.2 to    | 0         |
+|                       |       |                 |                 |                 | 4.6       |           |
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+| tt                    | 1     | 89.3 to 105.3   | 4.48 to 5.35    | 9.10 to 10.75   | 4.3 to    | 3         |
+|                       |       |                 |                 |                 | 4.6       |           |
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+| ss_cold               | 0     | 84.3 to 101.5   | 4.21 to 5.14    | 8.57 to 10.37   | 4.9 to    | 14        |
+|                       |       |                 |                 |                 | 5.2       |           |
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+| ss_cold               | 1     | 82.8 to 99.9    | 4.15 to 5.08    | 8.46 to 10.24   | 4.9 to    | 16        |
+|                       |       |                 |                 |                 | 5.2       |           |
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+| ss_hot                | 0     | 88.0 to 100.4   | 4.39 to 5.10    | 8.89 to 10.21   | 3.5 to    | 7         |
+|                       |       |                 |                 |                 | 3.7       |           |
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+| ss_hot                | 1     | 86.8 to 99.1    | 4.34 to 5.04    | 8.79 to 10.10   | 3.5 to    | 8         |
+|                       |       |                 |                 |                 | 3.8       |           |
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+| ff_hot                | 0     | 96.2 to 110.1   | 4.84 to 5.61    | 9.81 to 11.23   | 3.5 to    | 13        |
+|                       |       |                 |                 |                 | 3.7       |           |
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+| ff_hot                | 1     | 94.9 to 108.8   | 4.79 to 5.55    | 9.70 to 11.11   | 3.5 to    | 4         |
+|                       |       |                 |                 |                 | 3.7       |           |
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+| ff, -20 C, 1.32 V     | 0     | 96.2 to 116.3   | 4.80 to 5.85    | 9.79 to 11.79   | 4.8 to    | 28        |
+|                       |       |                 |                 |                 | 5.1       |           |
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+| ff, -20 C, 1.32 V     | 1     | 94.6 to 114.5   | 4.74 to 5.78    | 9.66 to 11.65   | 4.8 to    | 23        |
+|                       |       |                 |                 |                 | 5.2       |           |
++-----------------------+-------+-----------------+-----------------+-----------------+-----------+-----------+
+
+In all, 116 of the 900 steps fall outside 10 %. Block test decks at tt with TL = 10 put most of the spread in the test load itself, a sigma of 3.75 % with an exact 1 uA reference, against 2.3 % in ITL. That share was not split further between the test load's reference leg, its drivers and its single-finger sink diodes. The steps stand within 10 % at every corner without mismatch (rows test_load_*), and the spread under mismatch stands in signoff/pending (test_load_spread). The trim at 5 mA is not moved by it, since the output changes by 0.06 % at most between 5 mA and no load.
+
 5. Open points
 ==============
 
@@ -678,6 +733,7 @@ The flow takes maglo_ctrl (730 cells) with a setup slack of 22.75 ns and a hold 
 - After a 1 ns short from 10 mA the input current stays above 30 mA for 60 to 117 ns against the 50 ns aim (section 4.1).
 - ``make trim-yield`` (model/trim_yield.py) predicts the trim yield of range 0 only.
 - The model's divider run in range 1 prints ngspice's singular-matrix and pivot warnings during its operating point at some codes, which the range 0 run does not. Its ratios agree with the span bench and the model with the loop (section 4.6), so the warnings were not traced further.
-- Mismatch of the test load and of the divider ratio has been run only inside the untrimmed and trim rows and the model's block runs, not block by block on the transistors.
+- Mismatch of the divider ratio has been run only inside the untrimmed and trim rows and the model's block runs, not block by block on the transistors.
+- Under mismatch 116 of 900 test load steps fall outside 10 % of their nominal (section 4.13).
 - The system run takes 289 CPU s at tt (section 4.11), still about two and a half times the plan's estimate.
 - The whole-circuit retention runs stop in ngspice during some decisions of the present comparator, so their rows are outside CI (failure 3.28), and on fast devices in the cold the limit cycle exceeds 25 mV (failure 3.33).

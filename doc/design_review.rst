@@ -102,6 +102,11 @@ The following table lists the findings.
 |     | drawn, with no locked       |                   | schematics. The drawn core is the ea, the   | only.                                      |
 |     | configuration.              |                   | pass and the divider.                       |                                            |
 +-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
+| R17 | Behind the bias cell the    | breaks the test   | ITL from its own copy of XMN0 at the        | rows test_load_*.                          |
+|     | test load's steps ran 4 to  | load's steps      | diode's drain voltage (design notes 3.34).  |                                            |
+|     | 25 % high, because ITL      |                   |                                             |                                            |
+|     | copied PB.                  |                   |                                             |                                            |
++-----+-----------------------------+-------------------+---------------------------------------------+--------------------------------------------+
 
 
 2. Findings on the modes

@@ -35,7 +35,7 @@ XMPW   IWIN    PB      VIN     VIN   sg13_lv_pmos w=6.4u l=1u ng=2 as=2.176p ad=
 *   copy of XMN0 of its own, cascoded so that its drain sits at the diode's
 *   voltage, and a PMOS mirror whose diode and output see the same drain
 *   voltage. The copy is XMN0's twin at the full 10 uA, because every
-*   smaller copy tried read 4 % or more off at some corner.
+*   smaller copy tried read 3 % or more off at some corner.
 XMN4   ITLN    IBIAS   VSS     VSS   sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN5   ITLP    ITLG    ITLN    VSS   sg13_lv_nmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 

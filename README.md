@@ -36,7 +36,7 @@ The following table lists the cells.
 
 | cell | file | function | drawn |
 |---|---|---|---|
-| bias | ip/bias.sp | NMOS and PMOS bias lines, cascode levels, window and test-load currents from IBIAS, all off with EN low | no |
+| bias | ip/bias.sp | NMOS and PMOS bias lines, cascode levels and the window current from IBIAS, the test-load current from its own copy of the IBIAS diode, all off with EN low | no |
 | ea | ip/ea.sp | NMOS-input pair with starved loads and a driven push-pull output, a servo that holds the starved diodes' standing current, 6.3 pF Miller capacitor with a 4 kOhm zero resistor, the gate hold switch and its preset | yes |
 | pass | ip/pass.sp | 640 fingers of 1 um by 0.2 um, and one replica finger | yes |
 | limit_sense | ip/limit_sense.sp | replica drain equaliser amplifier, 32.8 uA reference sink, comparator | no |
@@ -44,7 +44,7 @@ The following table lists the cells.
 | trim_decode | ip/trim_decode.sp | 4-to-16 decode of RANGE and TRIM[2:0] driving the mux, range select of the window taps | no |
 | divider | ip/divider.sp | graded rppd string, eight trim taps 1.17 % apart in each range, sixteen-way transmission-gate mux, window taps of both ranges | yes |
 | window | ip/window.sp | two continuous-time comparators, UV below 0.97 and OV above 1.03 times the target | no |
-| testload | ip/testload.sp | 0.1, 5 and 10 mA sinks with gate ramps of about 1 us | no |
+| testload | ip/testload.sp | 0.1, 5 and 10 mA sinks with gate ramps of about 1 us, each step within 7 % of its value at the four corners (93.3 to 105.2 uA, 4.72 to 5.32 mA and 9.43 to 10.62 mA over both ranges, schematic, load_steps bench of the run of section 3) | no |
 | cout | ip/cout.sp | 100 pF cap_cmim array | no |
 | ret_pass | ip/ret_pass.sp | 255 retention units of 0.3 um by 2 um in eight binary groups on RC[7:0] | no |
 | ret_comparator | ip/ret_comparator.sp | sampled StrongARM comparator of FB against VREF on the falling edge of CLK, threshold 10.5 mV set by a capacitor ratio, set-reset latch on CMP | no |
@@ -75,34 +75,38 @@ The top-level ports are these.
 
 ## 3. Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 36de747 on 2026-12-26, which calls `make test`. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and over the mismatch samples where the row has them. Every configuration in `signoff/` ended in SIGNOFF PASS. The range 0 rows are the specification's own, locked in `signoff/maglo.limits.toml`. The range 1 rows, the no-load row, the range-change rows, the rows of the ea's standing current and the retention controller's row are the project's own, with the specification's limits or those of the plan, in `signoff/maglo.toml`. `doc/datasheet.rst` gives the same figures with their conditions.
+The figures below come from the run of `.ci/run` on a clean clone of commit 6250058 on 2026-12-26, which calls `make test`. Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot and over the mismatch samples where the row has them. Every configuration in `signoff/` ended in SIGNOFF PASS. The range 0 rows are the specification's own, locked in `signoff/maglo.limits.toml`. The range 1 rows, the no-load row, the range-change rows, the rows of the ea's standing current, the test-load rows and the retention controller's row are the project's own, with the specification's limits or those of the plan, in `signoff/maglo.toml`. `doc/datasheet.rst` gives the same figures with their conditions.
 
 The ea, the pass and the divider are simulated from their extracted layout. bias, limit_sense, limit_clamp, trim_decode, window, testload and cout are still schematics, so signoff reports every row of `signoff/maglo.toml` as "met on the schematic", although the drawn cells in those runs are extracted. The drawn cells' own configurations (section 4), in which every other cell comes from an extracted netlist or is not on the row's path, report "met". In the table, "extracted core" means the three drawn cells extracted and the seven others as schematics.
 
 | row | limit | range 0 (0.85 V) | range 1 (0.75 V) | source |
 |---|---|---|---|---|
-| untrimmed error, mean and 3 sigma of 30 samples, 1.14 V | within 3 % | 0.37 to 1.02 % (ff_hot) | 0.37 to 1.03 % (ff_hot) | extracted core |
-| trim span up, 10 samples | 4 % or more | 4.0838 % (ss_cold) | 4.0846 % (ss_cold) | extracted core |
-| trim span down, 10 samples | 4 % or more | 4.0829 % (ss_cold) | 4.0844 % (ss_cold) | extracted core |
+| untrimmed error, mean and 3 sigma of 30 samples, 1.14 V | within 3 % | 0.44 to 1.22 % (ff_hot) | 0.43 to 1.24 % (ff_hot) | extracted core |
+| trim span up, 10 samples | 4 % or more | 4.0869 % (ss_cold) | 4.0877 % (ss_cold) | extracted core |
+| trim span down, 10 samples | 4 % or more | 4.0873 % (ss_cold) | 4.0889 % (ss_cold) | extracted core |
 | trim span up and down, span bench | 4 % or more | 4.093 % (drawn divider alone) | 4.090 % (ss_hot) | extracted divider, extracted core |
-| output after trim, held over supply, temperature and load, 10 samples | 1.5 % or less | 0.74 % (ff_hot) | 0.69 % (ff_hot) | extracted core |
+| output after trim, held over supply, temperature and load, 10 samples | 1.5 % or less | 0.70 % (ff_hot) | 0.73 % (ff_hot) | extracted core |
 | output from 5 mA to no load | 0.5 % or less | 0.050 % (ff_hot) | 0.055 % (ff_hot) | extracted core |
 | phase margin, 0.1 to 10 mA | 45 deg or more | 63.5 deg (tt, 0.1 mA) | 64.5 deg (tt, 0.1 mA) | extracted core |
-| phase margin at 0.1 mA, 10 samples | 45 deg or more | 61.8 deg (tt) | | extracted core |
+| phase margin at 0.1 mA, 10 samples | 45 deg or more | 61.0 deg (tt) | | extracted core |
 | undershoot, 0.1 to 10 mA in 1 us at 1.14 V | 150 mV or less | 107.7 mV (ss_hot) | 100.6 mV (ss_hot) | extracted core |
 | PSRR at 10 kHz, 5 mA | 40 dB or more | 43.5 dB (ss_hot) | 44.9 dB (ss_hot) | extracted core |
-| PSRR at 10 kHz, 5 mA, 30 samples | 40 dB or more | 42.9 dB (ss_hot) | | extracted core |
+| PSRR at 10 kHz, 5 mA, 30 samples | 40 dB or more | 43.0 dB (ss_hot) | | extracted core |
 | PSRR at 10 kHz, 5 mA, ff at -20 C and 1.32 V | 40 dB or more | 49.6 dB | 50.6 dB | extracted core |
 | servo phase margin, 0.1 and 10 mA | 45 deg or more | 89.2 deg (tt, 10 mA) | | extracted core |
 | current into a shorted output | 15 to 30 mA | 21.64 to 22.35 mA | 21.63 to 22.34 mA | extracted core |
 | current into an output shorted from the start, operating point | 15 to 30 mA | 21.64 to 22.35 mA | | extracted core |
 | current-limit loop phase margin | 45 deg or more | 95.9 deg (ff_hot) | | extracted core |
 | equaliser loop phase margin | 45 deg or more | 56.5 deg (ff_hot, 0.1 mA) | | extracted core |
-| start-up peak input current | 30 mA or less | 10.44 mA (ff_hot) | 10.35 mA (ff_hot) | extracted core |
+| start-up peak input current | 30 mA or less | 10.45 mA (ff_hot) | 10.36 mA (ff_hot) | extracted core |
 | start-up error at 20 us | 1.5 % or less | 0.77 % (ff_hot) | 0.78 % (ff_hot) | extracted core |
-| quiescent current at 0.1 mA | 200 uA or less | 83.3 uA (tt) | 82.1 uA (tt) | extracted core |
+| quiescent current at 0.1 mA | 200 uA or less | 94.4 uA (tt) | 93.2 uA (tt) | extracted core |
 | whole circuit with the logic top, error at the test-load steps | 3 % or less | 0.64 % at tt, 0.81 % at ff_hot | | extracted core and RTL |
 | shifted bits that disagree with VOUT | 0 | 0 at every corner | | extracted core and RTL |
+| test load at TL = 01, VOUT held at the target | within 10 % of 0.1 mA | 94.9 to 105.2 uA | 93.3 to 103.8 uA | schematic bias and testload |
+| test load at TL = 10, VOUT held at the target | within 10 % of 5 mA | 4.78 to 5.32 mA | 4.72 to 5.26 mA | schematic bias and testload |
+| test load at TL = 11, VOUT held at the target | within 10 % of 10 mA | 9.55 to 10.62 mA | 9.43 to 10.50 mA | schematic bias and testload |
+| test load steps, ff at -20 C and 1.32 V | within 10 % | 108.2 uA, 5.44 mA, 10.87 mA | 106.5 uA, 5.37 mA, 10.74 mA | schematic bias and testload |
 | model against the transistors at 5 mA | 3 mV or less | 0.056 mV (ff_hot) | 0.048 mV (ff_hot) | model and extracted core |
 | sequencer bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL, Icarus |
 | retention controller bench failures and unknown outputs | 0 | 0 | | RTL, Icarus |
@@ -112,7 +116,7 @@ The ea, the pass and the divider are simulated from their extracted layout. bias
 | routing DRC, antenna and unrouted nets | 0 | 0 | | routed layout |
 | RANGE 0 to 1 at 1 mA, settling to 1.5 % | 20 us or less | | 0.37 us (ss_hot) | extracted core |
 | RANGE 1 to 0 at 1 mA, settling to 1.5 % | 20 us or less | 0.28 us (ss_hot) | | extracted core |
-| input current during the range moves | 30 mA or less | 1.48 mA (ff_hot), both moves | | extracted core |
+| input current during the range moves | 30 mA or less | 1.49 mA (ff_hot), both moves | | extracted core |
 | excursion beyond 1.5 % once settled | 0 mV | 0 mV at every corner, both moves | | extracted core |
 | output noise, 10 Hz to 10 MHz (stretch, .noise) | 150 uV or less | 71.1 uV (ss_hot) | | extracted core |
 | UV trip (stretch) | within 8 mV of 0.825 V or 0.7275 V | 0.8250 to 0.8251 V | 0.7275 to 0.7276 V | extracted core |
@@ -120,9 +124,11 @@ The ea, the pass and the divider are simulated from their extracted layout. bias
 
 The faults check reports all seven planted faults caught: fault_replica_drain by the current into an output shorted from the start (57 to 116 mA), fault_divider_width by the start-up error at 20 us (4.07 to 4.26 %), fault_feedback_tap by the model's agreement (29.97 to 30.08 mV), fault_range_tap by the range 1 span up (2.92 %), fault_sequencer_settle by the sequencer bench (11 failures), fault_ret_handover by the retention controller's bench (9510 failures) and fault_replica_contact by the LVS of the pass.
 
-The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 68 to 96 mA and stays above 30 mA for 60 to 117 ns, against an aim of 50 ns. The corner crossings, the mismatch runs, the model's trim yield and the range change at 0.1 mA are recorded in `doc/design_notes.rst`, section 4.
+The short bench also prints what a 1 ns short from 10 mA does. The input current peaks at 67 to 95 mA and stays above 30 mA for 60 to 117 ns, against an aim of 50 ns. The corner crossings, the mismatch runs, the model's trim yield and the range change at 0.1 mA are recorded in `doc/design_notes.rst`, section 4.
 
-`signoff/pending`, which CI prints, holds the design cases of the plan that are still open, the retention items not yet met or not yet run and the undrawn cells. The whole-circuit retention rows are not in CI: with the present comparator some of the chained and light runs stop in ngspice with 'timestep too small' during a comparator decision, at every tolerance tried, and `make retention` runs them (`doc/design_notes.rst`, failure 3.28). The runs that finished (the light run at the four corners, the chained run at tt) met every retention row that they measure, and the light run's limit cycle on fast devices at -20 C and 1.32 V, 30.4 mV against 25 mV, is open (failure 3.33; datasheet, section 10). `.ci/run` on the clean clone of commit 36de747 took 25 min 51 s of wall time on 8 cores and 142 CPU minutes (user and system time of all its processes), against 220 CPU minutes for CI before the drawing and the aim of 30 minutes, while other simulations shared the machine.
+`signoff/pending`, which CI prints, holds the design cases of the plan that are still open, the spread of the test load's steps under mismatch, the retention items not yet met or not yet run, the CI time and the undrawn cells. The whole-circuit retention rows are not in CI: with the present comparator some of the chained and light runs stop in ngspice with 'timestep too small' during a comparator decision, at every tolerance tried, and `make retention` runs them (`doc/design_notes.rst`, failure 3.28). The runs that finished (the light run at the four corners, the chained run at tt) met every retention row that they measure, and the light run's limit cycle on fast devices at -20 C and 1.32 V, 30.4 mV against 25 mV, is open (failure 3.33; datasheet, section 10).
+
+`.ci/run` on the clean clone of commit 6250058 took 60 min 52 s of wall time on 8 cores and 422 CPU minutes (user and system time of all its processes, /usr/bin/time), against the plan's budget of 240 CPU minutes and its aim of 30 minutes, so the budget is not met (ci_time in `signoff/pending`). The benches themselves ran slower on the machine that day: the system bench at tt took 567 CPU s on the previous commit and 560 s on this one, run side by side, where 289 s had been recorded for it before (`doc/design_notes.rst`, section 4.11).
 
 ## 4. Layout
 
@@ -152,7 +158,7 @@ The tests (unit tests of the measurement scripts and the model, the drawn core a
 
     make test
 
-`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make trim-yield`, `make range-step-light`, `make knee`, `make cases`, `make comparator-offset`, and the whole-circuit retention runs `make retention`, `make retention-mismatch` and `make retention-range1`. `make curves` draws the datasheet's typical curves from the benches' own data, `make flow` runs the sequencer through the stock flow by hand, and `make plot` draws the core.
+`.ci/run` installs what these use and calls `make test`. Runs too long for CI are make targets whose results are recorded in the design notes: `make crossings`, `make window-mismatch`, `make load-steps-mismatch`, `make trim-yield`, `make range-step-light`, `make knee`, `make cases`, `make comparator-offset`, and the whole-circuit retention runs `make retention`, `make retention-mismatch` and `make retention-range1`. `make curves` draws the datasheet's typical curves from the benches' own data, `make flow` runs the sequencer through the stock flow by hand, and `make plot` draws the core.
 
 ## 6. Tools
 
