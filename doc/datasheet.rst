@@ -156,8 +156,15 @@ The following table gives every row of the specification with its limit and its 
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | parameter                  | conditions                     | limit          | range 0, worst     | range 1, worst     | source         |
 +============================+================================+================+====================+====================+================+
-| Untrimmed output error,    | reset code, 1.14 V, 5 mA, 30   | -3 to 3 %      | 0.44 to 1.22 %     | 0.43 to 1.24 %     | extracted core |
-| mean and 3 sigma           | mismatch samples               |                | (ff_hot)           | (ff_hot)           |                |
+| Untrimmed output error,    | reset code, 1.14 V, 5 mA, 30   | -3 to 3 %      | 0.02 to 1.43 %     | 0.03 to 1.43 %     | extracted core |
+| mean and 3 sigma           | mismatch samples               |                | (ff_hot, unmerged  | (ff_hot, unmerged  |                |
+|                            |                                |                | extraction,        | extraction,        |                |
+|                            |                                |                | add91bf)           | add91bf)           |                |
++----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
+| Untrimmed output error on  | as above                       | -3 to 3 %      | 0.44 to 1.22 %     | 0.43 to 1.24 %     | extracted core |
+| the merged ea netlist,     |                                |                | (ff_hot)           | (ff_hot)           |                |
+| narrower for a reason not  |                                |                |                    |                    |                |
+| found                      |                                |                |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
 | Trim span up               | mean of codes 3 and 4 to code  | 4 % or more    | 4.0869 % (ss_cold) | 4.0877 % (ss_cold) | extracted core |
 |                            | 7, 1.2 V, 27 C, 5 mA, 10       |                |                    |                    |                |
@@ -228,6 +235,8 @@ The following table gives every row of the specification with its limit and its 
 |                            |                                | 0.875 or       |                    |                    |                |
 |                            |                                | 0.7725 V       |                    |                    |                |
 +----------------------------+--------------------------------+----------------+--------------------+--------------------+----------------+
+
+The untrimmed error is given twice. The first row is the widest band of the runs of the present circuit, from the clean-clone run of commit add91bf on Magic's unmerged extraction of the ea. The circuit on that row's path is the present one, but for gates that the test load's reference has since added to the bias lines, which leave the nominal output as it was. The second row comes from the run of this section, on the ea's merged netlist, and its band is narrower for a reason not found (signoff/pending, untrimmed_spread_merge). A budget should take the first row.
 
 The drawn cells also hold their own rows in configurations of their own, in the same run, and signoff reports those as "met": the regulation loop's phase margin with the ea extracted is 62.7 deg (tt, 0.1 mA), the undershoot with the pass extracted 107.9 mV (ss_hot), and the trim span with the divider extracted 4.093 % in range 0 and 4.090 % (ss_hot) in range 1.
 
@@ -531,4 +540,4 @@ The model also predicts the trim yield, which is too long a record for the trans
 | parts trimmed away from code 4               | 54.3 %                   |
 +----------------------------------------------+--------------------------+
 
-The prediction covers the trim residual and the load at 1.2 V and 27 C, not supply or temperature, which the trim bench covers on the transistors. The untrimmed bench on the transistors at tt and 1.14 V gave a 3-sigma range of 0.31 to 1.06 % under its own 30 samples in the run of section 5.
+The prediction covers the trim residual and the load at 1.2 V and 27 C, not supply or temperature, which the trim bench covers on the transistors. The untrimmed bench on the transistors at tt and 1.14 V gave a 3-sigma range of 0.31 to 1.06 % under its own 30 samples in the run of section 5, on the ea's merged netlist.

@@ -79,9 +79,12 @@ The figures below come from the run of `.ci/run` on a clean clone of commit 6250
 
 The ea, the pass and the divider are simulated from their extracted layout. bias, limit_sense, limit_clamp, trim_decode, window, testload and cout are still schematics, so signoff reports every row of `signoff/maglo.toml` as "met on the schematic", although the drawn cells in those runs are extracted. The drawn cells' own configurations (section 4), in which every other cell comes from an extracted netlist or is not on the row's path, report "met". In the table, "extracted core" means the three drawn cells extracted and the seven others as schematics.
 
+The untrimmed error is given twice. The first row is the widest band of the runs of the present circuit, from the clean-clone run of commit add91bf, which simulated Magic's unmerged extraction of the ea. The circuit on that row's path is the present one, but for gates that the test load's reference has since added to the bias lines, which leave the nominal output as it was. The second row is the run above, on the ea's merged netlist, whose band is narrower for a reason not found (untrimmed_spread_merge in `signoff/pending`). A budget should take the first row.
+
 | row | limit | range 0 (0.85 V) | range 1 (0.75 V) | source |
 |---|---|---|---|---|
-| untrimmed error, mean and 3 sigma of 30 samples, 1.14 V | within 3 % | 0.44 to 1.22 % (ff_hot) | 0.43 to 1.24 % (ff_hot) | extracted core |
+| untrimmed error, mean and 3 sigma of 30 samples, 1.14 V | within 3 % | 0.02 to 1.43 % (ff_hot, unmerged extraction, add91bf) | 0.03 to 1.43 % (ff_hot, unmerged extraction, add91bf) | extracted core |
+| untrimmed error as above on the merged ea netlist, narrower for a reason not found | within 3 % | 0.44 to 1.22 % (ff_hot) | 0.43 to 1.24 % (ff_hot) | extracted core, ea merged |
 | trim span up, 10 samples | 4 % or more | 4.0869 % (ss_cold) | 4.0877 % (ss_cold) | extracted core |
 | trim span down, 10 samples | 4 % or more | 4.0873 % (ss_cold) | 4.0889 % (ss_cold) | extracted core |
 | trim span up and down, span bench | 4 % or more | 4.093 % (drawn divider alone) | 4.090 % (ss_hot) | extracted divider, extracted core |
