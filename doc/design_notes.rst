@@ -669,7 +669,7 @@ The first clean-clone run with the retention mode (commit 7e86f72, 2026-12-26) t
 
 For the retention runs the whole-circuit benches were made cheaper as well. The ea's extracted fingers are merged as the pass array's are (176 devices into 38), which took the loop bench at tt from 117.7 to 98.4 CPU s and the system bench from about 520 to 455 CPU s, and moved the phase margin at 0.1 mA from 62.74 to 63.48 deg. A merged device is the form the schematic uses, since the kit hands ng to the model's finger count, where Magic's netlist gives every finger a device of its own. In the clean-clone run of commit 36de747 the untrimmed error's mean and 3-sigma band at ff_hot narrowed from 0.02 to 1.43 % (commit add91bf) to 0.37 to 1.02 % in range 0, and likewise in range 1, while the mean moved by 0.03 %. The merged ea has 38 devices where Magic's netlist had 176, and with a spread that scales with each device's area both netlists should spread alike. The cause was not traced, and the case stands in signoff/pending (untrimmed_spread_merge). The README and the datasheet then gave 0.37 to 1.02 % (ff_hot) as the row's worst, although tt read 0.01 to 1.18 % in the same run. They now give the widest band of the runs of the present circuit, 0.02 to 1.43 % in range 0 and 0.03 to 1.43 % in range 1 (ff_hot, Magic's netlist, add91bf), with the merged netlist's band beside it, marked as narrower for a reason not found. Under the samples of commit 6250058 (failure 3.34) the merged band reads 0.44 to 1.22 % at ff_hot and 0.31 to 1.06 % at tt in range 0. The system bench also takes ``set xtrtol=7``, which took it to 289 CPU s with every figure unchanged but the worst dip, 14 uV higher (``signoff sim`` at tt, 2026-12-26, each run alone). The clean-clone run of commit 36de747 (2026-12-26), with these changes in and the whole-circuit retention rows outside CI, took 25 min 51 s of wall time and 142 CPU minutes (user and system time of /usr/bin/time over .ci/run), against 220 CPU minutes for CI before the drawing.
 
-The clean-clone run of commit 6250058 (2026-12-26), with the test load reference of failure 3.34 and the load_steps rows in, took 60 min 52 s of wall time and 422 CPU minutes (user and system time of /usr/bin/time over .ci/run), and every configuration ended SIGNOFF PASS. The spec check of signoff/maglo.toml took 3046 s of wall time. Summed over the runs of that check (each run's wall time, read from its files while eight ran at once), the trim bench took 111 minutes, the system bench 64, the short bench 41, the untrimmed bench 33, the window bench 29, the loop and step benches 22 each and the load_steps bench 0.3. Run side by side later that day, the system bench at tt took 567 CPU s on commit c5e0cc6 and 560 s on commit 6250058, where 289 s had been recorded for it above, and three trim samples at ss_cold in each range took 578 and 631 CPU s. The benches thus ran about twice as slow on the machine that day with or without the change, and CI missed the plan's 240 CPU minutes and its 30 minute aim (signoff/pending, ci_time). No bench was made cheaper in this change.
+The clean-clone run of commit 6250058 (2026-12-26), with the test load reference of failure 3.34 and the load_steps rows in, took 60 min 52 s of wall time and 422 CPU minutes (user and system time of /usr/bin/time over .ci/run), and every configuration ended SIGNOFF PASS. The spec check of signoff/maglo.toml took 3046 s of wall time. Summed over the runs of that check (each run's wall time, read from its files while eight ran at once), the trim bench took 111 minutes, the system bench 64, the short bench 41, the untrimmed bench 33, the window bench 29, the loop and step benches 22 each and the load_steps bench 0.3. Run side by side later that day, the system bench at tt took 567 CPU s on commit c5e0cc6 and 560 s on commit 6250058, where 289 s had been recorded for it above, and three trim samples at ss_cold in each range took 578 and 631 CPU s. The benches thus ran about twice as slow on the machine that day with or without the change, and CI missed the plan's 240 CPU minutes and its 30 minute aim (signoff/pending, ci_time). The clean-clone run of commit fc55460, which changes only documents and a comment, gave every figure the same and took 48 min 20 s of wall time and 338 CPU minutes. No bench was made cheaper in this change.
 
 4.12 Retention mode
 -------------------

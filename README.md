@@ -131,7 +131,7 @@ The short bench also prints what a 1 ns short from 10 mA does. The input current
 
 `signoff/pending`, which CI prints, holds the design cases of the plan that are still open, the spread of the test load's steps under mismatch, the retention items not yet met or not yet run, the CI time and the undrawn cells. The whole-circuit retention rows are not in CI: with the present comparator some of the chained and light runs stop in ngspice with 'timestep too small' during a comparator decision, at every tolerance tried, and `make retention` runs them (`doc/design_notes.rst`, failure 3.28). The runs that finished (the light run at the four corners, the chained run at tt) met every retention row that they measure, and the light run's limit cycle on fast devices at -20 C and 1.32 V, 30.4 mV against 25 mV, is open (failure 3.33; datasheet, section 10).
 
-`.ci/run` on the clean clone of commit 6250058 took 60 min 52 s of wall time on 8 cores and 422 CPU minutes (user and system time of all its processes, /usr/bin/time), against the plan's budget of 240 CPU minutes and its aim of 30 minutes, so the budget is not met (ci_time in `signoff/pending`). The benches themselves ran slower on the machine that day: the system bench at tt took 567 CPU s on the previous commit and 560 s on this one, run side by side, where 289 s had been recorded for it before (`doc/design_notes.rst`, section 4.11).
+`.ci/run` on the clean clone of commit 6250058 took 60 min 52 s of wall time on 8 cores and 422 CPU minutes (user and system time of all its processes, /usr/bin/time), against the plan's budget of 240 CPU minutes and its aim of 30 minutes, so the budget is not met (ci_time in `signoff/pending`). A second clean-clone run, of commit fc55460, which changes only documents and a comment, gave every figure the same and took 48 min 20 s and 338 CPU minutes. The benches themselves ran slower on the machine that day: the system bench at tt took 567 CPU s on the previous commit and 560 s on this one, run side by side, where 289 s had been recorded for it before (`doc/design_notes.rst`, section 4.11).
 
 ## 4. Layout
 
